@@ -2,20 +2,24 @@
 #   make        build everything from source, then run the whole chip (chip bench) at tt
 #   make test   the measurement code's own tests, then the project's sign-off (signoff run)
 #   make cells  regenerate the gm cells and the ladder from tools/gen_cells.py
-# Longer sweeps that CI does not run are targets of their own (see README, "Records").
+#   make layout draw the blocks of layout/ into build/layout (Magic)
+# Longer runs that CI does not run are targets of their own (README, "Records"):
+#   make slow-ramp   the start-up with a 10 ms supply ramp, once at tt
+#   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
-.PHONY: all build cells check-cells test unit signoff chip clean
+.PHONY: all build cells check-cells test unit signoff chip clean slow-ramp tolerance
 
 all: build chip
 
 include mk/cosim.mk
+include mk/layout.mk
 
-build: check-cells cosim
+build: check-cells cosim layout
 
 cells:
 	$(PYTHON) tools/gen_cells.py cells
@@ -33,10 +37,29 @@ chip: build
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Every configuration in signoff/ (the locked limits file is included by chola.toml, not run). All are run
+# whatever one says; the target fails if any verdict is FAIL or ERROR (exit status non-zero).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 test: build unit signoff
 
 clean:
 	rm -rf build
+
+slow-ramp: build
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt -D startup_args=--slow-ramp
+
+TIGHT   := reltol=1e-4 abstol=1e-13 vntol=1e-6
+BENCHES := ac nodes scales thd noise power startup servo_loop cell_loop chip
+
+# Each bench at tt twice, with the options CI uses and with them tightened tenfold; each run's printout is
+# kept in build/tolerance/ (the figures are compared in docs/tolerance.md).
+tolerance: build
+	@mkdir -p build/tolerance
+	@for b in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt > build/tolerance/$$b.ci.txt 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt -D "tol=$(TIGHT)" > build/tolerance/$$b.tight.txt 2>&1; \
+	done; echo "build/tolerance: one printout a bench and option set"

@@ -1,46 +1,68 @@
-"""cell_loop: every gm cell's two drain-regulation loops, broken where they close (the booster output y to
-M4's gate) and measured by Tian's method, at I_REF = 1, 2, 4 and 8 nA. Prints pm_deg, the worst phase
-margin of all loops and scales, and per cell the worst (pm_<cell>_deg).
+"""cell_loop: the gm cells' drain-regulation loops measured in place, in the trimmed chip, by Tian's method;
+and the cells' gm, gm*Rout and saturation margins.
 
-The cells sit side by side, each with its output held at VCM by its own source (in the filter a 20 pF
-state node holds it) and its signal input on its own drive; biasgen and the servo (with its replica) set
-vb, vcas, vc and VCM at DC, and 1 F from each of those nodes to ground keeps the cells from coupling
-through them in .ac (a bench-only AC ground). Each cell is a copy of its netlist with M4's gates moved to
-nodes ga and gb, a 0 V source from y to g and a current source into y (the break; nowhere in the product).
-Also, from the same runs: gm_rout (least gm / Re(Y_out) at the scale's centre frequency, R3), gm_err_pct (largest |gm / (k gm_rep) - 1|
-at 2 nA, R10), lag_deg (largest phase lag of a ladder cell's gm at 30 Hz, 2 nA: the gate-drain
-feedthrough's row, second review case 1), and the least saturation margins at 2 nA (R4): V_SD of M2 and
-M3, V_DS of the mirror M6 and the sink M7.
+Loops (R14). Every cell side closes a loop from its booster output y (ya, yb) to the gate of M4. In copies
+of the cells (NAME_lb; no product netlist changes) M4's gate moves to a node g, with a 0 V source from y to
+g and a current source into y; a copy of cells/filter.spice (filter_lb) uses the copies for the cells of
+IN_PLACE only, and a copy of chola_core uses it; the bench sources are the harness's. The trim is the
+harness's (27 C, 1.8 V), then the corner; each loop is then Tian's two .ac runs with every other break
+closed; PM is read from 5 times the scale's centre up (margin() says why). Not all of R14's set fits in 10 minutes (IN_PLACE says what is cut). Prints trim_code, pm1_deg and
+pm8_deg (worst over the loops measured at that I_REF), pm_deg (worst of all, the row cell_stability),
+pm_<cell>_deg (worst over both sides and the scales measured) and fu_<cell>_hz there.
+The bias generator has no loop to break: its vb, vcas and vcm are diode-connected stacks, one node each.
+
+gm (R10) and gm*Rout (R3). gm_u is the product's reference: the servo replica's output current (its two
+diode strings' drain currents, checked against M4b - M5b of the replica) over V(VREFP) - V(VREFN), in the
+trimmed chip at 2 nA. The cells' gm (at 1 Hz) and Re(Y_out) (at the scale's centre, 15 n Hz) are measured
+on copies side by side in a second circuit at the corner and trimmed code, biased by their own biasgen
+and servo, each output held at VCM by a 0 V source and the bias nodes AC-grounded by 1 F (bench only).
+Prints gm_err_pct (largest |gm / (k gm_u) - 1| of a ladder cell at 2 nA), gmerr_<cell>_pct, gm_rout and
+gmr_<cell>, lag_deg (largest phase lag of a ladder cell's gm at 30 Hz over its gm at 1 Hz, 2 nA).
+
+Saturation margins (R4), in place in the trimmed chip at 2 nA: V_SD of M2 and M3, V_DS of the mirror M6
+and the sink M7, least over every cell side.
 """
 
 import importlib.util
 import re
+import time
 
 import numpy as np
 
-from chola import measure
-from chola.bench import ROOT, Corner, say, note
-from chola import spice
+from chola import measure, spice
+from chola.bench import ROOT, Chip, Corner, note, say, sources
 
 SCALES = (1, 2, 4, 8)
-MID_CODE = 11          # the trim's tt centre (cells/servo.spice)
+# In place, each loop at a scale is two .ac runs on the whole chip (each recomputes the ~1600-device operating
+# point, 7 to 11 s). All of R14's set, the three cells on y and the worst ladder cell, both sides, at four
+# scales, is 64 .ac: ~12 min with the trim at tt, over the 10 min limit. This cut is 24: the two cells whose
+# loops had least margin side by side (gm_c4 51.7 deg, gm_a1p 54.3 deg, both at 8 nA) at the design points
+# 1 and 8 nA, and the other two cells on y at 8 nA, where every loop had its least margin side by side.
+IN_PLACE = {1: ("gm_c4", "gm_a1p"), 8: ("gm_c2", "gm_c4", "gm_load", "gm_a1p")}
+AC = "ac dec 20 1 1meg"          # 121 points; the booster loops cross between ~10 kHz and ~200 kHz
+SERVO = "xchip.xservo.xcore"
+IREP_DIODES = [f"@m.{SERVO}.xndr{i}_0.msky130_fd_pr__nfet_01v8[id]" for i in (0, 1)]
+IREP_CELL = [f"@m.{SERVO}.xrep.xm{d}b.msky130_fd_pr__nfet_01v8[id]" for d in (4, 5)]
 
 
 def table():
     spec = importlib.util.spec_from_file_location("gen_cells", ROOT / "tools" / "gen_cells.py")
     gen = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(gen)
-    rows = {name: (k, signal) for name, k, signal, *_ in gen.cells()}
-    rows["gm_rep"] = (1.0, "")
-    return rows
+    return {name: (k, signal) for name, k, signal, *_ in gen.cells()}
+
+
+def subckt(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SystemExit(f"{name} is not in the netlist")
+    return match[0]
 
 
 def broken(netlist, name):
-    """The cell's subcircuit from the run's netlist, renamed NAME_lb, with both loops broken for Tian."""
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", netlist)
-    if not match:
-        raise SystemExit(f"{name} is not in the run's netlist")
-    text = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {name}_lb", match[0])
+    """The cell's subcircuit from the run's netlist, renamed NAME_lb, with both loops broken for Tian:
+    M4's gate moved from y to g, a 0 V source from y to g and a current source into y (ac 0 until used)."""
+    text = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {name}_lb", subckt(netlist, name))
     for side in "ab":
         text, found = re.subn(rf"(?im)^(XM4{side}\s+\S+\s+)y{side}\b", rf"\g<1>g{side}", text)
         if found != 1:
@@ -49,96 +71,193 @@ def broken(netlist, name):
     return text
 
 
-def main():
-    corner = Corner()
-    cells = table()
-    netlist = open(corner.netlist).read()
-    lines = [f"* cell_loop at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    lines += [broken(netlist, name) for name in cells]
-    lines += ["Vsup vdd 0 {vdd}", "Iref 0 iref dc 2e-9", "Rshunt iref 0 1T", "Vpd pd 0 0",
-              "Xbias iref pd vb vcas vcm vdd 0 biasgen",
-              "Vrp vrp_s vcm 0.1", "Rrp vrp_s vrefp 10k", "Vrn vrn_s vcm -0.1", "Rrn vrn_s vrefn 10k",
-              *[f"Vt{b} t{b} 0 {{vdd * {MID_CODE >> b & 1}}}" for b in range(5)],
-              "Xservo vrefp vrefn t0 t1 t2 t3 t4 pd vb vcas vc vtmon vdd 0 servo",
-              *[f"Cac_{n} {n} 0 1" for n in ("vb", "vcas", "vc", "vcm")],
-              "Vg sig vcm dc 0 ac 0"]
+def swap(text, pattern, old, new):
+    """Replace the subcircuit name `old` by `new` on the single instance line matching pattern."""
+    text, found = re.subn(rf"(?im)^({pattern}\s.*\s){old}(\s*(;.*)?)$", rf"\g<1>{new}\g<2>", text)
+    if found != 1:
+        raise SystemExit(f"no single {pattern} instance of {old} to replace")
+    return text
+
+
+def chip_lines(netlist, names):
+    """Broken copies of the named cells, a copy of cells/filter.spice (filter_lb) in which only their
+    instances use them, and a copy of chola_core whose Xfilt is filter_lb."""
+    filt = re.sub(r"(?im)^\.subckt\s+filter\b", ".subckt filter_lb", (ROOT / "cells" / "filter.spice").read_text())
+    for name in names:
+        filt = swap(filt, f"X{name}", name, f"{name}_lb")
+    top = swap((ROOT / "cells" / "chola_core.spice").read_text(), "Xfilt", "filter", "filter_lb")
+    return [broken(netlist, name) for name in names] + [filt, top]
+
+
+def margin(f, t, n):
+    """(crossing, PM) of an in-place loop. In place a ladder cell's side-a loop also runs through the ladder
+    (its output state node, the neighbour cell, its own input): below and around the filter's band T is
+    ~ -|T| (the ladder's lossless integrator pair), not the booster's +|T|. So PM is read from 5 times the
+    scale's centre (15 n Hz) up, and it is an error if |T| falls below 1 anywhere beneath that."""
+    keep = f >= 5 * 15.0 * n
+    if np.any(np.abs(t[~keep]) < 1):
+        raise SystemExit(f"|T| falls below 1 under {5 * 15.0 * n:g} Hz: the crossing is not the booster's")
+    return measure.phase_margin(f[keep], t[keep])
+
+
+def tian(ng, name, side):
+    """Loop gain of one cell side in the chip (all other breaks closed): two .ac runs."""
+    path = f"xchip.xfilt.x{name}"
+    runs = []
+    for v, i in ((1, 0), (0, 1)):
+        ng.cmd(f"alter @v.{path}.vtb{side}[acmag]={v}")
+        ng.cmd(f"alter @i.{path}.itb{side}[acmag]={i}")
+        ng.cmd(AC)
+        runs.append((ng.vec(f"v({path}.y{side})"), ng.vec(f"v.{path}.vtb{side}#branch")))
+    ng.cmd(f"alter @i.{path}.itb{side}[acmag]=0")
+    (a, b), (c, d) = runs
+    return ng.vec("frequency").real, measure.tian_loop_gain(a, b, c, d)
+
+
+def op_value(ng, name):
+    return float(np.real(ng.vec(name))[0])
+
+
+def in_place(corner, netlist, cells, clock):
+    """Trim, then the loops of IN_PLACE; gm_u, V_TUNE and the margins at 2 nA."""
+    names = sorted({name for group in IN_PLACE.values() for name in group})
+    chip = Chip(corner, "cell_loop: CHOLA after trim, booster outputs broken", chip_lines(netlist, names) + sources(),
+                parents=())
+    clock("chip loaded")
+    code, _ = chip.trim()
+    chip.restore()
+    chip.ng.cmd("alter @vsp[acmag]=0")     # the sensor's drive, which the trim's .ac needs, off: only the break drives
+    say("trim_code", code)
+    clock(f"trim search ({len(chip.responses)} .ac)")
+    per_scale, per_cell, runs = {}, {}, 0
+    for n, group in IN_PLACE.items():
+        chip.ng.cmd(f"alter iref dc={n}e-9")
+        for name in group:
+            for side in "ab":
+                f, t = tian(chip.ng, name, side)
+                fu, pm = margin(f, t, n)
+                runs += 2
+                note(f"{name} side {side} at {n} nA: PM {pm:.2f} deg at {fu / 1e3:.2f} kHz; T(1 Hz) {abs(t[0]):.3g}"
+                     f" at {np.degrees(np.angle(t[0])):.0f} deg")
+                if pm < per_cell.get(name, (np.inf,))[0]:
+                    per_cell[name] = (pm, fu, side, n)
+                per_scale[n] = min(per_scale.get(n, np.inf), pm)
+            clock(f"{name} at {n} nA (4 .ac)")
+    for n in per_scale:
+        say(f"pm{n}_deg", per_scale[n])
+    say("pm_deg", min(per_scale.values()))
+    for name, (pm, fu, side, n) in per_cell.items():
+        say(f"pm_{name.removeprefix('gm_')}_deg", pm)
+        say(f"fu_{name.removeprefix('gm_')}_hz", fu)
+    note(f"{runs} .ac for the loops, {len(chip.responses)} for the trim")
+    paths = {name: f"xchip.xfilt.x{name}" for name in cells} | {"gm_rep": f"{SERVO}.xrep"}
+
+    # gm_u, V_TUNE and the margins at 2 nA, breaks closed
+    chip.ng.cmd("alter iref dc=2e-9")
+    chip.ng.cmd("op")
+    clock("op at 2 nA")
+    i_rep = sum(op_value(chip.ng, dev) for dev in IREP_DIODES)
+    i_cell = op_value(chip.ng, IREP_CELL[0]) - op_value(chip.ng, IREP_CELL[1])
+    # The servo balances the diode strings' channel current; the rep node's junctions leak the rest of what
+    # the replica's output devices carry (0.12% at ff_hot, 70 C, in a hand run): a larger gap is a probe error.
+    if not abs(i_cell / i_rep - 1) < 5e-3:
+        raise SystemExit(f"replica current: diodes {i_rep:.5g} A, M4b - M5b {i_cell:.5g} A disagree")
+    v_ref = op_value(chip.ng, "v(vrefp)") - op_value(chip.ng, "v(vrefn)")
+    gm_u = i_rep / v_ref
+    vtune = op_value(chip.ng, "v(vdd)") - op_value(chip.ng, "v(xchip.vtmon)")
+    say("i_rep_pa", 1e12 * i_rep)
+    say("gm_u_nav", 1e9 * gm_u, "nA/V")
+    say("vtune_mv", 1e3 * vtune)
+    note(f"replica current from its diodes {i_rep * 1e12:.4f} pA, from M4b - M5b {i_cell * 1e12:.4f} pA; V_REF {v_ref * 1e3:.4f} mV")
+    margins = {"m2_vsd_mv": [], "m3_vsd_mv": [], "m6_vds_mv": [], "m7_vds_mv": []}
+    for name, path in paths.items():
+        v = lambda node: op_value(chip.ng, f"v({path}.{node})")
+        for side in "ab":
+            # the replica's side-a drain is its port xa, the chip's vtmon
+            x = op_value(chip.ng, "v(xchip.vtmon)") if (name, side) == ("gm_rep", "a") else v(f"x{side}")
+            margins["m2_vsd_mv"].append(x - v(f"w{side}"))
+            margins["m3_vsd_mv"].append(v(f"w{side}") - v(f"y{side}"))
+            margins["m6_vds_mv"].append(v(f"p{side}"))
+            margins["m7_vds_mv"].append(v(f"k{side}"))
+    for key, values in margins.items():
+        say(key, 1e3 * min(values))
+    return code, gm_u, vtune
+
+
+def side_by_side(corner, netlist, cells, code, gm_u, vtune_chip, clock):
+    """gm, gm*Rout and the lag on copies of the cells side by side, at the corner and the trimmed code."""
+    lines = [f"* cell_loop side by side at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             ".option klu",
+             "Vsup vdd 0 {vdd}", "Iref 0 iref dc 2e-9", "Rshunt iref 0 1T", "Vpd pd 0 0",
+             "Xbias iref pd vb vcas vcm vdd 0 biasgen",
+             "Vrp vrp_s vcm 0.1", "Rrp vrp_s vrefp 10k", "Vrn vrn_s vcm -0.1", "Rrn vrn_s vrefn 10k",
+             *[f"Vt{b} t{b} 0 {{vdd * {code >> b & 1}}}" for b in range(5)],
+             "Xservo vrefp vrefn t0 t1 t2 t3 t4 pd vb vcas vc vtmon vdd 0 servo",
+             *[f"Cac_{n} {n} 0 1" for n in ("vb", "vcas", "vc", "vcm")],
+             "Vg sig vcm dc 0 ac 0"]
     for name, (k, signal) in cells.items():
         inp, inn = ("vcm", "sig") if signal == "n" else ("sig", "vcm")
-        monitor = " xm_rep" if name == "gm_rep" else ""     # the replica's drain port, left open here
-        lines += [f"X{name} {inp} {inn} o_{name} vc vb vc vcas vdd 0{monitor} {name}_lb", f"Vo_{name} o_{name} vcm dc 0 ac 0"]
+        lines += [f"X{name} {inp} {inn} o_{name} vc vb vc vcas pd vdd 0 {name}",
+                  f"Vo_{name} o_{name} vcm dc 0 ac 0"]
     ng = spice.Ngspice()
     ng.load("\n".join(lines + [".end"]))
+    clock("side-by-side circuit loaded")
 
-    def ac_with(sources):
+    def ac_with(drive):
         for name in cells:
-            for side in "ab":
-                ng.cmd(f"alter @v.x{name}.vtb{side}[acmag]={int(sources == 'tv')}")
-                ng.cmd(f"alter @i.x{name}.itb{side}[acmag]={int(sources == 'ti')}")
-            ng.cmd(f"alter @vo_{name}[acmag]={int(sources == 'out')}")
-        ng.cmd(f"alter @vg[acmag]={int(sources == 'in')}")
+            ng.cmd(f"alter @vo_{name}[acmag]={int(drive == 'out')}")
+        ng.cmd(f"alter @vg[acmag]={int(drive == 'in')}")
         ng.cmd("ac dec 20 1 1meg")
-        return ng
+        return {name: ng.vec(f"vo_{name}#branch") for name in cells}
 
-    def branch(name):
-        wanted = [v for v in ng.vectors() if v.lower() == f"{name}#branch".lower()]
-        if len(wanted) != 1:
-            raise SystemExit(f"no branch current {name}")
-        return ng.vec(wanted[0])
-
-    worst, per_cell, gm_rout, gm2, lag, gmr_cell = {}, {}, [], {}, [], {}
+    gm_rout, gmr_cell, gm2, lag = [], {}, {}, []
     for n in SCALES:
         ng.cmd(f"alter iref dc={n}e-9")
-        runs = {}
-        for kind in ("tv", "ti", "in", "out"):
-            ac_with(kind)
-            f = ng.vec("frequency").real
-            runs[kind] = {name: {side: (ng.vec(f"v(x{name}.y{side})"), branch(f"v.x{name}.vtb{side}"))
-                                 for side in "ab"} | {"io": branch(f"vo_{name}")} for name in cells}
+        io_in, io_out = ac_with("in"), ac_with("out")
+        f = ng.vec("frequency").real
         one = np.argmin(abs(f - 1.0))
         at30 = np.argmin(abs(np.log(f / 30.0)))
+        centre = np.argmin(abs(np.log(f / (15.0 * n))))
         for name, (k, signal) in cells.items():
-            for side in "ab":
-                (a, b), (c, d) = runs["tv"][name][side], runs["ti"][name][side]
-                _, pm = measure.phase_margin(f, measure.tian_loop_gain(a, b, c, d))
-                per_cell[name] = min(per_cell.get(name, 180.0), pm)
-                worst[n] = min(worst.get(n, 180.0), pm)
-            gm = runs["in"][name]["io"] * (-1 if signal == "n" else 1)
+            gm = io_in[name] * (-1 if signal == "n" else 1)
             # The node loss that Rout brings is its conductance, Re(Y_out), at the scale's centre 15 n Hz;
             # the loop's roll-off makes the rest of Y_out a capacitance, which the trim absorbs.
-            centre = np.argmin(abs(np.log(f / (15.0 * n))))
-            loss = abs(runs["out"][name]["io"][centre].real)
-            gm_rout.append(abs(gm[centre]) / loss)
+            gm_rout.append(abs(gm[centre]) / abs(io_out[name][centre].real))
             gmr_cell[name] = min(gmr_cell.get(name, np.inf), gm_rout[-1])
             if n == 2:
                 gm2[name] = abs(gm[one])
                 if name.startswith(("gm_a", "gm_d")):
                     lag.append(-np.degrees(np.angle(gm[at30] / gm[one])))
-        say(f"pm{n}_deg", worst[n])
-    say("pm_deg", min(worst.values()))
-    for name, pm in per_cell.items():
-        say(f"pm_{name.removeprefix('gm_')}_deg", pm)
+        clock(f"side by side at {n} nA (2 .ac)")
     say("gm_rout", min(gm_rout))
     for name, value in gmr_cell.items():
         say(f"gmr_{name.removeprefix('gm_')}", value)
-    say("gm_err_pct", max(abs(gm2[name] / (k * gm2["gm_rep"]) - 1) * 100 for name, (k, _) in cells.items()))
+    errors = {name: (gm2[name] / (k * gm_u) - 1) * 100 for name, (k, _) in cells.items()}
+    for name, err in errors.items():
+        say(f"gmerr_{name.removeprefix('gm_')}_pct", err)
+    say("gm_err_pct", max(abs(e) for e in errors.values()))
     say("lag_deg", max(lag))
-    # R4: saturation margins at 2 nA
     ng.cmd("alter iref dc=2e-9")
     ng.cmd("op")
-    v = lambda node: float(ng.vec(f"v({node})").real[0])
-    margins = {"m2_vsd_mv": [], "m3_vsd_mv": [], "m6_vds_mv": [], "m7_vds_mv": []}
-    for name in cells:
-        for side in "ab":
-            # the replica's side-a drain is its port xa, on the node xm_rep here
-            x = v("xm_rep") if (name, side) == ("gm_rep", "a") else v(f"x{name}.x{side}")
-            w, y = v(f"x{name}.w{side}"), v(f"x{name}.y{side}")
-            margins["m2_vsd_mv"].append(x - w)
-            margins["m3_vsd_mv"].append(w - y)
-            margins["m6_vds_mv"].append(v(f"x{name}.p{side}"))
-            margins["m7_vds_mv"].append(v(f"x{name}.k{side}"))
-    for key, values in margins.items():
-        say(key, 1e3 * min(values))
-    note("loops broken at M4's gate in copies of the cells; outputs held at VCM; bias nodes AC-grounded by 1 F")
+    vtune = op_value(ng, "v(vdd)") - op_value(ng, "v(vtmon)")
+    clock("side-by-side op at 2 nA")
+    note(f"V_TUNE at 2 nA: chip {vtune_chip * 1e3:.4f} mV, side-by-side copies {vtune * 1e3:.4f} mV")
+
+
+def main():
+    start = time.time()
+    last = [start]
+
+    def clock(what):
+        now = time.time()
+        note(f"{what}: {now - last[0]:.1f} s (total {now - start:.1f} s)")
+        last[0] = now
+
+    corner = Corner()
+    cells = table()
+    netlist = open(corner.netlist).read()
+    code, gm_u, vtune = in_place(corner, netlist, cells, clock)
+    side_by_side(corner, netlist, cells, code, gm_u, vtune, clock)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,13 @@
 built by `make cosim`) drives SEL through the kit's buf_2, as its synthesised netlist would.
 
 One process, two circuits, no mismatch sample drawn:
-1. The chip with SEL held at 0 by the bench through 1 kOhm: what the sequencer gives with TEST low, and all
-   that its logic does then. The trim code is found at 27 C and 1.8 V by .ac, the corner restored, and a
-   transient runs from every node at 0 V:
-     0 - 1 ms      supply ramp; PD high until 2 ms
-     120 ms        a 4 ms, 100 mV differential pulse. wavelet_corr: the normalised correlation of OUT's
-                   response (to 250 ms) with scaled H's response to the same pulse (main_typical).
+1. The chip with SEL held at 0 by the bench through 1 kOhm: what the sequencer gives with TEST low (its
+   reset and TEST-low output, which it holds without a clock), so the rows main_typical and main_corners
+   are read with SEL from a bench source, not from the running sequencer. The trim code is found at 27 C
+   and 1.8 V by .ac, the corner restored, and a transient runs from the chip's operating point (powered,
+   PD low: the power-up itself is the startup bench's):
+     20 ms         a 4 ms, 100 mV differential pulse. wavelet_corr: the normalised correlation of OUT's
+                   response (to 150 ms) with scaled H's response to the same pulse (main_typical).
                    gain_err_db: |gain at 30 Hz - |H(30 Hz)|| in dB, the gain from the Fourier integrals of
                    the pulse and of OUT's response (main_corners).
 2. The chip with its sequencer (d_cosim can start Icarus once a process, and only in the analysis that
@@ -31,7 +32,7 @@ import numpy as np
 from chola import measure
 from chola.bench import REPLICA_X, ROOT, Chip, Corner, deck, say, sources
 
-T_IMP, W_IMP, T_IMP_END = 0.120, 0.004, 0.250
+T_IMP, W_IMP, T_IMP_END = 0.020, 0.004, 0.150
 T_TEST, T_STEP, T_END = 0.005, 0.045, 0.075
 AMP = 0.1          # V differential: the pulse's height
 
@@ -77,18 +78,18 @@ def main():
     corner = Corner()
     v = "{vdd}"
     pulse = f"dc 0 ac 0.5 pwl(0 0 {t(T_IMP)} 0 {t(T_IMP + 1e-5)} {AMP / 2:g} {t(T_IMP + W_IMP)} {AMP / 2:g} {t(T_IMP + W_IMP + 1e-5)} 0)"
-    first = sources(sensor=pulse, supply=f"dc {v} pwl(0 0 1m {v})", pd=f"dc 0 pwl(0 0 1m {v} 2m {v} 2.01m 0)")
-    # Gear integration, as in the startup bench: 34% fewer time points in a 30 ms power-up at tt.
+    first = sources(sensor=pulse)
+    # Gear integration, as in the startup bench.
     chip = Chip(corner, "chip: CHOLA, SEL held low", [".option method=gear"] + first)
     code, _ = chip.trim()
     chip.restore()
     chip.ng.cmd("save v(out) v(inp) v(inn)")
-    chip.ng.cmd(f"tran 0.05m {T_IMP_END:g} 0 0.2m uic")
+    chip.ng.cmd(f"tran 0.05m {T_IMP_END:g} 0 0.2m")
     time = chip.ng.vec("time").real
     out = chip.ng.vec("v(out)").real
     vin = chip.ng.vec("v(inp)").real - chip.ng.vec("v(inn)").real
     say("trim_code", code)
-    w = time >= T_IMP - 0.02
+    w = time >= T_IMP - 0.015
     ref = measure.impulse_ref(time[w], T_IMP, W_IMP, AMP * W_IMP)
     say("wavelet_corr", measure.wavelet_corr(time[w], out[w], ref, T_IMP))
     np.savetxt(corner.folder / "impulse.csv", np.column_stack([time[w], vin[w], out[w], ref]),

@@ -4,9 +4,12 @@
 *          sink nodes k and the mirror nodes pa sit ~0.13 to 0.22 V above VSS at every corner and scale.
 *   vcm  : VDD - V_SG of a 0.42 um pfet (60 x 20 um in series) fed with I_REF/2, so the cells' input pairs
 *          see V_ov ~0.3 V at 2 nA on every corner, growing as sqrt(I_REF) (R8). MIM to VDD keeps it quiet.
-*   pd high: I_REF is diverted to VSS (pin < 1 mV, never floats, R6); vb and vcas go to 0; the vcm stack is
-*          cut from VDD and vcm is parked at VSS: on release the stack, fully on, charges it from below
-*          (within 1% ~13 ms after release at tt with 20 pF of gates); from VDD the 1 nA leg would need ~36 ms.
+*   pd high: I_REF is diverted to VSS (pin < 1 mV, never floats, R6); vb and vcas go to 0, and the self-cascode
+*          stack's top node m to VSS; vcm is parked at VSS and the vcm stack is cut from it at its foot (nfet
+*          switch on pdb), so the stack, its gates at 0 V, is fully on and holds every inner node at VDD with no
+*          current. On release the stack charges vcm from below (from VDD the 1 nA leg would need ~36 ms).
+*          The first circuit cut the stack at its top instead: its inner nodes then floated between off devices
+*          and swung to -5.7 V at the release (review of the first circuit, R15).
 * Supply current at 2 nA, tt: u (vcas mirror) + u (vcas stack) + I_REF/2 (vcm) = 1.4 nA.
 .subckt biasgen iref pd vb vcas vcm vdd vss
 * ---- IREF diode: vb = iref
@@ -52,14 +55,15 @@ XMA21 ma21 vcas ma22 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 XMA22 ma22 vcas ma23 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMA23 ma23 vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPDc vcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pd: vcas to 0
+XMPDs m pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pd: the stack's top node to 0, so no inner node floats between the off devices
 * ---- vcm: 0.42 um pfet diode stack fed with I_REF/2
 XNC0 vcm vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; five units: I_REF/2 = 1 nA at 2 nA
 XNC1 vcm vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC2 vcm vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC3 vcm vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC4 vcm vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSW ctop pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pd: cuts the stack from VDD; on, it drops ~10 uV at 1 nA
-XPC0 c1 vcm ctop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 60 x 0.42/20 in series (1200 um): V_SG = |V_T| + 0.3 V at 1 nA (tt 1.19 V, ss_cold 1.22 V, ff_hot 1.13 V); same width as the input pairs (R10)
+xipd pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1 ; pdb for the foot switch
+XPC0 c1 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 60 x 0.42/20 in series (1200 um): V_SG = |V_T| + 0.3 V at 1 nA (tt 1.19 V, ss_cold 1.22 V, ff_hot 1.13 V); same width as the input pairs (R10)
 XPC1 c2 vcm c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC2 c3 vcm c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC3 c4 vcm c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,7 +122,8 @@ XPC55 c56 vcm c55 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd
 XPC56 c57 vcm c56 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC57 c58 vcm c57 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC58 c59 vcm c58 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPC59 vcm vcm c59 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC59 cb vcm c59 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSW cb pdb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; foot switch inside the diode loop: open in pd; on, V_GS ~1.2 V at vcm ~0.6 V (1.0 V at ss_cold), so it drops ~uV at 1 nA
 XMPDm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pd: parks vcm at VSS
 XCcm vcm vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 ; 10 pF, bottom plate on VDD: with the ~20 pF of input gates (also to VDD) vcm follows VDD ripple, and the ~150 MOhm diode's noise (estimate: 23 uV rms over 3-300 Hz even unfiltered) is cut at ~35 Hz
 .ends biasgen

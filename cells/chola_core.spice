@@ -6,7 +6,7 @@
 Xbias IREF PD vb vcas VCM VDD VSS biasgen
 Xservo VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD vb vcas vc vtmon VDD VSS servo
 * vdc (M3's gate) is V_C: M3 is sized so M2 keeps ~140 mV of V_SD at every V_TUNE (docs/review.md, R4)
-Xfilt INP INN y VCM vc vb vc vcas VDD VSS filter
+Xfilt INP INN y VCM vc vb vc vcas PD VDD VSS filter
 Xobuf y ybuf vb PD VDD VSS outbuf
 Xvtbuf vtmon vtb vb TEST VDD VSS vtbuf
 Xmux ybuf vtb SEL OUT VDD VSS testmux

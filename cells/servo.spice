@@ -12,7 +12,10 @@
 * LSB = u/8 x 5/9 (2.3% of I_T at code 11); range 0.74 to 1.46 of it. The range is set by the ac bench's 20
 * mismatch samples: with 6u + code x u/8 (range +-24%) a sample at ss_cold needed 32% above mid and ran out
 * at code 31 (docs/failures.md, 20); the centre sits low because ss needs +9% and ff -6%.
-* pd high: vc is parked at VDD (every M2 off); the OTA's tail (a copy of the summing diode) dies with vb.
+* pd high: vc is parked at VDD (every M2 off); the OTA's tail (a copy of the summing diode) dies with vb; the
+* replica's booster outputs are parked at VSS inside gm_rep, so no current reaches the diode strings, which
+* then sit at VSS through their own channels; the OTA's tail node is held at VDD and its mirror's output
+* source at VSS. Every node has a level in pd (the review of the first circuit found sd and rep floating).
 * vtune_mon is the replica's own input-pair drain (gm_rep's port xa): V_TUNE = VDD - V(vtune_mon); the test
 * buffer's gate is its only load.
 * servo_core splits vc into the OTA output (vco) and the replica's gate (vcr), so that a bench can break the
@@ -24,35 +27,34 @@ xcore vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vc vtune_mon vdd v
 
 .subckt servo_core vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vco vcr vtune_mon vdd vss
 * ---- replica: one gm_u at V_REF; vdc tied to vc as in the filter
-xrep vrefp vrefn rep vcr vb vcr vcas vdd vss vtune_mon gm_rep
+xrep vrefp vrefn rep vcr vb vcr vcas pd vdd vss vtune_mon gm_rep
 * ---- matched nfet diode loads (two strings of 1/20 x 4 each: 80 um2 a string; V_GS ~0.44 V at tt keeps the
 *      replica's output cascode M5b saturated at ff_hot and its M4b/M3b in range at ss_cold)
 XNDR0_0 rep rep NDR0_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode load of I_rep, string 1 of 2
 XNDR0_1 NDR0_1 rep NDR0_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDR0_2 NDR0_2 rep NDR0_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDR0_3 NDR0_3 rep sd vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDR0_3 NDR0_3 rep vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDR1_0 rep rep NDR1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDR1_1 NDR1_1 rep NDR1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDR1_2 NDR1_2 rep NDR1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDR1_3 NDR1_3 rep sd vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDR1_3 NDR1_3 rep vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDT0_0 itn itn NDT0_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode load of I_T, string 1 of 2
 XNDT0_1 NDT0_1 itn NDT0_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDT0_2 NDT0_2 itn NDT0_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDT0_3 NDT0_3 itn sd vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDT0_3 NDT0_3 itn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDT1_0 itn itn NDT1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDT1_1 NDT1_1 itn NDT1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDT1_2 NDT1_2 itn NDT1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDT1_3 NDT1_3 itn sd vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDT1_3 NDT1_3 itn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- 1:2 copies into matched pfet diodes at VDD (one string each, 300 pA at 2 nA)
 XMNR_0 pr rep MNR_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies half of I_rep into pr
 XMNR_1 MNR_1 rep MNR_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR_2 MNR_2 rep MNR_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNR_3 MNR_3 rep sd vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR_3 MNR_3 rep vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT_0 pt itn MNT_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies half of I_T into pt
 XMNT_1 MNT_1 itn MNT_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT_2 MNT_2 itn MNT_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNT_3 MNT_3 itn sd vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSDN sd pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; common foot of the six strings, open in pd: else the floating y of the replica lets M4b pass ~0.5 nA through rep into its diode; on, ~1 kOhm, <2 uV
+XMNT_3 MNT_3 itn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDR_0 vdd pr PDR_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet diode 1/80: V_SG 0.72-0.91 V, ~0.17 V above the OTA inputs', so the OTA tail stays saturated
 XPDR_1 PDR_1 pr PDR_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDR_2 PDR_2 pr PDR_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,6 +82,8 @@ XLB gb ga vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.
 XCC vco vdd sky130_fd_pr__cap_mim_m3_1 w=54.622 l=54.622 ; 6 pF to VDD: the loop's dominant pole (with the cells' M2/M3 gates, ~6 pF more); bottom plate on VDD
 * ---- power-down
 xipd pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
+XPCS cs pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pd: holds the OTA's tail node at VDD (else it floats between the off tail and the input pair); L=4: off leakage far below the tail's 0.6 nA
+XPGB gb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pd: holds the mirror's output source at VSS (else between two off nfets); L=4: fA off
 XPARK vco pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pd: parks vc at VDD; L=4 keeps its off leakage far below the OTA's current
 * ---- trim: legs at vb (u = I_REF/10 per 2/20 unit), steered between sum and dump
 XLF0 lf vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fixed part: 4u (4 units in parallel)

@@ -420,3 +420,54 @@ class TestGainAt(unittest.TestCase):
             m.gain_at(t, np.full(t.size, 0.6), vout, 30.0, 0.05, 0.29)   # no input
         with self.assertRaises(ValueError):
             m.gain_at(t, vin, vout, 30.0, 0.05, 0.5)            # window past the data
+
+
+class TestPhaseAndPole(unittest.TestCase):
+    f = np.logspace(0, 3, 301)
+
+    def test_phase_err_known_shift(self):
+        h = m.scaled_h(self.f) * np.exp(-1j * np.radians(10.0))
+        self.assertAlmostEqual(m.phase_err_deg(self.f, h, 30.0), -10.0, places=6)
+        h = m.scaled_h(self.f) * np.exp(1j * np.radians(25.0))
+        self.assertAlmostEqual(m.phase_err_deg(self.f, h, 60.0), 25.0, places=6)
+
+    def test_phase_err_single_pole(self):
+        h = m.scaled_h(self.f) / (1 + 1j * self.f / 300.0)
+        self.assertAlmostEqual(m.phase_err_deg(self.f, h, 30.0), -np.degrees(np.arctan(0.1)), places=3)
+
+    def test_lag_and_pole(self):
+        b = np.exp(1j * self.f / 50.0)                  # any phase; a lags it by a 275 Hz pole
+        a = b / (1 + 1j * self.f / 275.0)
+        lag = m.lag_deg(self.f, a, b, 30.0)
+        self.assertAlmostEqual(lag, np.degrees(np.arctan(30.0 / 275.0)), places=3)
+        self.assertAlmostEqual(m.pole_hz(30.0, lag), 275.0, delta=0.5)
+        self.assertLess(m.lag_deg(self.f, b, a, 30.0), 0)   # swapped: a lead
+
+    def test_raises(self):
+        h = m.scaled_h(self.f)
+        with self.assertRaises(ValueError):
+            m.phase_err_deg(self.f, h, 2000.0)
+        with self.assertRaises(ValueError):
+            m.phase_err_deg(self.f, h[:-1], 30.0)
+        with self.assertRaises(ValueError):
+            m.lag_deg(self.f, h, np.zeros_like(h), 30.0)
+        for lag in (0.0, -5.0, 95.0, float("nan")):
+            with self.assertRaises(ValueError):
+                m.pole_hz(30.0, lag)
+
+
+class TestNodeAdmittance(unittest.TestCase):
+    def test_two_nodes(self):
+        w = 2 * np.pi * 30.0
+        c1, c2, g12, g21 = 20e-12, 22e-12, 3e-9, -5e-9
+        y = np.array([[1j * w * c1, -g12], [-g21, 1j * w * c2]])
+        got = m.node_admittance(np.linalg.inv(y))
+        self.assertAlmostEqual(got[0, 0].imag / w / c1, 1.0, places=9)
+        self.assertAlmostEqual(got[1, 1].imag / w / c2, 1.0, places=9)
+        self.assertAlmostEqual(-got[0, 1].real / g12, 1.0, places=9)
+        self.assertAlmostEqual(-got[1, 0].real / g21, 1.0, places=9)
+
+    def test_raises(self):
+        for z in (np.ones(3), np.ones((2, 3)), np.array([[1.0, np.nan], [0, 1]]), np.ones((2, 2))):
+            with self.assertRaises(ValueError):
+                m.node_admittance(z)

@@ -44,7 +44,7 @@ def main():
 
     c = read(chip_dir / "impulse.csv", ("t_s", "out_v", "ref_v"))
     t, v, ref = c["t_s"], c["out_v"], c["ref_v"]
-    pre = t < t[0] + 0.015                                   # the bench's window starts 20 ms before the pulse
+    pre = t < t[0] + 0.015                                   # the bench's window starts 15 ms before the pulse (benches/chip.py)
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     ax.plot(1e3 * t, 1e3 * (v - v[pre].mean()), label="V(OUT), whole chip with its logic, tt")
     ax.plot(1e3 * t, 1e3 * (ref - ref[pre].mean()), "--", label="scaled H(s), same pulse")

@@ -12,6 +12,7 @@ sequencer itself through d_cosim.
 """
 
 import atexit
+import re
 import os
 import sys
 from pathlib import Path
@@ -23,6 +24,7 @@ from chola import measure, spice
 ROOT = Path(__file__).resolve().parents[2]
 TRIM_TEMP, TRIM_VDD, TARGET_HZ = 27.0, 1.8, 30.0
 BITS = 5
+TAPPED = {"y": "xchip.y", "x2": "xchip.xfilt.x2", "x4": "xchip.xfilt.x4"}   # y = 0.944 x2 + 0.245 x4 in the ideal ladder
 REPLICA_X = "xchip.vtmon"   # the replica's input-pair drain (gm_rep port xa, the test monitor): V_TUNE = V(VDD) - V(REPLICA_X)
 
 
@@ -43,8 +45,9 @@ class Corner:
 
 
 def sources(iref="dc 2e-9", sensor="dc 0 ac 0.5", test="0", sel="0", pd="0", supply="{vdd}",
-            vrefp="0.1", vrefn="-0.1"):
-    """The bench around chola_core, as deck lines. Each argument is a source's value (sensor: the INP half)."""
+            vrefp="0.1", vrefn="-0.1", trim="0"):
+    """The bench around chola_core, as deck lines. Each argument is a source's value (sensor: the INP half;
+    trim: each TRIM bit's, which set_code alters)."""
     return [
         f"Vsup vsup 0 {supply}", "Rsup vsup VDD 1",
         f"Iref 0 IREF {iref}", "Rshunt IREF 0 1T",
@@ -55,7 +58,7 @@ def sources(iref="dc 2e-9", sensor="dc 0 ac 0.5", test="0", sel="0", pd="0", sup
         f"Vpd pd_s 0 {pd}", "Rpd pd_s PD 1k",
         f"Vtest test_s 0 {test}", "Rtest test_s TEST 1k",
         f"Vsel sel_s 0 {sel}", "Rsel sel_s SEL 1k",
-        *[f"Vtrim{b} trim{b}_s 0 0" for b in range(BITS)],
+        *[f"Vtrim{b} trim{b}_s 0 {trim}" for b in range(BITS)],
         *[f"Rtrim{b} trim{b}_s TRIM{b} 1k" for b in range(BITS)],
         "Cload OUT 0 10p", "Rload OUT 0 1G",
         "Xchip VDD 0 INP INN VCM OUT IREF VREFP VREFN PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST SEL chola_core",
@@ -66,7 +69,9 @@ def deck(corner, title, lines, parents=("filter", "chola_core"), klu=True):
     """Deck text: the run's header and cells, the parents above the listed cells, and the bench lines.
     KLU solves the ~1600-device operating point in half the time of the default solver; it breaks .noise,
     so a noise bench asks for the default (klu=False)."""
-    head = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"'] + [".option klu"] * klu
+    # keepopinfo: every .ac also leaves its operating point as a plot (Chip.ac reads V_TUNE and VCM from it).
+    head = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option keepopinfo"]
+    head += [".option klu"] * klu
     head += [f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in parents]
     return "\n".join(head + list(lines) + [".end"]) + "\n"
 
@@ -82,6 +87,11 @@ class Chip:
         self.ng.load(deck(corner, title, lines, parents, klu))
         self.code = None
         self.vhigh = corner.vdd
+        self.responses = {}         # code: (f, h) of each .ac the trim search ran, at 27 C and 1.8 V
+        self.nodes = {}             # code: the output node y and the tapped states x2, x4 of those runs
+        self.last_nodes = None      # the same, of the last .ac
+        self.ops = {}               # code: V_TUNE (mV) and VCM (V) at the operating point of those runs
+        self.last_op = None         # the same, of the last .ac
 
     def at(self, temp, vdd):
         """Move the run to a temperature and supply (logic highs follow the supply)."""
@@ -98,12 +108,25 @@ class Chip:
         for bit in range(BITS):
             self.ng.cmd(f"alter vtrim{bit} dc={self.vhigh if code >> bit & 1 else 0:g}")
 
-    def ac(self, start=3.0, stop=300.0, per_decade=100):
+    def ac(self, start=1.0, stop=1000.0, per_decade=100):
         """(f, h): V(OUT) / V(INP - INN) from an .ac at the present conditions."""
         self.ng.cmd(f"ac dec {per_decade} {start:g} {stop:g}")
         f = self.ng.vec("frequency").real
         h = self.ng.vec("v(out)") / (self.ng.vec("v(inp)") - self.ng.vec("v(inn)"))
+        self.last_nodes = {name: self.ng.vec(f"v({node})") for name, node in TAPPED.items()}
+        self.last_op = self.ac_op()
         return f, h
+
+    def ac_op(self):
+        """V_TUNE (mV) and VCM (V) at the operating point of the last .ac (its 'AC Operating Point' plot)."""
+        names = [re.match(r"\s*(?:Current\s+)?(op(\d+))\s", line) for line in self.ng.cmd("setplot")
+                 if "AC Operating Point" in line]
+        names = [m for m in names if m]
+        if not names:
+            raise SystemExit("the .ac left no operating-point plot (keepopinfo)")
+        plot = max(names, key=lambda m: int(m[2]))[1]
+        value = lambda node: float(self.ng.vec(f"{plot}.v({node})").real[0])
+        return {"vtune_mv": 1e3 * (value("vdd") - value(REPLICA_X)), "vcm_v": value("vcm")}
 
     def fc(self):
         f, h = self.ac()
@@ -118,7 +141,10 @@ class Chip:
         def fc_at(code):
             if code not in seen:
                 self.set_code(code)
-                seen[code] = self.fc()
+                self.responses[code] = self.ac()
+                self.nodes[code] = self.last_nodes
+                self.ops[code] = self.last_op
+                seen[code] = measure.fc_hz(*self.responses[code])
             return seen[code]
 
         code = 0
@@ -133,6 +159,11 @@ class Chip:
     def restore(self):
         """Back to the corner's temperature and supply, the code held."""
         self.at(self.corner.temp, self.corner.vdd)
+
+    def at_trim_conditions(self):
+        """True where the corner's temperature and supply are the trim's (27 C, 1.8 V): there the trim
+        search's .ac at the code found is already the response at the corner."""
+        return (self.corner.temp, self.corner.vdd) == (TRIM_TEMP, TRIM_VDD)
 
     def op(self, *names):
         """Operating-point voltages of the named nodes."""

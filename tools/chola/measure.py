@@ -128,6 +128,48 @@ def gain_err_db(f, h, f0=30.0):
     return abs(_interp_log(f, db, f0, "gain_err_db") - float(_db(scaled_h(f0))))
 
 
+def phase_err_deg(f, h, f0):
+    """Phase of h / scaled_h at f0 in degrees (negative: h lags the reference), the phase difference
+    unwrapped along f and interpolated on log f."""
+    f = _axis("f", f, 2, positive=True)
+    h = _response("h", h, f.size)
+    diff = np.degrees(np.unwrap(np.angle(h / scaled_h(f))))
+    return _interp_log(f, diff, f0, "phase_err_deg")
+
+
+def lag_deg(f, a, b, f0):
+    """Phase lag of a behind b at f0 in degrees (positive where a lags), the phase of a / b unwrapped
+    along f and interpolated on log f."""
+    f = _axis("f", f, 2, positive=True)
+    a = _response("a", a, f.size)
+    b = _response("b", b, f.size)
+    return -_interp_log(f, np.degrees(np.unwrap(np.angle(a / b))), f0, "lag_deg")
+
+
+def pole_hz(f0, lag):
+    """The frequency of the single real pole that lags by `lag` degrees at f0: f0 / tan(lag)."""
+    if not (np.isfinite(f0) and f0 > 0):
+        raise ValueError(f"pole_hz: f0 must be > 0, got {f0!r}")
+    if not (np.isfinite(lag) and 0 < lag < 90):
+        raise ValueError(f"pole_hz: a single pole lags by 0 to 90 degrees, got {lag!r}")
+    return float(f0 / np.tan(np.radians(lag)))
+
+
+def node_admittance(z):
+    """Y = Z^-1 of the state nodes from Z, whose column i holds every node's voltage for a unit current
+    into node i (one .ac run a column). Its diagonal's imaginary part over w is each node's total
+    capacitance; -Re of an off-diagonal entry is the transconductance from that column's node into that
+    row's node."""
+    z = np.asarray(z, dtype=complex)
+    if z.ndim != 2 or z.shape[0] != z.shape[1] or z.shape[0] < 1:
+        raise ValueError(f"node_admittance: need a square matrix, got shape {z.shape}")
+    if not np.all(np.isfinite(z)):
+        raise ValueError("node_admittance: holds nan or inf")
+    if np.linalg.cond(z) > 1e12:
+        raise ValueError("node_admittance: the matrix is singular")
+    return np.linalg.inv(z)
+
+
 # ---- transient -----------------------------------------------------------------------------------
 def harmonics(t, v, f0, periods, count=10, samples_per_period=512):
     """Complex amplitudes (peak) of harmonics 1..count of the last `periods` whole periods of v(t).

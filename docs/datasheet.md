@@ -66,6 +66,12 @@ each process. Limits are the specification's (signoff/chola.limits.toml).
 | test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | not measured (time-out) | 0.9 to 1.1 (own row) |
 
 
+## Deviation from the specification's circuit
+
+The specification names a five-transistor OTA in the servo; the servo's OTA has seven: its nfet mirror is
+cascoded (cells/servo.spice). With the plain mirror, vc moving 0.7 to 1.3 V over the corners moved the OTA's
+offset by 2.6 mV per volt of vc, about 7% of gm per volt (docs/failures.md 7); cascoded, under 1 mV/V.
+
 ## Trim
 
 The servo's reference current is I_T = I_REF x 5 (32 + code) / 720: 0.74 to 1.46 times its value at code 11,

@@ -139,5 +139,57 @@ Cause, as far as traced: a scratch copy of benches/blocks/servo_start.sp at ff, 
 and replica alone) takes 6763 time points in the first 250 us of the supply ramp, while every node is below
 threshold, and 2268 in the 250 us after the PD release. None of the nine nodes saved there (vc, vb, vcas, VCM,
 the summing node and the OTA's four) oscillates; which node forces the step is not yet known.
-Fix: open. The rows those runs measure (startup, iref_powerdown, main_corners, vtune_monitor) are listed in
-signoff/pending for ff_hot, and the time-outs stand at 60 min, twice what tt and ss_cold need.
+Fix, in part: the chip bench no longer powers up (it starts from its operating point; the power-up is the
+startup bench's), and ran in 96 s at ff_hot (hand run of benches/chip.py, 2026-12-23: main_corners 0.061 dB,
+vtune_monitor 0.983); the power-down nodes were given levels (22); vntol = 1e-5 (docs/tolerance.md). The startup
+bench's 330 ms transient still took 2412 s at ff_hot (hand run, vntol 1e-5; 4273 s with the default vntol),
+against 323 s at tt and 252 s at ss_cold; its first 0.8 to 5 ms alone ran past 10 minutes in scratch runs, so the
+steps are lost in the supply ramp and the first PD release, as the review found. Which node forces the step is
+still not traced. startup and iref_powerdown at ff_hot stay in signoff/pending; the bench's limit is 10 minutes.
+
+## Power-down and start-up (review of the first circuit, R15)
+
+**22. In power-down several nodes were held by nothing but off devices.**
+Seen: the review's scratch run at ff_hot: every cell's booster output at 1.25 to 1.94 V in PD, the servo's string
+foot sd at 1.11 V and its replica output at 1.52 V, the bias generator's vcm-stack inner nodes at -5.7 V and the
+servo's diode-string inner nodes at +7.7 V at the release.
+Cause: the cells' booster outputs sat between an off cascode and an off sink; the servo's strings hung from an
+open foot switch; the vcm stack was cut at its top, so its inner nodes floated between off devices; the output
+buffer's mirror source sat behind an open supply switch; the OTA's tail node and its mirror's output source sat
+between off devices.
+Fix: every cell has an nfet (0.42/4) parking its booster outputs at VSS in PD (a pd port from tools/gen_cells.py);
+the servo's strings go to VSS directly (the replica's parked boosters pass no current), its OTA tail node is held
+at VDD and the mirror's output source at VSS; the vcm stack is cut at its foot (an nfet on pdb), so in PD its
+gates at 0 V hold every inner node at VDD with no current; the self-cascode stack's top node goes to VSS; the
+output buffer's supply switch is gone (vb = 0 in PD stops it). Start-up at tt moved from 74.9 to 77.8 ms (hand run
+of benches/startup.py, 2026-12-23), at ss_cold from 82.8 to 59.2 ms.
+
+**23. At ff_hot OUT settles too late: 126 to 130 ms after the supply ramp.**
+Seen: the startup bench, run by hand at ff_hot (2026-12-23, the 2412 s and 4273 s runs of 21): V_TUNE within 1% at
+41 ms, OUT within 5 mV only at 126.4 ms (default vntol) and 129.7 ms (vntol 1e-5), against the 100 ms row; after
+a 100 ms power-down, 90.6 and 98.2 ms. OUT's final value differs by 0.8 to 2.3 mV between the two cases, so OUT
+is still creeping at the window's end.
+Cause: not traced; the slow node is on the filter's DC path (the states or the output buffer), not the servo.
+Fix: open (signoff/pending, startup at ff_hot).
+
+## Benches
+
+**24. servo_loop measured the servo's loop with the sensor's AC drive still on.**
+Seen: reading benches/servo_loop.py beside the new in-place cell_loop, where the same slip made one loop read 428
+deg. Cause: sources() gives the sensor ac 0.5, and Tian's two runs assume the break's sources are the only ones.
+Fix: the bench turns the sensor's AC off after the trim; servo_stability is re-quoted from the CI run.
+
+**25. Against the servo's own replica every cell's gm reads 0.4 to 0.8% high (row gm_ratio).**
+Seen: the in-place cell_loop (signoff sim cell_loop at tt and ss_cold, 2026-12-23): gm_err_pct 0.785% at tt and
+0.834% at ss_cold, worst gm_d; the earlier reference, a copy of gm_rep biased like the cells, read 0.167% at tt.
+Cause: not yet shown by a run. A likely one: the replica carries V_REF = 200 mV across its inputs, a large
+signal, while the cells work at small signal about VCM, so its current over V_REF need not be the small-signal gm
+of the same stack. Fix: open (the trim takes out the
+common part; the row is in signoff/pending).
+
+## Layout
+
+**26. The first floorplans of gm_in cost phase through long booster-output wires.**
+Seen: signoff run signoff/gm_in.toml, the gm row's lag 0.94 to 0.97 deg (schematic 0.74 to 0.78). Cause: the y
+nets ran ~190 um beside other tracks (57 fF); 20 fF on y costs 0.06 deg at 30 Hz. Fix: the lead capacitors and
+the y devices placed beside M3; y at 32 and 38 fF, lag 0.84 to 0.87 deg.
