@@ -40,9 +40,34 @@ SCALES = (1, 2, 4, 8)
 # 1 and 8 nA, and the other two cells on y at 8 nA, where every loop had its least margin side by side.
 IN_PLACE = {1: ("gm_c4", "gm_a1p"), 8: ("gm_c2", "gm_c4", "gm_load", "gm_a1p")}
 AC = "ac dec 20 1 1meg"          # 121 points; the booster loops cross between ~10 kHz and ~200 kHz
-SERVO = "xchip.xservo.xcore"
-IREP_DIODES = [f"@m.{SERVO}.xndr{i}_0.msky130_fd_pr__nfet_01v8[id]" for i in (0, 1)]
-IREP_CELL = [f"@m.{SERVO}.xrep.xm{d}b.msky130_fd_pr__nfet_01v8[id]" for d in (4, 5)]
+
+
+def subckt_lines(netlist, name):
+    """The words of each line of a subcircuit's body."""
+    return [line.split() for line in subckt(netlist, name).splitlines()[1:] if line.strip() and not line.startswith("*")]
+
+
+def replica(netlist):
+    """Where the servo's replica is in the run's netlist, schematic or extracted (flat, nets named xcore_...):
+    (the drain-current vectors of the rep node's diodes, of the replica's M4b and of its M5b, the prefix of
+    the replica's own nodes)."""
+    def fets(lines, prefix, d, g, s=None):
+        # an extraction may swap a device's drain and source: match either way (callers take |id|)
+        found = [f"@m.{prefix}{w[0].lower()}.m{w[5]}[id]" for w in lines
+                 if len(w) > 5 and "fet" in w[5] and w[2] == g
+                 and (d in (w[1], w[3])) and (s is None or {w[1], w[3]} == {d, s})]
+        if not found:
+            raise SystemExit(f"the servo's replica: no device with drain {d} and gate {g}")
+        return found
+    servo = subckt_lines(netlist, "servo")
+    if any(w[-1].lower() == "servo_core" for w in servo):
+        core = subckt_lines(netlist, "servo_core")
+        rep = subckt_lines(netlist, "gm_rep")
+        return (fets(core, "xchip.xservo.xcore.", "rep", "rep"), fets(rep, "xchip.xservo.xcore.xrep.", "xb", "yb", "out"),
+                fets(rep, "xchip.xservo.xcore.xrep.", "out", "vcas"), "xchip.xservo.xcore.xrep.")
+    return (fets(servo, "xchip.xservo.", "xcore_rep", "xcore_rep"),
+            fets(servo, "xchip.xservo.", "xcore_xrep_xb", "xcore_xrep_yb", "xcore_rep"),
+            fets(servo, "xchip.xservo.", "xcore_rep", "vcas"), "xchip.xservo.xcore_xrep_")
 
 
 def table():
@@ -150,14 +175,15 @@ def in_place(corner, netlist, cells, clock):
         say(f"pm_{name.removeprefix('gm_')}_deg", pm)
         say(f"fu_{name.removeprefix('gm_')}_hz", fu)
     note(f"{runs} .ac for the loops, {len(chip.responses)} for the trim")
-    paths = {name: f"xchip.xfilt.x{name}" for name in cells} | {"gm_rep": f"{SERVO}.xrep"}
+    diodes, m4b, m5b, rep_nodes = replica(netlist)
+    paths = {name: f"xchip.xfilt.x{name}." for name in cells} | {"gm_rep": rep_nodes}
 
     # gm_u, V_TUNE and the margins at 2 nA, breaks closed
     chip.ng.cmd("alter iref dc=2e-9")
     chip.ng.cmd("op")
     clock("op at 2 nA")
-    i_rep = sum(op_value(chip.ng, dev) for dev in IREP_DIODES)
-    i_cell = op_value(chip.ng, IREP_CELL[0]) - op_value(chip.ng, IREP_CELL[1])
+    i_rep = sum(abs(op_value(chip.ng, dev)) for dev in diodes)
+    i_cell = sum(abs(op_value(chip.ng, dev)) for dev in m4b) - sum(abs(op_value(chip.ng, dev)) for dev in m5b)
     # The servo balances the diode strings' channel current; the rep node's junctions leak the rest of what
     # the replica's output devices carry (0.12% at ff_hot, 70 C, in a hand run): a larger gap is a probe error.
     if not abs(i_cell / i_rep - 1) < 5e-3:
@@ -171,7 +197,7 @@ def in_place(corner, netlist, cells, clock):
     note(f"replica current from its diodes {i_rep * 1e12:.4f} pA, from M4b - M5b {i_cell * 1e12:.4f} pA; V_REF {v_ref * 1e3:.4f} mV")
     margins = {"m2_vsd_mv": [], "m3_vsd_mv": [], "m6_vds_mv": [], "m7_vds_mv": []}
     for name, path in paths.items():
-        v = lambda node: op_value(chip.ng, f"v({path}.{node})")
+        v = lambda node: op_value(chip.ng, f"v({path}{node})")
         for side in "ab":
             # the replica's side-a drain is its port xa, the chip's vtmon
             x = op_value(chip.ng, "v(xchip.vtmon)") if (name, side) == ("gm_rep", "a") else v(f"x{side}")
