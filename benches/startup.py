@@ -62,7 +62,7 @@ def power_up(chip, vdd, ramp, release, events=()):
 
 def run(chip, end):
     chip.ng.cmd(f"save v(vdd) v(out) v(iref) v({REPLICA_X})")
-    chip.ng.cmd(f"tran 0.05m {end:g} 0 0.1m uic")
+    chip.ng.cmd(f"tran 0.1m {end:g} 0 0.2m uic")         # steps of at most 0.2 ms: 500 a 100 ms window
     t = chip.ng.vec("time").real
     vtune = chip.ng.vec("v(vdd)").real - chip.ng.vec(f"v({REPLICA_X})").real
     return t, vtune, chip.ng.vec("v(out)").real, chip.ng.vec("v(iref)").real

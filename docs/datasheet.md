@@ -1,13 +1,13 @@
-# CHOLA datasheet (first cut: schematic)
+# CHOLA datasheet (schematic, with gm_in and the servo extracted)
 
 CHOLA is a nanowatt sixth-order gm-C band-pass for SKY130 (sky130A, 1.8 V devices), centred at 30 Hz, whose
 impulse response approximates the first derivative of a Gaussian (gaus1). It is built from fifteen VLPT triode
 transconductors ("An Ultra Low Power CMOS pA/V Transconductor and its Application to Wavelet Filters",
 SBCCI 2007, sections 2 and 3) in an orthonormal ladder, tuned by a master-slave V_TUNE servo with a 5-bit trim.
 
-Every figure on this page is from simulation of the schematic netlists in cells/ (junction areas and estimated
-wire loads, no layout) with ngspice and the kit's models, and names its run. Nothing has been drawn or measured
-on silicon.
+Every figure on this page is from simulation with ngspice and the kit's models, and names its run: gm_in and the
+servo as extracted from their layouts (layout/, Magic), every other block from its schematic netlist in cells/
+(junction areas and estimated wire loads). Nothing has been measured on silicon.
 
 ## Pins
 
@@ -31,40 +31,52 @@ state node carries 20 pF.
 
 ![magnitude response at tt](img/response_tt.png)
 
-|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: `signoff sim signoff/chola.toml ac
---corner tt` on the circuit of f3bb83f (response.csv of that run, drawn by tools/plots.py). fc 30.02 Hz, shape
+|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of 26fae5c (response.csv of that run, drawn by tools/plots.py). fc 30.02 Hz, shape
 error 0.30 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
 
 ![impulse response at tt](img/impulse_tt.png)
 
-The whole chip with its logic at tt, powered up from 0 V, answering a 4 ms, 100 mV differential pulse at
-120 ms, against scaled H(s)'s answer to the same pulse: chip bench in the CI run of f3bb83f (impulse.csv of that
-run). Normalised correlation 0.987 (row main_typical, at least 0.95).
+The whole chip at tt, from its operating point, SEL held low by the bench (the sequencer's TEST-low output),
+answering a 4 ms, 100 mV differential pulse at 20 ms, against scaled H(s)'s answer to the same pulse: chip bench in
+the CI run of 26fae5c (impulse.csv of that run). Normalised correlation 0.984 (row main_typical, at least 0.95).
 
 ## Characteristics
 
-From the CI run of f3bb83f on a clean clone (2026-12-23), schematic, trim found at 27 C and 1.8 V and held.
-Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V), ff_hot (ff, 70 C, 1.98 V); the fc row also at 0 and 70 C on
-each process. Limits are the specification's (signoff/chola.limits.toml).
+From the CI run of 26fae5c on a clean clone (2026-12-23), trim found at 27 C and 1.8 V and held. Corners: tt
+(27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high), ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row
+also at 0 and 70 C on each process. Limits are the specification's (signoff/chola.limits.toml) or, marked own,
+the project's review budgets.
 
 | quantity | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | trim code found | 11 | 15 | 7 | |
-| centre frequency, after trim (Hz) | 30.02 (29.49 at 0 C, 30.84 at 70 C) | 29.27 at 0 C, 30.63 at 70 C | 29.66 at 0 C, 31.08 at 70 C | 27.6 to 32.4 |
-| centre frequency, 20 mismatch samples each (Hz) | 29.71 to 30.36 (codes 6 to 15) | 28.90 to 29.75 (codes 10 to 20) | 30.47 to 31.70 (codes 2 to 11) | 27.6 to 32.4 |
-| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.30 | | | 1 (tt) |
-| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.09, 30.02, 60.46, 122.26 | | | each within 8% (tt) |
+| centre frequency at 0 C / 70 C (Hz) | 29.41 / 30.86 | 29.20 / 30.60 | 29.57 / 31.12 | 27.6 to 32.4 |
+| centre frequency, 20 mismatch samples (Hz) | 29.64 to 30.42 (codes 7 to 13) | 28.82 to 30.05 (codes 11 to 17) | 30.35 to 31.63 (codes 3 to 9) | 27.6 to 32.4 |
+| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.36 | | | 1 (tt) |
+| the same over the 20 mismatch samples (dB) | 0.29 to 1.96, median 0.68 | 0.33 to 2.47, median 0.99 | 0.44 to 1.72, median 0.91 | not a row: the shape row is judged at tt alone |
+| phase of OUT against scaled H at fc, mismatch samples (deg) | -11.1 to -3.8 | -13.6 to -5.8 | -6.1 to 1.7 | |
+| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.04, 29.96, 60.38, 122.17 | | | each within 8% (tt) |
 | V_TUNE over the four scales (mV) | 25.2 to 176.9 | | | 20 to 200 (tt) |
-| THD, 100 mV peak differential at fc (dB) | -53.3 | -45.4 | -52.9 | -40 (stretch -46) |
+| THD, 100 mV peak differential at fc (dB) | -52.96 | -45.23 | -52.88 | -40 (stretch -46) |
 | input-referred noise, 3 to 300 Hz (mV rms) | 0.62 | 0.54 | 0.69 | 2 |
-| supply power at 2 nA (nW) | 138 (filter 64.9 nA, servo 5.0, output buffer 5.4, bias 1.5) | | | 250 (tt; stretch 120) |
-| servo phase margin, worst of 1 to 8 nA (deg) | 67.4 | 71.8 | 66.1 | 45 |
-| cells' loop phase margin, worst of 1 to 8 nA (deg) | 51.7 | 52.6 | 49.1 | 45 |
-| start-up from 0 V to V_TUNE within 1% and OUT within 5 mV (ms) | 74.9 | 82.8 | not measured (time-out) | 100 |
-| whole chip: correlation of the pulse response with scaled H | 0.987 | 0.976 | not measured (time-out) | 0.95 (tt) |
-| whole chip: gain error at 30 Hz (dB) | 0.001 | 0.043 | not measured (time-out) | 1 |
-| test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | not measured (time-out) | 0.9 to 1.1 (own row) |
+| supply power at 2 nA (nW) | 137.8 | | | 250 (tt; stretch 120) |
+| servo phase margin, worst of 1 to 8 nA (deg) | 57.1 | 68.2 | 51.0 | 45 |
+| cells' loop phase margin in place, worst (deg) | 52.0 | 54.4 | 49.3 | 45 |
+| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 78.8 | 73.1 | 80.0 | 100 |
+| the same after 100 ms of power-down (ms) | 53.1 | 56.8 | 48.6 | 100 |
+| IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) |
+| whole chip: correlation of the pulse response with scaled H | 0.984 | | | 0.95 (tt) |
+| whole chip: gain error at 30 Hz (dB) | 0.002 | 0.039 | 0.084 | 1 |
+| test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | 0.983 | 0.9 to 1.1 (own) |
+| ladder cell's gm lag at 30 Hz (deg) | 0.61 | 0.53 | 0.67 | 1 (own) |
+| cells' gm against the servo's replica (%) | 0.62 | 0.67 | 1.22 | 0.5 (own, not met) |
+| least gm / Re(Y_out) | 386 | 18 | 349 | 1000 (own, not met) |
+| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 5.6 | 4.3 | 6.5 | 0.5 (own, not met) |
+| output node y's pole (Hz) | 271 | 274 | 283 | 600 (own, not met) |
 
+The output node's pole (about 9 fc) and the nodes' spread are the main known limits of the shape: OUT lags scaled
+H by 6.8 deg at fc at tt, and a mismatch sample can reach 2.5 dB of shape error at ss_cold. signoff/pending lists
+every open row.
 
 ## Deviation from the specification's circuit
 
@@ -80,5 +92,5 @@ The servo's reference current is I_T = I_REF x 5 (32 + code) / 720: 0.74 to 1.46
 
 ## Not yet done
 
-The real-number model, the sequencer's own bench, reset test and flow, the drawn transconductor and servo, and
-three of the four planted faults: signoff/pending lists them with the rows not met.
+The real-number model, the sequencer's own bench, reset test and flow, and two of the four planted faults (the
+model's and the logic's): signoff/pending lists them with the rows not met.

@@ -145,7 +145,10 @@ vtune_monitor 0.983); the power-down nodes were given levels (22); vntol = 1e-5 
 bench's 330 ms transient still took 2412 s at ff_hot (hand run, vntol 1e-5; 4273 s with the default vntol),
 against 323 s at tt and 252 s at ss_cold; its first 0.8 to 5 ms alone ran past 10 minutes in scratch runs, so the
 steps are lost in the supply ramp and the first PD release, as the review found. Which node forces the step is
-still not traced. startup and iref_powerdown at ff_hot stay in signoff/pending; the bench's limit is 10 minutes.
+still not traced. With gm_in and the servo simulated as extracted from their layouts, the same bench ran at
+ff_hot in 8.6 minutes in the CI run of 26fae5c (and past its 10 minutes in that of 2e8d763, on a more loaded
+machine); its steps were then widened to at most 0.2 ms (500 a 100 ms window) for margin. Why the extracted
+netlists step faster is not traced either.
 
 ## Power-down and start-up (review of the first circuit, R15)
 
@@ -170,7 +173,8 @@ Seen: the startup bench, run by hand at ff_hot (2026-12-23, the 2412 s and 4273 
 a 100 ms power-down, 90.6 and 98.2 ms. OUT's final value differs by 0.8 to 2.3 mV between the two cases, so OUT
 is still creeping at the window's end.
 Cause: not traced; the slow node is on the filter's DC path (the states or the output buffer), not the servo.
-Fix: open (signoff/pending, startup at ff_hot).
+With gm_in and the servo extracted (the CI run of 26fae5c) OUT settled at 80.0 ms at ff_hot (48.6 ms after the
+power-down), within the row; the schematic's late settling is not explained, and stays a note here.
 
 ## Benches
 
