@@ -6,18 +6,20 @@
 # Longer runs that CI does not run are targets of their own (README, "Records"):
 #   make slow-ramp   the start-up with a 10 ms supply ramp, once at tt
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
+#   make crossings   each block's shortest bench once at the crossings of the ranges (docs/crossings.md)
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
-.PHONY: all build cells check-cells test unit signoff chip clean slow-ramp tolerance
+.PHONY: all build cells check-cells test unit signoff chip clean slow-ramp tolerance crossings
 
 all: build chip
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 build: check-cells cosim layout
 

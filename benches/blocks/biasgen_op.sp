@@ -6,7 +6,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/biasgen.spice
 .param vdd=1.8
-.temp 27
+* no .temp: ngspice runs at 27 C by default, and under signoff at the corner's temperature
 .param iref=2n
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1                           ; supply through 1 Ohm

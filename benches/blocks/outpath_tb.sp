@@ -11,7 +11,7 @@
 * models, supply and temperature for a hand run at tt (signoff gives its corner's): ngspice -b outpath_tb.sp in this folder
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
+* no .temp: ngspice runs at 27 C by default, and under signoff at the corner's temperature
 
 .include ../../cells/outbuf.spice
 .include ../../cells/vtbuf.spice
