@@ -191,6 +191,12 @@ signal, while the cells work at small signal about VCM, so its current over V_RE
 of the same stack. Fix: open (the trim takes out the
 common part; the row is in signoff/pending).
 
+**27. biasgen_op.sp and outpath_tb.sp ran at 27 C whatever the corner.**
+Seen: signoff sim refused biasgen_op.sp at ss, 1.62 V, 0 C ("the deck ran at 27 C, not 0 C"), the first time it
+was run as a bench (make crossings). Cause: it carried a `.temp 27` for hand runs, after the corner's own, and
+outpath_tb.sp the same line. Fix: taken out of both; ngspice's default is 27 C, so a hand run is unchanged, and
+under signoff the corner's temperature holds.
+
 ## Layout
 
 **26. The first floorplans of gm_in cost phase through long booster-output wires.**

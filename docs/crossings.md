@@ -1,0 +1,157 @@
+# The crossings of the operating ranges
+
+The specification's three corners (signoff/chola.limits.toml) tie the passives to the transistors and the supply
+to the temperature: tt at 1.8 V and 27 C, ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
+res and cap low). The crossings untie them. `make crossings` runs each block's shortest bench once at four
+crossing corners, outside CI, and keeps each case's printout in build/crossings/ (mk/crossings.mk). This page
+records its one run.
+
+## The run
+
+- Command: `make crossings`, in a clean work tree at commit ab4a8ee, 2026-12-23. The circuit is that of ae5ecec (and
+  of 26fae5c, whose CI run the README quotes): ab4a8ee adds only the make target, the configurations of
+  signoff/records/ and takes the hand-run `.temp 27` out of two block decks (docs/failures.md 27).
+- 20 cases, two ngspice runs at a time (one core each), 12.6 minutes wall time on an 8-core machine.
+  Every case ran: no crash, no simulation error, no time-out. gm_in and the servo are simulated as extracted
+  from their layouts, as in CI; every other block is its schematic netlist. No mismatch sample was run
+  (`--samples 0`), and no circuit was changed.
+- Each case is `signoff sim signoff/records/crossings_BLOCK.toml BENCH --corner CORNER --samples 0 -j 1`. signoff
+  judges every row of the configuration at the corner named, in place of the row's own corners, and adds the
+  temperatures of a row's `at`: the ac bench therefore ran three times a corner, at the corner's temperature and
+  at 0 and 70 C (the fc row), each run trimming first at 27 C and 1.8 V. At ss_1v62_0c the 0 C run repeats the
+  corner's own.
+
+## The corners and how they are declared
+
+| corner | process | VDD | temp | res, cap | crossing |
+|---|---|---|---|---|---|
+| ss_1v62_0c | ss | 1.62 V | 0 C | typical | slow and cold, passives untied from the transistors |
+| ff_1v62_70c | ff | 1.62 V | 70 C | typical | fast and hot at the low supply |
+| ss_rc_low | ss | 1.8 V | 27 C | low | passives against the transistors |
+| ff_rc_high | ff | 1.8 V | 27 C | high | passives against the transistors |
+
+The issue names no supply or temperature for the two passives crossings; they are at the nominal 1.8 V and 27 C,
+and the fc row's `at` adds 0 and 70 C to them. The first two leave the passives typical: with them high, ss at
+1.62 V and 0 C would be ss_cold itself, which CI runs.
+
+signoff expresses all four: signoff/records/crossings_corners.toml declares them, and
+signoff/records/crossings_chola.toml, crossings_gm_in.toml and crossings_servo.toml each include it beside the
+configuration they extend (signoff/chola.toml, gm_in.toml, servo.toml); `signoff validate` reads the three as
+valid (the corners' file alone has no kind and is refused: it is only included). The locked signoff/chola.limits.toml is unchanged. CI runs signoff/*.toml, which does not reach
+signoff/records/. crossings_chola.toml also declares the decks of the bias generator and the output path as
+benches (biasgen_op, outpath), which no CI configuration runs.
+
+## The benches
+
+| block | bench | why this one | not run here |
+|---|---|---|---|
+| whole chip | ac (signoff/chola.toml) | the shortest bench that reads fc and the shape: trim, then one .ac; 100 to 130 s a run | nodes, scales, thd, noise, power, startup, servo_loop, cell_loop, chip: their rows are not judged at the crossings |
+| gm_in (drawn) | gm (signoff/gm_in.toml) | its only bench, 3 to 5 s | |
+| servo (drawn) | vtune (signoff/servo.toml) | its only bench, 12 to 15 s with the extraction | servo_op.sp and servo_start.sp (hand-run decks that set their own temperature) |
+| biasgen | biasgen_op.sp | operating point at 1 to 8 nA and the IREF pin in power-down, 3 s | |
+| outbuf, vtbuf, testmux | outpath_tb.sp | gain, headroom, test mode's V_TUNE step, 6 to 8 s | |
+
+## Results
+
+"Met" and "missed" are against the limit of the row named; where the row's figure comes from another bench, the
+block's own figure of the same quantity is set against the row's limit and the table says so. Rows that the
+specification sets at tt alone were judged by signoff at the crossing all the same (`--corner`); they gate nothing
+here.
+
+### Whole chip: ac (schematic, gm_in and servo extracted)
+
+| figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| trim code found at 27 C, 1.8 V | | 11 | 11 | 7 | 15 |
+| fc at 0 C / 70 C (Hz) | fc, 27.6 to 32.4 | 29.296 / 30.687 met | 29.329 / 30.873 met | 29.439 / 30.832 met | 29.327 / 30.857 met |
+| fc at the corner's temperature (Hz) | fc_mismatch's limits, 27.6 to 32.4 (a sampled row: not judged with no samples) | 29.296 (0 C) within | 30.873 (70 C) within | 29.954 (27 C) within | 29.895 (27 C) within |
+| shape error, 0.3 to 2 fc (dB) | shape, at most 1 (set at tt) | 0.821 met | 0.307 met | 0.267 met | 0.500 met |
+| y's pole (Hz) | y_pole (own), at least 600 | 272.9 **missed** | 281.2 **missed** | 289.4 **missed** | 255.5 **missed** |
+| gain error at 30 Hz (dB) | the quantity of main_corners (chip bench), at most 1 | 0.083 within | 0.130 within | 0.129 within | 0.042 within |
+| phase of OUT against scaled H at fc (deg) | none | -9.47 | -3.06 | -6.03 | -8.31 |
+| V_TUNE (mV), VCM (V) | none | 50.06, 0.396 | 48.48, 0.484 | 49.30, 0.586 | 45.51, 0.620 |
+| run time (three runs) | | 326 s | 304 s | 386 s | 382 s |
+
+At the added temperatures no row but fc is judged; there the shape error reaches 0.910 dB (ff_1v62_70c at 0 C)
+and 0.943 dB (ff_rc_high at 0 C), and y's pole falls to 235.6 and 236.3 Hz (the same two runs).
+
+The trim code follows the capacitors, not the transistors: ss with low capacitors takes ff_hot's code 7, ff with
+high capacitors ss_cold's code 15 (README), both well inside the 5-bit range; the servo takes out the
+transistors' corner. Against the specification's corners (CI run of 26fae5c, same circuit: fc 29.20 to 31.12 Hz at
+0 and 70 C, y's pole 270.9 to 283.1 Hz) the crossings' fc lies inside that spread; y's pole is lowest at
+ff_rc_high (255.5 Hz at 27 C).
+
+### gm_in (extracted): gm
+
+| figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| gm against its stack's ideal (%) | gm_err (signoff/gm_in.toml), -0.5 to 0.5 | -0.025 met | -0.020 met | -0.010 met | -0.014 met |
+| gm's lag at 30 Hz (deg) | cgd_lag's limit (own; figure from cell_loop), at most 1 | 0.792 within | 0.956 within | 0.773 within | 0.909 within |
+| gm / Re(Y_out) at 30 Hz, 2 nA | gm_rout's limit (own; figure from cell_loop), at least 1000 | 660 **below** | 618 **below** | 771 **below** | 670 **below** |
+| gm (nA/V), cout (pF) | none | 9.438, 3.61 | 10.049, 3.50 | 8.817, 3.09 | 11.539, 4.03 |
+| run time | | 4 s | 5 s | 3 s | 4 s |
+
+### Servo (extracted): vtune
+
+| figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| V_TUNE in lock, 2 nA, code 11 (mV) | vtune_2na (signoff/servo.toml), 20 to 200 | 50.06 met | 48.48 met | 54.37 met | 41.57 met |
+| V_C (V), servo supply (nA) | none | 0.725, 4.93 | 0.894, 5.08 | 0.959, 5.06 | 0.995, 4.88 |
+| run time | | 15 s | 15 s | 12 s | 12 s |
+
+### Bias generator (schematic): biasgen_op
+
+| figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| IREF pin in power-down, 8 nA (mV) | iref_powerdown's limit (own; figure from startup), at most 200 | 0.301 within | 0.314 within | 0.298 within | 0.235 within |
+| VCM at 2 nA / 8 nA (mV) | none | 396 / 91 | 484 / 173 | 586 / 260 | 620 / 329 |
+| supply current at 2 nA (nA) | none | 1.42 | 1.45 | 1.45 | 1.46 |
+| run time | | 3 s | 3 s | 3 s | 3 s |
+
+### Output path (schematic): outpath
+
+| figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| OUT's step over a 10 mV V_TUNE step | vtune_monitor's limit (own; figure from chip), 0.9 to 1.1 | 0.985 within | 0.982 within | 0.984 within | 0.984 within |
+| buffer gain at 30 Hz (.ac) | R3's budget (own, docs/failures.md 14), at least 0.985 | 0.9886 within | 0.9883 within | 0.9885 within | 0.9885 within |
+| least headroom over a 0.15 V swing at y (V) | none | 0.291 | 0.369 | 0.338 | 0.321 |
+| kick of the mux's edges on y (mV) | none | 30 | 188 | 67 | 80 |
+| run time | | 6 s | 7 s | 7 s | 8 s |
+
+The deck's own power-down current (i_pd_na, 5.3 to 5.4 nA) is not the circuit's: the deck's vb stand-in keeps
+running with PD high, where the bias generator would take vb to VSS.
+
+## Misses and what else was seen
+
+Every case ran. What misses at the crossings misses at the specification's corners too, and is open there
+(signoff/pending):
+
+1. **y_pole**, all four crossings: 255.5 to 289.4 Hz against 600 Hz (270.9 to 283.1 Hz at the specification's
+   corners). The lowest, 255.5 Hz, is ff_rc_high, below every specification corner; at 0 C the ff crossings read
+   236 Hz.
+2. **gm_rout**, gm_in's own figure, all four: 618 to 771 against 1000. The same bench at the specification's
+   corners reads 557 (ss_cold), 725 (tt) and 757 (ff_hot) (a hand run, below).
+
+No bench that ran stopped working at a crossing. Seen without a row to judge it:
+
+- At the 8 nA scale the bias generator's VCM falls to 91 mV at ss_1v62_0c and 173 mV at ff_1v62_70c (1.62 V). The
+  specification sets the scales at tt alone; ss_cold reads the same 91 mV, and signoff/pending already gives the
+  8 nA scale's headroom at ss_cold as the cause of gm_rout's 18 there.
+- The mux's edges kick y by 188 mV at ff_1v62_70c (the deck's worst case: y has no capacitance but the
+  follower's gate); 183 mV at ff_hot.
+- The shape error at 0 C on ff (0.91 and 0.94 dB) is near the 1 dB that the specification sets at tt.
+
+No circuit was changed for this record (the cells are being edited elsewhere): the misses are listed, not mended.
+
+## Against the specification's corners (hand run, for comparison)
+
+The four block benches at tt, ss_cold and ff_hot through the same configurations:
+`signoff sim signoff/records/crossings_BLOCK.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2`, commit
+ab4a8ee, 2026-12-23 (the ac bench was not run again; its figures are the README's, CI run of 26fae5c).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_in: gm_err (%) / lag (deg) / gm_rout | -0.011 / 0.839 / 725 | -0.030 / 0.874 / 557 | 0.004 / 0.857 / 757 |
+| servo: V_TUNE (mV) | 47.00 | 50.06 | 48.65 |
+| biasgen: IREF pin in PD (mV); VCM at 2 / 8 nA (mV) | 0.264; 603 / 297 | 0.301; 396 / 91 | 0.255; 839 / 523 |
+| outpath: V_TUNE step gain; kick on y (mV) | 0.984; 72 | 0.985; 30 | 0.983; 183 |
