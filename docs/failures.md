@@ -150,6 +150,16 @@ ff_hot in 8.6 minutes in the CI run of 26fae5c (and past its 10 minutes in that 
 machine); its steps were then widened to at most 0.2 ms (500 a 100 ms window) for margin. Why the extracted
 netlists step faster is not traced either.
 
+**27. At tt the startup bench ran past its 10 minutes with CI's options, and finished with tighter ones.**
+Seen: make tolerance at ae5ecec (2026-12-23, docs/tolerance.md): `signoff sim ... startup --corner tt` reached the
+10-minute limit twice (606 s, 610 s; the second printed only the trim code, the 330 ms transient unfinished), while the
+same bench with reltol 1e-4, abstol 1e-13 and vntol 1e-6 finished in 464 s (settle_ms 78.77, within the row).
+Both ran on a shared 8-core machine (load average 4 to 14). The CI run of 26fae5c met startup at tt with
+steps of at most 0.1 ms; ae5ecec widened them to 0.2 ms, and no CI run of it is recorded yet.
+Cause: not traced (a guess, not checked: with the looser tolerances the time step is cut by Newton failures
+rather than set by truncation error). Fix: open; the next CI run shows whether
+startup at tt fits its limit on an unshared machine.
+
 ## Power-down and start-up (review of the first circuit, R15)
 
 **22. In power-down several nodes were held by nothing but off devices.**

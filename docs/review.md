@@ -36,5 +36,5 @@ unless the row says extracted), unless they name the CI run; the README's table 
 | R14 | loops measured on ideal surroundings; gm ratio against a copied replica | Tian breaks at M4's gate in the trimmed chip: gm_c4 and gm_a1p at 1 and 8 nA, gm_c2 and gm_load at 8 nA, both sides (24 .ac); gm_u is the servo's own replica current over V_REF | cell_loop pm_deg (row cell_stability), gm_err_pct (row gm_ratio) | worst 52.0 / 54.4 / 49.3 deg (gm_c4, 8 nA); the other ten ladder cells, gm_rep and 2 and 4 nA are cut for the 10-minute limit (the full set is ~15 min); gm_ratio 0.62 / 0.67 / 1.22% (tt / ss_cold / ff_hot, CI run of 26fae5c) against 0.5% (docs/failures.md 25, signoff/pending) |
 | R15 | nodes floating in power-down; start-up shown only from 0 V with a 1 ms ramp | a level for every named node in PD (docs/failures.md 22); startup adds a settled chip held 100 ms in PD and released; TRIM bits ramp with VDD; `make slow-ramp` runs a 10 ms ramp once at tt | startup (rows startup, iref_powerdown) | CI run of 26fae5c (gm_in and servo extracted): 78.8 / 73.1 / 80.0 ms (tt / ss_cold / ff_hot), after the 100 ms power-down 53.1 / 56.8 / 48.6 ms, IREF pin 66 / 75 / 64 uV; 10 ms ramp 86.4 ms at tt (hand run, schematic); on the schematic servo ff_hot took 41 minutes and read 129.7 ms (docs/failures.md 21, 23) |
 | R16 | node capacitance moves with the loops; y's pole near 9 fc | nodes bench: the nodes' admittance matrix at 30 Hz at the corner, 0 C and 70 C; ac prints the phase error at fc and 2 fc and y's lag and pole | nodes (row node_match, 0.5%); ac (row y_pole, 600 Hz) | ss_cold: nodes 21.97 to 22.98 pF at 0 C (spread 4.5%), 3.5% at 70 C; y's pole 271 Hz at tt, 274 at ss_cold: neither row met, y's pole not yet moved (signoff/pending); phase error at fc -6.8 deg at tt (extracted gm_in) |
-| R17 | default tolerances not shown to resolve the figures | a tolerance study | docs/tolerance.md, make tolerance | ac at tt unchanged with reltol, abstol and vntol tenfold tighter; startup's figures move 0.005 ms at tt and 3.3 ms at ff_hot with vntol 1e-5; the whole study (make tolerance) not yet run |
+| R17 | default tolerances not shown to resolve the figures | a tolerance study | docs/tolerance.md, make tolerance | make tolerance at ae5ecec (2026-12-23): every movement measured by both sets is below 6e-4 of its row's margin and no verdict changes; startup with CI's options and cell_loop with the tightened ones ran past the 10-minute limit, so those six rows are not compared (startup: the hand comparison, 0.005 ms at tt and 3.3 ms at ff_hot with vntol 1e-5; docs/failures.md 27) |
 | R18 | sign-off takes 81 to 111 min | chip starts from its operating point; one power-up a corner (startup); vntol 1e-5 and itl2 15 (docs/tolerance.md); ac reads V_TUNE from its .ac's own operating point and reuses the trim's .ac at 27 C, 1.8 V; every bench's limit 10 min | the CI run's wall time (README) | startup at ff_hot 8.6 minutes in the CI run of 26fae5c, past 10 in that of 2e8d763; CI wall time 28.6 min in the CI run of 26fae5c (34.2 in that of 2e8d763), README |

@@ -4,8 +4,8 @@ The options every sign-off simulation uses are in signoff/chola.toml, [spice]: `
 with ngspice's defaults otherwise (reltol 1e-3, abstol 1 pA). This page records how far the figures move when the
 tolerances are tightened, and so why that set is kept. `make tolerance` runs every bench at tt twice, with these
 options and with reltol, abstol and vntol ten times tighter (reltol 1e-4, abstol 1e-13, vntol 1e-6), and keeps
-each printout in build/tolerance/; it was not run whole in this session. What was run, by hand, on the circuit of
-this change (benches run as signoff runs them, with its header and start-up file, 2026-12-23):
+each printout in build/tolerance/; its first whole run is the last section below. Before it, these were run by
+hand, on the circuit of that change (benches run as signoff runs them, with its header and start-up file, 2026-12-23):
 
 | bench, corner | options compared | figures and how far they moved |
 |---|---|---|
@@ -31,5 +31,87 @@ point the same to 1e-9 V (scratch runs of the ac deck at tt). Other options trie
 rshunt = 1e15, gminsteps 0, 4 or 8 (these found another operating point, V_TUNE's node at 0.83 V), nodesets on
 eleven bias and state nodes, noopiter, gminfactor 3 or 100.
 
-Not yet run: the tightened set on nodes, scales, thd, noise, power, servo_loop, cell_loop and chip (make
-tolerance).
+## make tolerance at ae5ecec (2026-12-23)
+
+What was run: the equivalent of `make tolerance` on commit ae5ecec, after `make build`: for each bench, `signoff sim
+signoff/chola.toml BENCH --corner tt -j 1` (CI's set: `gmin=1e-15 vntol=1e-5 itl2=15`) and the same with `-D
+"tol=reltol=1e-4 abstol=1e-13 vntol=1e-6"`, each printout kept as build/tolerance/BENCH.ci.txt and BENCH.tight.txt
+(not committed). Two shell loops over disjoint halves of the list ran at once, so two ngspice runs at a time,
+on an 8-core machine that other work shared (load average 1 to 14 over the runs); wall times are therefore
+indicative only, and the time-outs below happened under that load. As in every bench, gm_in and the servo were
+simulated as extracted from build/layout, the other 19 cells as schematics. Every bench's limit is 10 minutes;
+ac runs 23 times (tt, tt at 0 C and at 70 C, 20 mismatch samples, fixed seeds), the others once.
+
+Two runs differ from the plain list. (1) The first ac run with CI's set used signoff's default job count (8 runs
+at once, 641 s) and overlapped the first tightened servo_loop run; it was then repeated with -j 1, and the two
+printouts are the same to every digit. (2) Three runs that reached the 10-minute limit were run a second time,
+one at a time: servo_loop tightened and cell_loop with CI's set finished then; startup with CI's set reached the
+limit again. Both attempts are in the table of times.
+
+| row (limit) | figure | CI's set | tightened | movement | margin (CI's set) |
+|---|---|---|---|---|---|
+| shape (at most 1 dB) | ac.shape_err_db | 0.362226 | 0.362243 | +1.7e-5 dB | 0.638 dB |
+| fc (27.6 to 32.4 Hz, 0 and 70 C) | ac.fc_hz | 29.41 to 30.8595 | 29.41 to 30.8595 | none printed | 1.54 Hz |
+| fc_mismatch (27.6 to 32.4 Hz, 20 samples) | ac.fc_hz | 29.644 to 30.4211 | 29.644 to 30.4210 | -1e-4 Hz | 1.98 Hz |
+| y_pole (at least 600 Hz) | ac.y_pole_hz | 270.854 | 270.854 | none printed | missed by 329 Hz (pending) |
+| node_match (at most 0.5 %) | nodes.c_err_pct | 5.59762 | 5.59763 | +1e-5 % | missed by 5.10 % (pending) |
+| scale_15 (13.8 to 16.2 Hz) | scales.fc1_hz | 15.0364 | 15.0364 | none printed | 1.16 Hz |
+| scale_30 (27.6 to 32.4 Hz) | scales.fc2_hz | 29.957 | 29.957 | none printed | 2.36 Hz |
+| scale_60 (55.2 to 64.8 Hz) | scales.fc4_hz | 60.3823 | 60.3823 | none printed | 4.42 Hz |
+| scale_120 (110.4 to 129.6 Hz) | scales.fc8_hz | 122.173 | 122.173 | none printed | 7.43 Hz |
+| vtune_low (at least 20 mV) | scales.vtune_min_mv | 25.1757 | 25.1758 | +1e-4 mV | 5.18 mV |
+| vtune_high (at most 200 mV) | scales.vtune_max_mv | 176.908 | 176.908 | none printed | 23.1 mV |
+| thd (at most -40 dB); thd_stretch (-46) | thd.thd_db | -52.956 | -52.9551 | +0.0009 dB | 12.96 dB; 6.96 dB |
+| noise (at most 2 mV) | noise.in_noise_mv | 0.61805 | 0.61805 | none printed | 1.38 mV |
+| power (at most 250 nW); power_stretch (120) | power.power_nw | 137.8 | 137.8 | none printed | 112.2 nW; stretch missed by 17.8 nW |
+| startup (at most 100 ms) | startup.settle_ms | time-out (twice) | 78.7658 | not compared | 21.2 ms (tightened) |
+| iref_powerdown (at most 0.2 V) | startup.iref_pd_v | time-out (twice) | 65.9102 uV | not compared | 0.2 V |
+| servo_stability (at least 45 deg) | servo_loop.pm_deg | 57.0823 | 57.0823 | none printed | 12.08 deg |
+| cell_stability (at least 45 deg) | cell_loop.pm_deg | 51.9858 | time-out | not compared | 6.99 deg |
+| cgd_lag (at most 1 deg) | cell_loop.lag_deg | 0.611473 | time-out | not compared | 0.389 deg |
+| gm_ratio (at most 0.5 %) | cell_loop.gm_err_pct | 0.619135 | time-out | not compared | missed by 0.119 % (pending) |
+| gm_rout (at least 1000) | cell_loop.gm_rout | 386.272 | time-out | not compared | missed by 614 (pending) |
+| main_typical (at least 0.95) | chip.wavelet_corr | 0.984067 | 0.984086 | +1.9e-5 | 0.034 |
+| main_corners (at most 1 dB) | chip.gain_err_db | 0.00170164 | 0.00218748 | +0.00049 dB | 0.998 dB |
+| vtune_monitor (0.9 to 1.1) | chip.vtune_track | 0.984421 | 0.984421 | none printed | 0.084 |
+
+"none printed": the same to the six significant digits that the row prints. The trim code was 11 in every run.
+Figures that no row judges moved as little: ac's phase error at fc -7.0721 against -7.0722 deg, V_TUNE 47.001 mV
+in both; servo_loop's margins at 1, 2, 4 and 8 nA the same at the printed digits; scales' V_TUNE settling at 2 nA 6.0845
+against 6.0488 ms (not a row; read from a transient's crossing, so it moves by about a time step).
+
+| bench | CI's set (s) | tightened (s) |
+|---|---|---|
+| ac (23 runs, -j 1) | 2263 (the 8-job run: 641) | 1673 |
+| nodes | 246 | 314 |
+| scales | 213 | 337 |
+| thd | 121 | 129 |
+| noise | 188 | 217 |
+| power | 113 | 106 |
+| startup | time-out at 606, again at 610 | 464 |
+| servo_loop | 434 | time-out at 615 (beside the 8-job ac run), then 405 |
+| cell_loop | time-out at 622, then 436 | time-out at 610 |
+| chip | 174 | 188 |
+
+Wall time of each `signoff sim`, extraction of gm_in and the servo included.
+
+What failed or was not compared:
+- startup with CI's set did not finish within the 10-minute limit, twice (606 s and 610 s); the second time it had
+  printed only the trim code, so the 330 ms transient itself was unfinished (the first attempt's log was
+  overwritten by the next run of the bench). With the tightened set the same
+  bench finished in 464 s. startup and iref_powerdown therefore have no movement from this run; the hand
+  comparison above (settle_ms 0.005 ms apart at tt, on the bench before ae5ecec widened its steps to 0.2 ms)
+  is still the only one. Cause of the slower CI-set run not traced (docs/failures.md 27).
+- cell_loop with the tightened set did not finish within the limit (610 s): each operating point takes several
+  times longer (the trim's five .ac 146 s against 70 s; the first loop's four .ac 370 s against 48 s), so its 24
+  loop .ac cannot fit 10 minutes. Only the first loop was measured by both: gm_c4 at 1 nA, phase margin 83.65 and
+  87.04 deg (sides a and b) in both sets. cell_stability, cgd_lag, gm_ratio and gm_rout are not compared.
+- Not run: any corner other than tt, and the other configurations in signoff/ (gm_in, servo).
+
+Conclusion: for every row that both sets measured (20 of the 26 rows), the largest movement against its row's
+margin is 5.6e-4 of it (main_typical, +1.9e-5 against 0.034), then 4.9e-4 (main_corners, 0.00049 dB against
+0.998 dB) and 1.3e-4 (thd_stretch); every other movement is below 1e-4 of its margin or nothing at the printed
+digits. The rows not met (y_pole, node_match, power_stretch) are missed by
+margins four or more orders of magnitude above their movement. So CI's option set keeps every movement that was
+measured well inside each row's margin, and no verdict changes. That is not shown by this run for startup's two
+rows and cell_loop's four, where one of the two sets ran past the 10-minute limit.
