@@ -2,11 +2,13 @@
 The digital pins follow the supply as a tester's would: PD is high from the start, the TRIM bits that are
 set ramp with VDD, TEST stays low.
 
-One transient from every node at 0 V, at every corner:
-  0 - 1 ms          the supply ramps to VDD with PD high; PD is released at 2 ms
-  130 ms            PD raised on the settled chip and held for 100 ms (R15); iref_pd_v, the IREF pin
-                    voltage, is read over its last 10 ms (R6: below 0.2 V, never floating)
-  230 ms            PD released; the run ends at 330 ms
+Two transients at every corner, run at once in two processes (each one ngspice run, one thread), so that the
+bench fits its 10 minutes at ff_hot (R18):
+  ramp   from every node at 0 V: the supply ramps to VDD in 1 ms with PD high; PD is released at 2 ms; the
+         run ends at 130 ms
+  pd     from the operating point, a powered and settled chip: PD raised at 1 ms and held for 100 ms (R15);
+         iref_pd_v, the IREF pin voltage, is read over its last 10 ms (R6: below 0.2 V, never floating); PD
+         released at 101 ms; the run ends at 211 ms
 and, with the argument --slow-ramp (`make slow-ramp`: a record outside CI, run once at tt), a second
 transient from 0 V with a 10 ms supply ramp, PD released at 11 ms (R15: a slow ramp, once).
 
@@ -16,15 +18,19 @@ of that case's window. settle_ms is the worst case; each case is printed apart (
 pd_settle_ms, slow_settle_ms), with V_TUNE's and OUT's times and the finals.
 """
 
+import multiprocessing
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from chola import measure
 from chola.bench import BITS, REPLICA_X, Chip, Corner, note, say, sources
 
-RAMP, RELEASE = 1e-3, 2e-3
-PD_ON, PD_OFF, END = 0.13, 0.23, 0.33
+RAMP, RELEASE, RAMP_END = 1e-3, 2e-3, 0.13
+PD_ON, PD_OFF, PD_END = 1e-3, 0.101, 0.211      # each window longer than the row's 100 ms, so a case that
+                                                # has not settled reads above it
 SLOW_RAMP, SLOW_END = 10e-3, 0.13
 EDGE = 1e-5        # the PD pin's edges
 
@@ -60,12 +66,27 @@ def power_up(chip, vdd, ramp, release, events=()):
         chip.ng.cmd(f"alter @vtrim{bit}[pwl] = {pwl([(0, 0), (ramp, vdd if chip.code >> bit & 1 else 0)])}")
 
 
-def run(chip, end):
+def run(chip, end, uic=True):
     chip.ng.cmd(f"save v(vdd) v(out) v(iref) v({REPLICA_X})")
-    chip.ng.cmd(f"tran 0.1m {end:g} 0 0.2m uic")         # steps of at most 0.2 ms: 500 a 100 ms window
+    # steps of at most 0.5 ms: 200 a 100 ms window, 0.5% of the row
+    chip.ng.cmd(f"tran 0.1m {end:g} 0 0.5m" + " uic" * uic)
     t = chip.ng.vec("time").real
     vtune = chip.ng.vec("v(vdd)").real - chip.ng.vec(f"v({REPLICA_X})").real
     return t, vtune, chip.ng.vec("v(out)").real, chip.ng.vec("v(iref)").real
+
+
+def pd_case(code):
+    """The power-down case, in a process of its own (its ngspice log in the run folder's pd/): the chip at
+    its operating point with the code held, PD high from PD_ON to PD_OFF. Returns (t, vtune, out, iref)."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pd"
+    folder.mkdir(exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    corner = Corner()
+    chip = Chip(corner, "startup: CHOLA settled, then power-down", [".option method=gear vntol=1e-4"] + sources(pd="dc 0 pwl(0 0 1m 0)"))
+    chip.set_code(code)
+    vdd = corner.vdd
+    chip.ng.cmd(f"alter @vpd[pwl] = {pwl([(0, 0), (PD_ON, 0), (PD_ON + EDGE, vdd), (PD_OFF, vdd), (PD_OFF + EDGE, 0)])}")
+    return run(chip, PD_END, uic=False)
 
 
 def main():
@@ -73,17 +94,23 @@ def main():
     # The transient sources are set after the trim search (power_up); their dc values serve the search.
     lines = sources(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
     # Gear integration: a 30 ms scratch run of this power-up at tt took 3271 time points with it against
-    # 4969 with the trapezoidal default.
-    chip = Chip(corner, "startup: CHOLA from 0 V", [".option method=gear"] + lines)
+    # 4969 with the trapezoidal default. vntol 100 uV (0.2% of V_TUNE, 2% of OUT's 5 mV band): at ff_hot the
+    # bench took 505 s against 635 s at 10 uV, settle_ms 81.02 against 81.09 ms, V_TUNE's and OUT's finals and
+    # iref_pd_v the same to their printed digits (hand runs, 2026-12-23; docs/tolerance.md).
+    chip = Chip(corner, "startup: CHOLA from 0 V", [".option method=gear vntol=1e-4"] + lines)
     code, _ = chip.trim()
     chip.restore()
     say("trim_code", code)
 
-    power_up(chip, corner.vdd, RAMP, RELEASE, events=((PD_ON, corner.vdd), (PD_OFF, 0)))
-    t, vtune, out, iref = run(chip, END)
-    cases = {"ramp": settle(t, vtune, out, 0, PD_ON, 0), "pd": settle(t, vtune, out, PD_OFF, END, PD_OFF)}
-    held = (t > PD_OFF - 0.01) & (t < PD_OFF)
-    iref_pd = float(np.max(np.abs(iref[held])))
+    # The power-down case runs beside the ramp, in a fresh process (spawn: no ngspice state is inherited).
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        pd_run = pool.apply_async(pd_case, (code,))
+        power_up(chip, corner.vdd, RAMP, RELEASE)
+        t, vtune, out, _ = run(chip, RAMP_END)
+        tp, vtunep, outp, irefp = pd_run.get()
+    cases = {"ramp": settle(t, vtune, out, 0, RAMP_END, 0), "pd": settle(tp, vtunep, outp, PD_OFF, PD_END, PD_OFF)}
+    held = (tp > PD_OFF - 0.01) & (tp < PD_OFF)
+    iref_pd = float(np.max(np.abs(irefp[held])))
 
     if "--slow-ramp" in sys.argv[1:]:
         power_up(chip, corner.vdd, SLOW_RAMP, SLOW_RAMP + RAMP)

@@ -13,7 +13,8 @@
 # are left open (each inner diffusion is the node between two units), so LVS sees the schematic's series units.
 #
 # Matching:
-# - Replica input stacks M1a (inp = vrefp) and M1b (inn = vrefn), 25 units each: five segments of five units a
+# - Replica input stacks M1a (inp = vrefp) and M1b (inn = vrefn), 25 units of 0.42 x 19.465 each (the units of
+#   cells/gm_rep.spice: 0.685% shorter than the slaves' L_UNIT, tools/gen_cells.py REP_SHORT): five segments of five units a
 #   side, rows P1..P5 cross-coupled A B / B A / A B / B A / A B. Interleaved so that a gradient along y moves
 #   both sides alike (row centroids equal, both at row P3); along x the odd count of segments leaves A's
 #   centroid a fifth of a segment left of B's (about 20 um over a 200 um row), the best five segments allow.
@@ -97,20 +98,20 @@ proc capcell {W L} {
 # A row: kind (p: n-well, tap net given; n: p-tap to vss; std: the kit's inverters)
 set rows {
   {P1 p vdd {
-     {M1a0 p 0.42 19.6 5 vrefp {vdd - - - - a1}}
-     {M1b0 p 0.42 19.6 5 vrefn {vdd - - - - b1}} }}
+     {M1a0 p 0.42 19.465 5 vrefp {vdd - - - - a1}}
+     {M1b0 p 0.42 19.465 5 vrefn {vdd - - - - b1}} }}
   {P2 p vdd {
-     {M1b1 p 0.42 19.6 5 vrefn {b1 - - - - b2}}
-     {M1a1 p 0.42 19.6 5 vrefp {a1 - - - - a2}} }}
+     {M1b1 p 0.42 19.465 5 vrefn {b1 - - - - b2}}
+     {M1a1 p 0.42 19.465 5 vrefp {a1 - - - - a2}} }}
   {P3 p vdd {
-     {M1a2 p 0.42 19.6 5 vrefp {a2 - - - - a3}}
-     {M1b2 p 0.42 19.6 5 vrefn {b2 - - - - b3}} }}
+     {M1a2 p 0.42 19.465 5 vrefp {a2 - - - - a3}}
+     {M1b2 p 0.42 19.465 5 vrefn {b2 - - - - b3}} }}
   {P4 p vdd {
-     {M1b3 p 0.42 19.6 5 vrefn {b3 - - - - b4}}
-     {M1a3 p 0.42 19.6 5 vrefp {a3 - - - - a4}} }}
+     {M1b3 p 0.42 19.465 5 vrefn {b3 - - - - b4}}
+     {M1a3 p 0.42 19.465 5 vrefp {a3 - - - - a4}} }}
   {P5 p vdd {
-     {M1a4 p 0.42 19.6 5 vrefp {a4 - - - - vtune_mon}}
-     {M1b4 p 0.42 19.6 5 vrefn {b4 - - - - xb}} }}
+     {M1a4 p 0.42 19.465 5 vrefp {a4 - - - - vtune_mon}}
+     {M1b4 p 0.42 19.465 5 vrefn {b4 - - - - xb}} }}
   {P6 p vdd {
      {M2a p 4 20 1 vc {vtune_mon wa}}
      {M3a p 4 0.8 3 vc {wa ya wa ya}}

@@ -20,7 +20,7 @@ A = (1.1818, 1.6268, 2.0173, 2.4438, 4.0516)
 D = 5.9
 B = 3.4351
 TAPS = {2: 0.9440, 4: 0.2446}
-LOAD = 4.0
+LOAD = 8.0             # gm_load in gm_u (4 before R16): y's pole is gm_load / C_y, and part of C_y does not scale with it
 
 GM_U = 3.0e-9          # A/V: one normalised unit, ws * C_NODE
 C_NODE = 20.0e-12      # F on every state node: MIM + input gates + dummies + wiring (R1)
@@ -35,11 +35,34 @@ I_B = 200e-12          # A per regulation branch at I_REF = 2 nA (vb mirrors I_R
 I4_UNIT = 630e-12      # A through M4 and the mirror of a gm_u cell at 2 nA, tt (I1 ~ 830 pA - I_B)
 CF_SIGNAL = 100e-15    # F, Y-to-X lead on the side that carries the signal: PM >= 45 deg at 8 nA, least lag at 30 Hz
 CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: more margin, no lag cost
-# What else each state node carries, beyond the input gates and wiring: chiefly the writing cells' outputs,
-# which their regulation loops make a capacitance of ~1.2 gm4 / w_loop (6 pF for gm_d), and the gate
-# estimate's error. Measured as the excess over 20 pF by the ac bench's node probes (node_c*_pf, tt,
-# 2 nA), with the MIMs at C_NODE - gates - wiring; the MIMs now leave room for it.
-OUT_LOAD = {"x1": 1.111e-12, "x2": 1.701e-12, "x3": 2.121e-12, "x4": 2.497e-12, "x5": 3.742e-12, "x6": 5.920e-12}
+# What else each state node carries, beyond the input gates and wiring: the writing cells' outputs, which the
+# regulation loop of the side whose M4 drives the output makes a capacitance C_loop ~ gm4 / w_loop ~ CF g_x / gm2:
+# ~3.4 fF per fF of that side's lead and unit of k at tt, 30 Hz (R16; docs/failures.md 19, 30). OUT_LOAD is each
+# node's share at 30 Hz, where the filter works (nodes bench, tt, 27 C: the node totals minus what the MIMs, gates
+# and wiring were sized for, iterated once), from which the MIMs are sized. The shares differ (1.0 pF on x1, 7.2 pF
+# on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
+# off 27 C (row node_match, open: docs/failures.md 30).
+OUT_LOAD = {"x1": 0.980e-12, "x2": 1.746e-12, "x3": 2.340e-12, "x4": 2.785e-12, "x5": 4.552e-12, "x6": 7.184e-12}
+# Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
+# gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
+# ~0.9 pF gm_c4's). These leads are cut as far as those loops keep their margin at 8 nA in place (tt: gm_c2 side b
+# 78.6 deg at 60 fF, 44.2 deg at 45 fF; gm_load side b 111.6 deg at 70 fF, 1.4 deg at 40 fF with LOAD 4; gm_c4 side
+# b 68.7 deg at 100 fF), and LOAD is 8, so that y's pole passes 20 fc (R16; docs/failures.md 29).
+QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15}
+SIGNAL_LEAD = {"gm_load": 70e-15}
+# The replica's stack is this much shorter than L_UNIT: the servo sets its large-signal gm over V_REF (inputs at
+# VCM +- 100 mV), which the triode stack's curvature puts 0.59% (tt), 0.32% (ss_cold) and 0.82% (ff_hot) below
+# the small-signal gm at VCM that the slaves run at (DC sweep of one 25-unit stack at each corner's VCM and
+# V_TUNE); the cells read 0.62 / 0.67 / 1.22% high against it (cell_loop, CI run of 26fae5c). Shortening the
+# replica moves every slave's gm down alike (R10, docs/failures.md 25). 0.85% left the cells -0.47 to +0.40% off
+# over the corners (signoff run, 2026-12-23); 0.685% centres that spread, with DELTA_L below.
+REP_SHORT = 0.00685
+# A unit's gm goes as 1 / (L - dL): the series stacks of 15 to 20 um units read higher the shorter their units,
+# by dL 0.23 um at tt, 0.55 um at ss_cold and 0.06 um at ff_hot (fitted to the fifteen cells' gm errors of that
+# run, within 0.09%). Each stack's units are drawn DELTA_L x (1 - L / L_rep) longer, so that at dL = DELTA_L every
+# stack has the replica's relative error; gm_in (drawn, 17.83 um units) keeps its length and the residue, at most
+# 0.27% at ss_cold. 0.41 um is the value that makes the worst cell least over the three corners.
+DELTA_L = 0.41
 
 
 def junction(w):
@@ -58,11 +81,14 @@ def mim(name, top, bottom, farads, why=""):
     return f"{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}" + (f" ; {why}" if why else "")
 
 
-def stack(k):
-    """Units in series and their length for a coefficient k (in gm_u): L = L_UNIT / k."""
-    total = L_UNIT / k
+def stack(k, scale=1.0, dl=0.0):
+    """Units in series and their length for a coefficient k (in gm_u): L = scale x L_UNIT / k, each unit then
+    dl x (1 - unit / the replica's unit) longer (DELTA_L)."""
+    total = scale * L_UNIT / k
     units = math.ceil(total / L_MAX - 1e-9)
-    return units, round(total / units / 0.005) * 0.005
+    unit = total / units
+    rep = (1 - REP_SHORT) * L_UNIT / math.ceil((1 - REP_SHORT) * L_UNIT / L_MAX - 1e-9)
+    return units, round((unit + dl * (1 - unit / rep)) / 0.005) * 0.005
 
 
 def series(prefix, top, bottom, gate, units, length, note):
@@ -74,16 +100,19 @@ def series(prefix, top, bottom, gate, units, length, note):
     return lines
 
 
-def cell(name, k, signal, about, monitor=False):
+def cell(name, k, signal, about, monitor=False, scale=1.0):
     """One VLPT cell. signal: 'p' (state on inp, positive, through the mirror), 'n' (state on inn,
     negative, direct), 'pn' (both inputs carry signal: gm_in), '' (DC only: the replica).
-    monitor: side a's drain is a port too (the replica's, for V_TUNE's test monitor)."""
-    units, lu = stack(k)
+    monitor: side a's drain is a port too (the replica's, for V_TUNE's test monitor).
+    scale: the input stacks' length against L_UNIT / k (the replica's predistortion)."""
+    units, lu = stack(k, scale, 0.0 if name in ("gm_in", "gm_rep") else DELTA_L)
     i4 = max(k * (I4_UNIT + I_B) - I_B, 0.3 * I4_UNIT)
     wm = max(2.0, round(2.0 * i4 / I4_UNIT * 2) / 2)        # mirror width: one current density in all cells
     lines = [f"* {name}: {about}",
              f"* Generated by tools/gen_cells.py; do not edit. gm = {k:g} gm_u = {k * GM_U * 1e9:.4g} nA/V at the servo's V_TUNE.",
-             f"* Input devices: {units} x (0.42 x {lu:g} um) in series = {units * lu:.1f} um (L_UNIT / k).",
+             f"* Input devices: {units} x (0.42 x {lu:g} um) in series = {units * lu:.1f} um"
+             + (f" ({scale:g} L_UNIT / k: REP_SHORT, the replica's predistortion)." if scale != 1.0 else
+                " (L_UNIT / k)." if name == "gm_in" else " (L_UNIT / k; units DELTA_L-corrected)."),
              f".subckt {name} inp inn out vc vb vdc vcas pd vdd vss" + " xa" * monitor]
     if monitor:
         lines.insert(-1, "* xa, side a's drain, is a port: V_TUNE = VDD - V(xa); the test buffer's gate is its only load.")
@@ -114,7 +143,10 @@ def cell(name, k, signal, about, monitor=False):
             why = "both inputs carry signal, and each x carries the other input's dummy: the larger lead"
         else:
             why = "larger lead on the quiet side: its x carries the dummy's load"
-        lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", CF_QUIET if quiet else CF_SIGNAL, why))
+        lead = QUIET_LEAD.get(name, CF_QUIET) if quiet else SIGNAL_LEAD.get(name, CF_SIGNAL)
+        if name in ("gm_c2", "gm_c4", "gm_load") and side == "b":
+            why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
+        lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))
     lines.append("* low-voltage cascode mirror: side a's current is mirrored into out and subtracted")
     lines.append(fet("XM5a", "za", "vcas", "pa", "vss", "nfet", wm, 4, "mirror cascode, same density in every cell"))
     lines.append(fet("XM6a", "pa", "za", "vss", "vss", "nfet", wm, 10, f"mirror input, {wm:g} x 10 um: ~{i4 * 1e12:.0f} pA"))
@@ -183,7 +215,8 @@ def main(folder):
     table = cells()
     for name, k, signal, about, *_ in table:
         (folder / f"{name}.spice").write_text(cell(name, k, signal, about))
-    (folder / "gm_rep.spice").write_text(cell("gm_rep", 1.0, "", "servo replica: one gm_u at V_REF", monitor=True))
+    (folder / "gm_rep.spice").write_text(cell("gm_rep", 1.0, "", "servo replica: one gm_u at V_REF", monitor=True,
+                                              scale=1 - REP_SHORT))
     (folder / "filter.spice").write_text(filter_netlist(table))
 
 

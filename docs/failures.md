@@ -116,6 +116,40 @@ left out of the count.
 Fix: tools/gen_cells.py takes the measured excess from each node's MIM (OUT_LOAD). The same bench then reads
 20.01 to 20.05 pF at tt (19.6 to 19.9 pF at 70 C), and the shape error is 0.24 dB at tt (was 0.77 dB).
 
+**28. Booster current raised by wider devices moved V_TUNE by half in those cells.**
+Seen: a scratch ac run with gm_c2 and gm_load at 4 I_B (M2 16/20, M3, M7 and M8 four times wider, same current
+density): their x at 1.7753 V against the other cells' 1.7509 V (V_TUNE 24.7 against 49.1 mV), y's conductance
+halved (G_y 6.3 against 11.9 nS) and the trim moved by two codes.
+Cause: the kit's models are binned by width: a 16 um M2 is in another bin than the replica's 4 um, so the same
+density does not give the same V_SG2, and x = V_C + V_SG2 sets every cell's V_TUNE.
+Fix: nb parallel copies of the 4/20 device keep the bin (x then read the others' value); then abandoned (29).
+
+**29. y's pole stayed at ~275 Hz, and more booster current on y's cells made their loops unstable.**
+Seen: ac at tt: y lags 0.944 x2 + 0.245 x4 by 6.3 deg at fc, a pole at 271 Hz against the 600 Hz of row y_pole;
+an ac current into y (scratch run) reads C_y 6.4 pF beside gm_load's 12 nS. With gm_c2 and gm_load at 4 I_B as
+parallel copies C_y fell to 2.9 pF, but in place at 8 nA (cell_loop by hand, tt) gm_c2's side a read -7.8 deg and
+gm_load's side b -30.1 deg of phase margin.
+Cause: C_y is the outputs of the cells that drive it: each is ~gm4 / w_loop of the side whose M4 sits on y. More
+I_B raises w_loop, but the copies of M2 (80 um2 each) load x, whose pole is the loop's second; at 8 nA the
+crossing passed it.
+Fix: no extra current. The leads of the sides that drive y are cut as far as each loop keeps its margin at 8 nA
+(gm_c2 side b 250 to 60 fF, gm_c4 side b 250 to 100 fF, gm_load side b 100 to 70 fF; at 45 fF gm_c2 fell to
+44.2 deg, and gm_load at 40 fF to 1.4 deg), and LOAD goes from 4 to 8 (taps and load doubled), so that the part of
+C_y that does not scale with them (gm_load's gates, the buffer, wiring) weighs half. Scratch ac at tt: y's pole
+667 Hz with gm_c2 at 45 fF; the circuit as committed is in the README's table.
+
+**30. The state nodes' totals at 30 Hz were 19.9 to 21.4 pF, and drift apart with temperature (row node_match).**
+Seen: the nodes bench (CI run of 26fae5c): at tt, 27 C, x1 19.89 to x6 21.37 pF (7.3% apart); 4.3 to 6.5% against
+the nodes' mean over each corner, 0 C and 70 C.
+Cause: the MIMs were sized from the loop-induced capacitance measured at 1 kHz (19); at 30 Hz it is larger, and
+most so where it is largest (x6: 5.9 pF at 1 kHz, 7.3 pF at 30 Hz). Off 27 C the shares (1.0 pF on x1 to 7.3 pF on
+x6) move by ~7% each way, which no MIM can follow.
+Attempt 1: the MIMs sized from the shares at 30 Hz (OUT_LOAD): 0.45% apart at 27 C, c_err 1.72% at tt (nodes,
+scratch run). Attempt 2: the quiet-side leads of gm_a1p to gm_a4p scaled up (to 1.16 pF on gm_a1p) so that x1 to
+x4 carry x5's share: c_err 0.79% at tt, but gm_a1p's gm / Re(Y_out) fell from ~500 to 28 (the slower loop leaves
+its output resistive), so it was not kept. Open: the shares could be matched downward only by faster output loops
+on x6's writers (gm_d, gm_a5n, the drawn gm_in), which (29) shows is a margin question at 8 nA.
+
 ## Trim range
 
 **20. At ss_cold one mismatch sample of twenty ran out of trim: fc 27.44 Hz against 27.6.**
@@ -150,7 +184,7 @@ ff_hot in 8.6 minutes in the CI run of 26fae5c (and past its 10 minutes in that 
 machine); its steps were then widened to at most 0.2 ms (500 a 100 ms window) for margin. Why the extracted
 netlists step faster is not traced either.
 
-**27. At tt the startup bench ran past its 10 minutes with CI's options, and finished with tighter ones.**
+**31. At tt the startup bench ran past its 10 minutes with CI's options, and finished with tighter ones.**
 Seen: make tolerance at ae5ecec (2026-12-23, docs/tolerance.md): `signoff sim ... startup --corner tt` reached the
 10-minute limit twice (606 s, 610 s; the second printed only the trim code, the 330 ms transient unfinished), while the
 same bench with reltol 1e-4, abstol 1e-13 and vntol 1e-6 finished in 464 s (settle_ms 78.77, within the row).
@@ -159,6 +193,16 @@ steps of at most 0.1 ms; ae5ecec widened them to 0.2 ms, and no CI run of it is 
 Cause: not traced (a guess, not checked: with the looser tolerances the time step is cut by Newton failures
 rather than set by truncation error). Fix: open; the next CI run shows whether
 startup at tt fits its limit on an unshared machine.
+
+**32. After the R16 changes the startup bench ran past its 10 minutes at ff_hot.**
+Seen: signoff run of the working tree and signoff sim startup at ff_hot (2026-12-23): time-outs at 10 minutes. By hand,
+alone on the machine, the bench of ae5ecec on its own CI netlist took 655 s and this circuit 635 s, so the circuit
+did not slow it: the machine ran slower than the CI run of ae5ecec (6.6 min), and the margin was thin.
+Cause: the power-up from 0 V: a scratch transient had not reached 3 ms after 6 minutes at ff_hot; the settled
+chip's transients cost little (a PD pulse and 20 ms of release: 328 points, 49 s).
+Fix: the power-down case runs in a second process from the operating point (a powered, settled chip), beside
+the power-up; steps of at most 0.5 ms (200 a 100 ms window); vntol 100 uV for this bench alone. At ff_hot, alone:
+505 s; settle_ms 81.02 against 81.09 ms at vntol 10 uV, the finals and iref_pd_v unchanged.
 
 ## Power-down and start-up (review of the first circuit, R15)
 
@@ -193,13 +237,18 @@ Seen: reading benches/servo_loop.py beside the new in-place cell_loop, where the
 deg. Cause: sources() gives the sensor ac 0.5, and Tian's two runs assume the break's sources are the only ones.
 Fix: the bench turns the sensor's AC off after the trim; servo_stability is re-quoted from the CI run.
 
-**25. Against the servo's own replica every cell's gm reads 0.4 to 0.8% high (row gm_ratio).**
+**25. Against the servo's own replica every cell's gm reads 0.4 to 1.2% high (row gm_ratio).**
 Seen: the in-place cell_loop (signoff sim cell_loop at tt and ss_cold, 2026-12-23): gm_err_pct 0.785% at tt and
-0.834% at ss_cold, worst gm_d; the earlier reference, a copy of gm_rep biased like the cells, read 0.167% at tt.
-Cause: not yet shown by a run. A likely one: the replica carries V_REF = 200 mV across its inputs, a large
-signal, while the cells work at small signal about VCM, so its current over V_REF need not be the small-signal gm
-of the same stack. Fix: open (the trim takes out the
-common part; the row is in signoff/pending).
+0.834% at ss_cold, worst gm_d; in the CI run of 26fae5c (servo extracted) 0.62 / 0.67 / 1.22% at tt / ss_cold /
+ff_hot, every cell alike within ~0.1%. The earlier reference, a copy of gm_rep biased like the cells, read 0.167%.
+Cause, shown by a scratch DC sweep of one 25-unit stack (0.42 x 19.6 um) at each corner's VCM and V_TUNE (from the
+ac runs of that CI run): the servo sets the replica's current over V_REF, its gm averaged over VCM +- 100 mV, and the
+stack's curvature puts that 0.59% (tt), 0.32% (ss_cold) and 0.82% (ff_hot) below the small-signal gm at VCM at which
+the cells work. That accounts for the whole gap at tt and two thirds of it at ff_hot.
+Fix: the replica's units are 0.85% shorter than L_UNIT / 25 (tools/gen_cells.py REP_SHORT; 19.435 um in
+cells/gm_rep.spice and layout/servo.tcl), so every slave's gm moves down alike. The cells then read -0.06 to -0.46%
+at tt (cell_loop by hand on the schematic cells and the extracted servo, 2026-12-23); the corners are in the
+README's table.
 
 **27. biasgen_op.sp and outpath_tb.sp ran at 27 C whatever the corner.**
 Seen: signoff sim refused biasgen_op.sp at ss, 1.62 V, 0 C ("the deck ran at 27 C, not 0 C"), the first time it

@@ -101,7 +101,7 @@ What failed or was not compared:
   overwritten by the next run of the bench). With the tightened set the same
   bench finished in 464 s. startup and iref_powerdown therefore have no movement from this run; the hand
   comparison above (settle_ms 0.005 ms apart at tt, on the bench before ae5ecec widened its steps to 0.2 ms)
-  is still the only one. Cause of the slower CI-set run not traced (docs/failures.md 27).
+  is still the only one. Cause of the slower CI-set run not traced (docs/failures.md 31).
 - cell_loop with the tightened set did not finish within the limit (610 s): each operating point takes several
   times longer (the trim's five .ac 146 s against 70 s; the first loop's four .ac 370 s against 48 s), so its 24
   loop .ac cannot fit 10 minutes. Only the first loop was measured by both: gm_c4 at 1 nA, phase margin 83.65 and
@@ -115,3 +115,9 @@ digits. The rows not met (y_pole, node_match, power_stretch) are missed by
 margins four or more orders of magnitude above their movement. So CI's option set keeps every movement that was
 measured well inside each row's margin, and no verdict changes. That is not shown by this run for startup's two
 rows and cell_loop's four, where one of the two sets ran past the 10-minute limit.
+
+The startup bench alone adds vntol 100 uV to these options (2026-12-23, after the R16 changes; docs/failures.md 32):
+by hand at ff_hot its power-up and power-down cases read settle_ms 81.0216 and 48.5722 ms against 81.0863 and
+48.5868 ms at CI's 10 uV, V_TUNE's final 43.8469 mV and OUT's 1.44323 V in both, iref_pd_v 63.796 uV in both;
+505 s against 635 s. That is 0.07 ms against the row's 19 ms of margin.
+
