@@ -34,11 +34,13 @@ from chola.bench import ROOT, Chip, Corner, note, say, sources
 
 SCALES = (1, 2, 4, 8)
 # In place, each loop at a scale is two .ac runs on the whole chip (each recomputes the ~1600-device operating
-# point, 7 to 11 s). All of R14's set, the three cells on y and the worst ladder cell, both sides, at four
-# scales, is 64 .ac: ~12 min with the trim at tt, over the 10 min limit. This cut is 24: the two cells whose
-# loops had least margin side by side (gm_c4 51.7 deg, gm_a1p 54.3 deg, both at 8 nA) at the design points
-# 1 and 8 nA, and the other two cells on y at 8 nA, where every loop had its least margin side by side.
-IN_PLACE = {1: ("gm_c4", "gm_a1p"), 8: ("gm_c2", "gm_c4", "gm_load", "gm_a1p")}
+# point, 7 to 21 s). All of R14's set, the three cells on y and the worst ladder cell, both sides, at four
+# scales, is 64 .ac: ~12 min with the trim at tt, over the 10 min limit. This cut is 20: gm_c4, whose loops had
+# least margin side by side (51.7 deg at 8 nA), at the design points 1 and 8 nA; the other two cells on y and
+# gm_a1p, the ladder cell with least margin, at 8 nA, where every loop had its least margin. gm_a1p at 1 nA
+# (87 to 134 deg in every run, against 52 to 57 at 8 nA) was dropped when cell_loop at ss_cold ran 4 s past
+# its 10 minutes in the CI run of 1afce70 (docs/failures.md 33).
+IN_PLACE = {1: ("gm_c4",), 8: ("gm_c2", "gm_c4", "gm_load", "gm_a1p")}
 AC = "ac dec 20 1 1meg"          # 121 points; the booster loops cross between ~10 kHz and ~200 kHz
 
 

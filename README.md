@@ -24,7 +24,7 @@ test-mode sequencer.
     v
    x6 <-> x5 <-> x4 <-> x3 <-> x2 <-> x1        +-a_i cells between neighbours, -D on x6
                   |            |
-                  +- gm_c4     +- gm_c2  -->  y  <-- gm_load (4 gm_u)     y = 0.944 x2 + 0.245 x4
+                  +- gm_c4     +- gm_c2  -->  y  <-- gm_load (8 gm_u)     y = 0.944 x2 + 0.245 x4
                                               |
  IREF --> biasgen --> vb, vcas, VCM           +--> outbuf (pfet follower) ---+
  VREFP, VREFN --> servo: replica gm_u at      |                              +--> testmux --> OUT
@@ -40,48 +40,50 @@ through 10 kOhm each on VREFP and VREFN.
 ## Results
 
 Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run
-of commit 26fae5c on a clean clone, 2026-12-23, which took 28.6 minutes on 8 cores, with the trim found at
-27 C and 1.8 V for each process corner and sample and then held. gm_in and the servo are simulated as extracted
-from their layouts (layout/, signed off by signoff/gm_in.toml and signoff/servo.toml, both SIGNOFF PASS in the
-same run); every other block is schematic (the netlists of cells/, with junction areas and estimated wire loads),
-which is what "on the schematic" below means. "Where" is the corner of the worst figure. A row marked "not
-measured" is a part not built yet; signoff/pending lists them with every row not met. That run ended SIGNOFF FAIL
-only because signoff/pending still listed the startup rows at ff_hot, which it measured and met there (the
-startup bench finished in 8.6 minutes); the rows were taken out of the list after it.
+of commit 1afce70 on a clean clone, 2026-12-23, which took 36.0 minutes on 8 cores (over the 30 minutes the
+specification aims at), with the trim found at 27 C and 1.8 V for each process corner and sample and then held.
+gm_in and the servo are simulated as extracted from their layouts (layout/, signed off by signoff/gm_in.toml and
+signoff/servo.toml, both SIGNOFF PASS in the same run); every other block is schematic (the netlists of cells/,
+with junction areas and estimated wire loads), which is what "on the schematic" below means. "Where" is the
+corner of the worst figure. A row marked "not measured" is a part not built yet; signoff/pending lists them with
+every row not met. That run ended SIGNOFF FAIL: cell_loop at ss_cold ran 4 s past its 10 minutes, so its four
+rows (cell_stability, cgd_lag, gm_ratio, gm_rout) have no ss_cold value below and the planted fault, judged on
+cgd_lag, could not be judged. The bench's in-place set was cut after it (docs/failures.md 33); that bench alone at
+ss_cold, on the commit after 1afce70, is quoted in the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.36223 | dB | tt | 0.36223 | 0.36223 | met on the schematic |
-| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.116 | Hz | ff_hot temp=70 | 29.201 | 31.116 | met on the schematic |
-| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 31.629 | Hz | ff_hot sample 9 | 28.824 | 31.629 | met on the schematic |
-| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 15.036 | Hz | tt | 15.036 | 15.036 | met on the schematic |
-| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.957 | Hz | tt | 29.957 | 29.957 | met on the schematic |
-| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 60.382 | Hz | tt | 60.382 | 60.382 | met on the schematic |
-| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 122.17 | Hz | tt | 122.17 | 122.17 | met on the schematic |
-| Lowest V_TUNE over the four scales | at least 20 | 25.176 | mV | tt | 25.176 | 25.176 | met on the schematic |
-| Highest V_TUNE over the four scales | at most 200 | 176.91 | mV | tt | 176.91 | 176.91 | met on the schematic |
-| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -45.226 | dB | ss_cold | -52.956 | -45.226 | met on the schematic |
-| THD, stretch goal | at most -46 | -45.226 | dB | ss_cold | -52.956 | -45.226 | missed on the schematic (stretch) |
-| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.69354 | mV | ff_hot | 0.53991 | 0.69354 | met on the schematic |
-| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 137.8 | nW | tt | 137.8 | 137.8 | met on the schematic |
-| Supply power, stretch goal | at most 120 | 137.8 | nW | tt | 137.8 | 137.8 | missed on the schematic (stretch) |
+| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.21413 | dB | tt | 0.21413 | 0.21413 | met on the schematic |
+| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.002 | Hz | ff_hot temp=70 | 29.29 | 31.002 | met on the schematic |
+| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 31.51 | Hz | ff_hot sample 14 | 28.959 | 31.51 | met on the schematic |
+| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 15 | Hz | tt | 15 | 15 | met on the schematic |
+| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.812 | Hz | tt | 29.812 | 29.812 | met on the schematic |
+| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 59.978 | Hz | tt | 59.978 | 59.978 | met on the schematic |
+| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 121.18 | Hz | tt | 121.18 | 121.18 | met on the schematic |
+| Lowest V_TUNE over the four scales | at least 20 | 25.005 | mV | tt | 25.005 | 25.005 | met on the schematic |
+| Highest V_TUNE over the four scales | at most 200 | 175.69 | mV | tt | 175.69 | 175.69 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -44.798 | dB | ss_cold | -52.531 | -44.798 | met on the schematic |
+| THD, stretch goal | at most -46 | -44.798 | dB | ss_cold | -52.531 | -44.798 | missed on the schematic (stretch) |
+| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.70438 | mV | ff_hot | 0.53878 | 0.70438 | met on the schematic |
+| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 161.64 | nW | tt | 161.64 | 161.64 | met on the schematic |
+| Supply power, stretch goal | at most 120 | 161.64 | nW | tt | 161.64 | 161.64 | missed on the schematic (stretch) |
 | \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 |  | % |  |  |  | not measured |
-| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.98407 |  | tt | 0.98407 | 0.98407 | met on the schematic |
-| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.084468 | dB | ff_hot | 0.0017016 | 0.084468 | met on the schematic |
-| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 51.041 | deg | ff_hot | 51.041 | 68.226 | met on the schematic |
-| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 49.263 | deg | ff_hot | 49.263 | 54.353 | met on the schematic |
-| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 79.971 | ms | ff_hot | 73.072 | 79.971 | met on the schematic |
+| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99557 |  | tt | 0.99557 | 0.99557 | met on the schematic |
+| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.083993 | dB | tt | 0.017115 | 0.083993 | met on the schematic |
+| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 50.73 | deg | ff_hot | 50.73 | 68.479 | met on the schematic |
+| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 |  | deg |  |  |  | not measured |
+| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 81.022 | ms | ff_hot | 75.251 | 81.022 | met on the schematic |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Unknown output bits after reset | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 | 0.67435 | deg | ff_hot | 0.52855 | 0.67435 | met on the schematic |
-| In test mode OUT follows V_TUNE: change of OUT over minus the change of V_TUNE (second review, case 2) | at least 0.9, at most 1.1 | 0.9832 |  | ff_hot | 0.9832 | 0.98493 | met on the schematic |
-| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 | 1.2181 | % | ff_hot | 0.61913 | 1.2181 | missed on the schematic |
-| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 | 18.162 |  | ss_cold | 18.162 | 386.27 | missed on the schematic |
-| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 6.5216 | % | ff_hot | 4.3337 | 6.5216 | missed on the schematic |
-| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 270.85 | Hz | tt | 270.85 | 283.05 | missed on the schematic |
+| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 |  | deg |  |  |  | not measured |
+| In test mode OUT follows V_TUNE: change of OUT over minus the change of V_TUNE (second review, case 2) | at least 0.9, at most 1.1 | 0.98319 |  | ff_hot | 0.98319 | 0.98493 | met on the schematic |
+| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 |  | % |  |  |  | not measured |
+| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 |  |  |  |  |  | not measured |
+| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 2.6763 | % | ff_hot | 1.4854 | 2.6763 | missed on the schematic |
+| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 608.66 | Hz | tt | 608.66 | 634.6 | met on the schematic |
 | IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5221e-05 | V | ss_cold | 6.3796e-05 | 7.5221e-05 | met on the schematic |
 
 With the servo as a schematic, the startup bench's transient took about 40 minutes at ff_hot and read 129.7 ms

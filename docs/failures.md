@@ -204,6 +204,12 @@ Fix: the power-down case runs in a second process from the operating point (a po
 the power-up; steps of at most 0.5 ms (200 a 100 ms window); vntol 100 uV for this bench alone. At ff_hot, alone:
 505 s; settle_ms 81.02 against 81.09 ms at vntol 10 uV, the finals and iref_pd_v unchanged.
 
+**33. In the CI run of 1afce70 cell_loop at ss_cold ran 4 s past its 10 minutes.**
+Seen: .ci/run on a clean clone of 1afce70 (2026-12-23): its last step began at 595.6 s; tt took 502 s, ff_hot 440 s,
+and a hand run at ss_cold beside two others 574 s. The whole-chip operating point at ss_cold takes up to 21 s, and each
+of the 24 in-place .ac recomputes it. Fix: gm_a1p's loops at 1 nA (85 s at ss_cold; 87 to 134 deg in every run,
+against 52 to 57 deg at 8 nA) leave the in-place set, which signoff/pending lists as cut.
+
 ## Power-down and start-up (review of the first circuit, R15)
 
 **22. In power-down several nodes were held by nothing but off devices.**
