@@ -33,6 +33,11 @@ PD_ON, PD_OFF, PD_END = 1e-3, 0.101, 0.211      # each window longer than the ro
                                                 # has not settled reads above it
 SLOW_RAMP, SLOW_END = 10e-3, 0.13
 EDGE = 1e-5        # the PD pin's edges
+# Gear integration: a 30 ms scratch run of this power-up at tt took 3271 time points with it against 4969 with
+# the trapezoidal default. vntol 100 uV (0.2% of V_TUNE, 2% of OUT's 5 mV band): at ff_hot the bench took 505 s
+# against 635 s at 10 uV, settle_ms 81.02 against 81.09 ms, V_TUNE's and OUT's finals and iref_pd_v the same to
+# their printed digits (hand runs, 2026-12-23; docs/tolerance.md).
+OPTIONS = ".option method=gear vntol=1e-4"
 
 
 def pwl(points):
@@ -54,13 +59,10 @@ def settle(t, vtune, out, t0, t1, start):
     return max(times), times[0], times[1], final_vt, final_out
 
 
-def power_up(chip, vdd, ramp, release, events=()):
-    """Sets the supply, PD and the TRIM bits that are high to ramp together from 0 V; events: later
-    (time, PD level) steps."""
+def power_up(chip, vdd, ramp, release):
+    """Sets the supply, PD and the TRIM bits that are high to ramp together from 0 V; PD falls at release."""
     chip.ng.cmd(f"alter @vsup[pwl] = {pwl([(0, 0), (ramp, vdd)])}")
     pd = [(0, 0), (ramp, vdd), (release, vdd), (release + EDGE, 0)]
-    for when, level in events:
-        pd += [(when, vdd - level), (when + EDGE, level)]
     chip.ng.cmd(f"alter @vpd[pwl] = {pwl(pd)}")
     for bit in range(BITS):
         chip.ng.cmd(f"alter @vtrim{bit}[pwl] = {pwl([(0, 0), (ramp, vdd if chip.code >> bit & 1 else 0)])}")
@@ -82,7 +84,7 @@ def pd_case(code):
     folder.mkdir(exist_ok=True)
     os.environ["SIGNOFF_DIR"] = str(folder)
     corner = Corner()
-    chip = Chip(corner, "startup: CHOLA settled, then power-down", [".option method=gear vntol=1e-4"] + sources(pd="dc 0 pwl(0 0 1m 0)"))
+    chip = Chip(corner, "startup: CHOLA settled, then power-down", [OPTIONS] + sources(pd="dc 0 pwl(0 0 1m 0)"))
     chip.set_code(code)
     vdd = corner.vdd
     chip.ng.cmd(f"alter @vpd[pwl] = {pwl([(0, 0), (PD_ON, 0), (PD_ON + EDGE, vdd), (PD_OFF, vdd), (PD_OFF + EDGE, 0)])}")
@@ -93,11 +95,7 @@ def main():
     corner = Corner()
     # The transient sources are set after the trim search (power_up); their dc values serve the search.
     lines = sources(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
-    # Gear integration: a 30 ms scratch run of this power-up at tt took 3271 time points with it against
-    # 4969 with the trapezoidal default. vntol 100 uV (0.2% of V_TUNE, 2% of OUT's 5 mV band): at ff_hot the
-    # bench took 505 s against 635 s at 10 uV, settle_ms 81.02 against 81.09 ms, V_TUNE's and OUT's finals and
-    # iref_pd_v the same to their printed digits (hand runs, 2026-12-23; docs/tolerance.md).
-    chip = Chip(corner, "startup: CHOLA from 0 V", [".option method=gear vntol=1e-4"] + lines)
+    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + lines)
     code, _ = chip.trim()
     chip.restore()
     say("trim_code", code)

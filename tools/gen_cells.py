@@ -63,6 +63,7 @@ REP_SHORT = 0.00685
 # stack has the replica's relative error; gm_in (drawn, 17.83 um units) keeps its length and the residue, at most
 # 0.27% at ss_cold. 0.41 um is the value that makes the worst cell least over the three corners.
 DELTA_L = 0.41
+L_REP = (1 - REP_SHORT) * L_UNIT / math.ceil((1 - REP_SHORT) * L_UNIT / L_MAX - 1e-9)   # the replica's unit, unrounded
 
 
 def junction(w):
@@ -87,8 +88,7 @@ def stack(k, scale=1.0, dl=0.0):
     total = scale * L_UNIT / k
     units = math.ceil(total / L_MAX - 1e-9)
     unit = total / units
-    rep = (1 - REP_SHORT) * L_UNIT / math.ceil((1 - REP_SHORT) * L_UNIT / L_MAX - 1e-9)
-    return units, round((unit + dl * (1 - unit / rep)) / 0.005) * 0.005
+    return units, round((unit + dl * (1 - unit / L_REP)) / 0.005) * 0.005
 
 
 def series(prefix, top, bottom, gate, units, length, note):
@@ -144,7 +144,7 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         else:
             why = "larger lead on the quiet side: its x carries the dummy's load"
         lead = QUIET_LEAD.get(name, CF_QUIET) if quiet else SIGNAL_LEAD.get(name, CF_SIGNAL)
-        if name in ("gm_c2", "gm_c4", "gm_load") and side == "b":
+        if name in (QUIET_LEAD if quiet else SIGNAL_LEAD):
             why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
         lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))
     lines.append("* low-voltage cascode mirror: side a's current is mirrored into out and subtracted")
