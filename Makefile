@@ -55,7 +55,7 @@ slow-ramp: build
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt -D startup_args=--slow-ramp
 
 TIGHT   := reltol=1e-4 abstol=1e-13 vntol=1e-6
-BENCHES := ac nodes scales thd noise power startup servo_loop cell_loop chip
+BENCHES := ac nodes scales thd noise power startup servo_loop cell_loop cell_gm chip
 
 # Each bench at tt twice, with the options CI uses and with them tightened tenfold; each run's printout is
 # kept in build/tolerance/ (the figures are compared in docs/tolerance.md).

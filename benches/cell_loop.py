@@ -1,5 +1,4 @@
-"""cell_loop: the gm cells' drain-regulation loops measured in place, in the trimmed chip, by Tian's method;
-and the cells' gm, gm*Rout and saturation margins.
+"""cell_loop: the gm cells' drain-regulation loops measured in place, in the trimmed chip, by Tian's method.
 
 Loops (R14). Every cell side closes a loop from its booster output y (ya, yb) to the gate of M4. In copies
 of the cells (NAME_lb; no product netlist changes) M4's gate moves to a node g, with a 0 V source from y to
@@ -11,28 +10,17 @@ pm8_deg (worst over the loops measured at that I_REF), pm_deg (worst of all, the
 pm_<cell>_deg (worst over both sides and the scales measured) and fu_<cell>_hz there.
 The bias generator has no loop to break: its vb, vcas and vcm are diode-connected stacks, one node each.
 
-gm (R10) and gm*Rout (R3). gm_u is the product's reference: the servo replica's output current (its two
-diode strings' drain currents, checked against M4b - M5b of the replica) over V(VREFP) - V(VREFN), in the
-trimmed chip at 2 nA. The cells' gm (at 1 Hz) and Re(Y_out) (at the scale's centre, 15 n Hz) are measured
-on copies side by side in a second circuit at the corner and trimmed code, biased by their own biasgen
-and servo, each output held at VCM by a 0 V source and the bias nodes AC-grounded by 1 F (bench only).
-Prints gm_err_pct (largest |gm / (k gm_u) - 1| of a ladder cell at 2 nA), gmerr_<cell>_pct, gm_rout and
-gmr_<cell>, lag_deg (largest phase lag of a ladder cell's gm at 30 Hz over its gm at 1 Hz, 2 nA).
-
-Saturation margins (R4), in place in the trimmed chip at 2 nA: V_SD of M2 and M3, V_DS of the mirror M6
-and the sink M7, least over every cell side.
+gm, gm*Rout, the lag of gm and the saturation margins are cell_gm's (benches/cell_gm.py).
 """
 
-import importlib.util
 import re
 import time
 
 import numpy as np
 
-from chola import measure, spice
+from chola import measure
 from chola.bench import ROOT, Chip, Corner, note, say, sources
 
-SCALES = (1, 2, 4, 8)
 # In place, each loop at a scale is two .ac runs on the whole chip (each recomputes the ~1600-device operating
 # point, 7 to 21 s). All of R14's set, the three cells on y and the worst ladder cell, both sides, at four
 # scales, is 64 .ac: ~12 min with the trim at tt, over the 10 min limit. This cut is 20: gm_c4, whose loops had
@@ -42,41 +30,6 @@ SCALES = (1, 2, 4, 8)
 # its 10 minutes in the CI run of 1afce70 (docs/failures.md 33).
 IN_PLACE = {1: ("gm_c4",), 8: ("gm_c2", "gm_c4", "gm_load", "gm_a1p")}
 AC = "ac dec 20 1 1meg"          # 121 points; the booster loops cross between ~10 kHz and ~200 kHz
-
-
-def subckt_lines(netlist, name):
-    """The words of each line of a subcircuit's body."""
-    return [line.split() for line in subckt(netlist, name).splitlines()[1:] if line.strip() and not line.startswith("*")]
-
-
-def replica(netlist):
-    """Where the servo's replica is in the run's netlist, schematic or extracted (flat, nets named xcore_...):
-    (the drain-current vectors of the rep node's diodes, of the replica's M4b and of its M5b, the prefix of
-    the replica's own nodes)."""
-    def fets(lines, prefix, d, g, s=None):
-        # an extraction may swap a device's drain and source: match either way (callers take |id|)
-        found = [f"@m.{prefix}{w[0].lower()}.m{w[5]}[id]" for w in lines
-                 if len(w) > 5 and "fet" in w[5] and w[2] == g
-                 and (d in (w[1], w[3])) and (s is None or {w[1], w[3]} == {d, s})]
-        if not found:
-            raise SystemExit(f"the servo's replica: no device with drain {d} and gate {g}")
-        return found
-    servo = subckt_lines(netlist, "servo")
-    if any(w[-1].lower() == "servo_core" for w in servo):
-        core = subckt_lines(netlist, "servo_core")
-        rep = subckt_lines(netlist, "gm_rep")
-        return (fets(core, "xchip.xservo.xcore.", "rep", "rep"), fets(rep, "xchip.xservo.xcore.xrep.", "xb", "yb", "out"),
-                fets(rep, "xchip.xservo.xcore.xrep.", "out", "vcas"), "xchip.xservo.xcore.xrep.")
-    return (fets(servo, "xchip.xservo.", "xcore_rep", "xcore_rep"),
-            fets(servo, "xchip.xservo.", "xcore_xrep_xb", "xcore_xrep_yb", "xcore_rep"),
-            fets(servo, "xchip.xservo.", "xcore_rep", "vcas"), "xchip.xservo.xcore_xrep_")
-
-
-def table():
-    spec = importlib.util.spec_from_file_location("gen_cells", ROOT / "tools" / "gen_cells.py")
-    gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gen)
-    return {name: (k, signal) for name, k, signal, *_ in gen.cells()}
 
 
 def subckt(text, name):
@@ -141,12 +94,8 @@ def tian(ng, name, side):
     return ng.vec("frequency").real, measure.tian_loop_gain(a, b, c, d)
 
 
-def op_value(ng, name):
-    return float(np.real(ng.vec(name))[0])
-
-
-def in_place(corner, netlist, cells, clock):
-    """Trim, then the loops of IN_PLACE; gm_u, V_TUNE and the margins at 2 nA."""
+def in_place(corner, netlist, clock):
+    """Trim, then the loops of IN_PLACE."""
     names = sorted({name for group in IN_PLACE.values() for name in group})
     chip = Chip(corner, "cell_loop: CHOLA after trim, booster outputs broken", chip_lines(netlist, names) + sources(),
                 parents=())
@@ -177,99 +126,6 @@ def in_place(corner, netlist, cells, clock):
         say(f"pm_{name.removeprefix('gm_')}_deg", pm)
         say(f"fu_{name.removeprefix('gm_')}_hz", fu)
     note(f"{runs} .ac for the loops, {len(chip.responses)} for the trim")
-    diodes, m4b, m5b, rep_nodes = replica(netlist)
-    paths = {name: f"xchip.xfilt.x{name}." for name in cells} | {"gm_rep": rep_nodes}
-
-    # gm_u, V_TUNE and the margins at 2 nA, breaks closed
-    chip.ng.cmd("alter iref dc=2e-9")
-    chip.ng.cmd("op")
-    clock("op at 2 nA")
-    i_rep = sum(abs(op_value(chip.ng, dev)) for dev in diodes)
-    i_cell = sum(abs(op_value(chip.ng, dev)) for dev in m4b) - sum(abs(op_value(chip.ng, dev)) for dev in m5b)
-    # The servo balances the diode strings' channel current; the rep node's junctions leak the rest of what
-    # the replica's output devices carry (0.12% at ff_hot, 70 C, in a hand run): a larger gap is a probe error.
-    if not abs(i_cell / i_rep - 1) < 5e-3:
-        raise SystemExit(f"replica current: diodes {i_rep:.5g} A, M4b - M5b {i_cell:.5g} A disagree")
-    v_ref = op_value(chip.ng, "v(vrefp)") - op_value(chip.ng, "v(vrefn)")
-    gm_u = i_rep / v_ref
-    vtune = op_value(chip.ng, "v(vdd)") - op_value(chip.ng, "v(xchip.vtmon)")
-    say("i_rep_pa", 1e12 * i_rep)
-    say("gm_u_nav", 1e9 * gm_u, "nA/V")
-    say("vtune_mv", 1e3 * vtune)
-    note(f"replica current from its diodes {i_rep * 1e12:.4f} pA, from M4b - M5b {i_cell * 1e12:.4f} pA; V_REF {v_ref * 1e3:.4f} mV")
-    margins = {"m2_vsd_mv": [], "m3_vsd_mv": [], "m6_vds_mv": [], "m7_vds_mv": []}
-    for name, path in paths.items():
-        v = lambda node: op_value(chip.ng, f"v({path}{node})")
-        for side in "ab":
-            # the replica's side-a drain is its port xa, the chip's vtmon
-            x = op_value(chip.ng, "v(xchip.vtmon)") if (name, side) == ("gm_rep", "a") else v(f"x{side}")
-            margins["m2_vsd_mv"].append(x - v(f"w{side}"))
-            margins["m3_vsd_mv"].append(v(f"w{side}") - v(f"y{side}"))
-            margins["m6_vds_mv"].append(v(f"p{side}"))
-            margins["m7_vds_mv"].append(v(f"k{side}"))
-    for key, values in margins.items():
-        say(key, 1e3 * min(values))
-    return code, gm_u, vtune
-
-
-def side_by_side(corner, netlist, cells, code, gm_u, vtune_chip, clock):
-    """gm, gm*Rout and the lag on copies of the cells side by side, at the corner and the trimmed code."""
-    lines = [f"* cell_loop side by side at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             ".option klu",
-             "Vsup vdd 0 {vdd}", "Iref 0 iref dc 2e-9", "Rshunt iref 0 1T", "Vpd pd 0 0",
-             "Xbias iref pd vb vcas vcm vdd 0 biasgen",
-             "Vrp vrp_s vcm 0.1", "Rrp vrp_s vrefp 10k", "Vrn vrn_s vcm -0.1", "Rrn vrn_s vrefn 10k",
-             *[f"Vt{b} t{b} 0 {{vdd * {code >> b & 1}}}" for b in range(5)],
-             "Xservo vrefp vrefn t0 t1 t2 t3 t4 pd vb vcas vc vtmon vdd 0 servo",
-             *[f"Cac_{n} {n} 0 1" for n in ("vb", "vcas", "vc", "vcm")],
-             "Vg sig vcm dc 0 ac 0"]
-    for name, (k, signal) in cells.items():
-        inp, inn = ("vcm", "sig") if signal == "n" else ("sig", "vcm")
-        lines += [f"X{name} {inp} {inn} o_{name} vc vb vc vcas pd vdd 0 {name}",
-                  f"Vo_{name} o_{name} vcm dc 0 ac 0"]
-    ng = spice.Ngspice()
-    ng.load("\n".join(lines + [".end"]))
-    clock("side-by-side circuit loaded")
-
-    def ac_with(drive):
-        for name in cells:
-            ng.cmd(f"alter @vo_{name}[acmag]={int(drive == 'out')}")
-        ng.cmd(f"alter @vg[acmag]={int(drive == 'in')}")
-        ng.cmd("ac dec 20 1 1meg")
-        return {name: ng.vec(f"vo_{name}#branch") for name in cells}
-
-    gm_rout, gmr_cell, gm2, lag = [], {}, {}, []
-    for n in SCALES:
-        ng.cmd(f"alter iref dc={n}e-9")
-        io_in, io_out = ac_with("in"), ac_with("out")
-        f = ng.vec("frequency").real
-        one = np.argmin(abs(f - 1.0))
-        at30 = np.argmin(abs(np.log(f / 30.0)))
-        centre = np.argmin(abs(np.log(f / (15.0 * n))))
-        for name, (k, signal) in cells.items():
-            gm = io_in[name] * (-1 if signal == "n" else 1)
-            # The node loss that Rout brings is its conductance, Re(Y_out), at the scale's centre 15 n Hz;
-            # the loop's roll-off makes the rest of Y_out a capacitance, which the trim absorbs.
-            gm_rout.append(abs(gm[centre]) / abs(io_out[name][centre].real))
-            gmr_cell[name] = min(gmr_cell.get(name, np.inf), gm_rout[-1])
-            if n == 2:
-                gm2[name] = abs(gm[one])
-                if name.startswith(("gm_a", "gm_d")):
-                    lag.append(-np.degrees(np.angle(gm[at30] / gm[one])))
-        clock(f"side by side at {n} nA (2 .ac)")
-    say("gm_rout", min(gm_rout))
-    for name, value in gmr_cell.items():
-        say(f"gmr_{name.removeprefix('gm_')}", value)
-    errors = {name: (gm2[name] / (k * gm_u) - 1) * 100 for name, (k, _) in cells.items()}
-    for name, err in errors.items():
-        say(f"gmerr_{name.removeprefix('gm_')}_pct", err)
-    say("gm_err_pct", max(abs(e) for e in errors.values()))
-    say("lag_deg", max(lag))
-    ng.cmd("alter iref dc=2e-9")
-    ng.cmd("op")
-    vtune = op_value(ng, "v(vdd)") - op_value(ng, "v(vtmon)")
-    clock("side-by-side op at 2 nA")
-    note(f"V_TUNE at 2 nA: chip {vtune_chip * 1e3:.4f} mV, side-by-side copies {vtune * 1e3:.4f} mV")
 
 
 def main():
@@ -282,10 +138,7 @@ def main():
         last[0] = now
 
     corner = Corner()
-    cells = table()
-    netlist = open(corner.netlist).read()
-    code, gm_u, vtune = in_place(corner, netlist, cells, clock)
-    side_by_side(corner, netlist, cells, code, gm_u, vtune, clock)
+    in_place(corner, open(corner.netlist).read(), clock)
 
 
 if __name__ == "__main__":

@@ -471,3 +471,48 @@ class TestNodeAdmittance(unittest.TestCase):
         for z in (np.ones(3), np.ones((2, 3)), np.array([[1.0, np.nan], [0, 1]]), np.ones((2, 2))):
             with self.assertRaises(ValueError):
                 m.node_admittance(z)
+
+
+class TestNearestCode(unittest.TestCase):
+    """nearest_code against an exhaustive search, on fc laws like the servo's and on bad input."""
+
+    @staticmethod
+    def law(k, bend=0.0):
+        # fc proportional to (32 + code), times a mild bend; k sets where 30 Hz falls
+        return lambda code: k * (32 + code) * (1 + bend * (code - 16) / 32)
+
+    def exhaustive(self, fc, target=30.0):
+        values = [fc(c) for c in range(32)]
+        return min(range(32), key=lambda c: (abs(values[c] - target), c))
+
+    def test_matches_exhaustive_search(self):
+        for k in np.linspace(30 / 63.5, 30 / 31.5, 61):        # 30 Hz from below code 0 to above code 31
+            for bend in (-0.15, 0.0, 0.15):
+                fc = self.law(k, bend)
+                code, seen = m.nearest_code(fc, 30.0)
+                self.assertEqual(code, self.exhaustive(fc), (k, bend))
+                self.assertLessEqual(len(seen), 3 if bend == 0 else 5, (k, bend))   # the binary search: 6
+
+    def test_known_answer_and_calls(self):
+        # tt's figures (ac, CI run of 1afce70): fc 29.812 Hz at code 11 and 30.524 Hz at 12 -> 11, two calls
+        table = {c: 29.812 * (32 + c) / 43 for c in range(32)}
+        table[12] = 30.524
+        calls = []
+        code, seen = m.nearest_code(lambda c: calls.append(c) or table[c], 30.0)
+        self.assertEqual(code, 11)
+        self.assertEqual(calls, [11, 12])
+        # and the nearer of the pair when it is the upper one
+        table = {c: 29.5 + 0.6 * (c - 11) for c in range(32)}       # 29.5 at 11, 30.1 at 12
+        self.assertEqual(m.nearest_code(table.get, 30.0)[0], 12)
+
+    def test_ends(self):
+        self.assertEqual(m.nearest_code(lambda c: 40.0 + c, 30.0)[0], 0)    # every fc above
+        self.assertEqual(m.nearest_code(lambda c: 10.0 + c / 2, 30.0)[0], 31)  # every fc below
+
+    def test_raises(self):
+        with self.assertRaises(ValueError):
+            m.nearest_code(lambda c: 30.0 - c / 10, 30.0)           # falling with code
+        with self.assertRaises(ValueError):
+            m.nearest_code(lambda c: float("nan"), 30.0)
+        with self.assertRaises(ValueError):
+            m.nearest_code(lambda c: 30.0, 30.0, start=40)

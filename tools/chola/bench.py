@@ -1,7 +1,7 @@
 """The CHOLA chip as the whole-circuit benches drive it: sources, loads, the corner, and the trim search.
 
 A bench is one ngspice run (one mismatch sample keeps its draw across alter and reset): the trim code is
-found at 27 C and 1.8 V by a binary search over TRIM, the corner's temperature and supply are restored, and
+found at 27 C and 1.8 V by a search over TRIM (measure.nearest_code), the corner's temperature and supply are restored, and
 then the bench measures. Sources and loads follow the plan (architecture.md, "Benches"):
   sensor   differential, 20 kOhm and 100 pF a side, referred to VCM (INN is INP mirrored about VCM)
   I_REF    a current source into IREF with 1 TOhm across it
@@ -133,26 +133,19 @@ class Chip:
         return measure.fc_hz(f, h)
 
     def trim(self):
-        """Binary search at 27 C and 1.8 V for the code whose fc is nearest 30 Hz; fc rises with code.
-        Leaves the run at that code and at 27 C, 1.8 V. Returns (code, {code: fc})."""
+        """The code whose fc at 27 C and 1.8 V is nearest 30 Hz (measure.nearest_code: fc rises with code;
+        the code a binary search over TRIM finds, from two to four .ac instead of six). Leaves the run at
+        that code and at 27 C, 1.8 V. Returns (code, {code: fc})."""
         self.at(TRIM_TEMP, TRIM_VDD)
-        seen = {}
 
         def fc_at(code):
-            if code not in seen:
-                self.set_code(code)
-                self.responses[code] = self.ac()
-                self.nodes[code] = self.last_nodes
-                self.ops[code] = self.last_op
-                seen[code] = measure.fc_hz(*self.responses[code])
-            return seen[code]
+            self.set_code(code)
+            self.responses[code] = self.ac()
+            self.nodes[code] = self.last_nodes
+            self.ops[code] = self.last_op
+            return measure.fc_hz(*self.responses[code])
 
-        code = 0
-        for bit in reversed(range(BITS)):
-            if fc_at(code | 1 << bit) <= TARGET_HZ:
-                code |= 1 << bit
-        candidates = [c for c in (code, code + 1) if c < 2 ** BITS]
-        best = min(candidates, key=lambda c: abs(fc_at(c) - TARGET_HZ))
+        best, seen = measure.nearest_code(fc_at, TARGET_HZ, BITS)
         self.set_code(best)
         return best, seen
 

@@ -456,3 +456,57 @@ def gain_at(t, vin, vout, f0, t_on, t_end):
     if not abs(denominator) > 0:
         raise ValueError("gain_at: the input has no component at f0")
     return float(abs(spectrum(vout) / denominator))
+
+
+# ---- trim search -------------------------------------------------------------------------------
+def nearest_code(fc_at, target, bits=5, start=11, offset=32):
+    """The code whose fc is nearest target, for fc rising with code; fc_at(code) is asked as few times as
+    it can be. The servo sets I_T proportional to (offset + code) (I_T = I_REF x 5 (32 + code) / 720), and
+    gm and fc follow I_T: from fc at `start` that law predicts the code; once codes on both sides of target
+    are known, the next is interpolated between the nearest two. The search ends at the pair (c, c + 1)
+    with fc(c) <= target < fc(c + 1) and takes the nearer (c at a tie); at the lowest code where every fc is
+    above target, at the highest where every fc is below. For a rising fc that is the code a binary search
+    over the bits finds, in two or three calls where the law holds, against the binary search's six.
+    Returns (code, {code: fc asked}). Raises ValueError where fc does not rise with code."""
+    top = 2 ** bits - 1
+    if not 0 <= start <= top:
+        raise ValueError(f"start code {start} out of 0..{top}")
+    seen = {}
+
+    def fc(code):
+        if code not in seen:
+            value = float(fc_at(code))
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"fc at code {code} is {value}")
+            seen[code] = value
+            codes = sorted(seen)
+            if any(seen[b] <= seen[a] for a, b in zip(codes, codes[1:])):
+                raise ValueError(f"fc does not rise with code: {', '.join(f'{c}: {seen[c]:.4g}' for c in codes)}")
+        return seen[code]
+
+    code = start
+    for _ in range(top + 2):              # every pass asks a new code, so this bounds the search
+        fc(code)
+        below = [c for c in seen if seen[c] <= target]
+        above = [c for c in seen if seen[c] > target]
+        lo = max(below) if below else None
+        hi = min(above) if above else None
+        if hi == 0 or lo == top or (lo is not None and hi == lo + 1):
+            break
+        if lo is not None and hi is not None:      # interpolate inside the bracket, at least one code in
+            guess = lo + (target - seen[lo]) / (seen[hi] - seen[lo]) * (hi - lo)
+            code = min(max(int(round(guess)), lo + 1), hi - 1)
+        else:                                      # one side known: the law, at least one code on
+            known = lo if lo is not None else hi
+            guess = int(round((offset + known) * target / seen[known] - offset))
+            code = min(max(guess, known + 1), top) if lo is not None else max(min(guess, known - 1), 0)
+    else:
+        raise ValueError("the trim search did not end")
+    if hi == 0:
+        pair = [0]
+    elif lo == top:
+        pair = [top]
+    else:
+        pair = [lo, hi]
+    best = min(pair, key=lambda c: (abs(seen[c] - target), c))
+    return best, dict(seen)

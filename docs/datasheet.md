@@ -93,7 +93,7 @@ offset by 2.6 mV per volt of vc, about 7% of gm per volt (docs/failures.md 7); c
 
 The servo's reference current is I_T = I_REF x 5 (32 + code) / 720: 0.74 to 1.46 times its value at code 11,
 2.1% a code on average, monotonic (benches/blocks/servo_op.sp, hand run at tt). The code that brings fc nearest
-30 Hz at 27 C and 1.8 V is found by the benches' binary search and then held at every other condition.
+30 Hz at 27 C and 1.8 V is found by the benches' search (measure.nearest_code, the code a binary search over the five bits finds) and then held at every other condition.
 
 ## Not yet done
 
