@@ -5,8 +5,8 @@ of the cells (NAME_lb; no product netlist changes) M4's gate moves to a node g, 
 g and a current source into y; a copy of cells/filter.spice (filter_lb) uses the copies for the cells of
 IN_PLACE only, and a copy of chola_core uses it; the bench sources are the harness's. The trim is the
 harness's (27 C, 1.8 V), then the corner; each loop is then Tian's two .ac runs with every other break
-closed; PM is read from 5 times the scale's centre up (margin() says why). Not all of R14's set fits in 10 minutes (IN_PLACE says what is cut). Prints trim_code, pm1_deg and
-pm8_deg (worst over the loops measured at that I_REF), pm_deg (worst of all, the row cell_stability),
+closed; PM is read from 5 times the scale's centre up (margin() says why). Prints trim_code, pm1_deg to pm8_deg
+(worst over the loops measured at that I_REF), pm_deg (worst of all, the row cell_stability),
 pm_<cell>_deg (worst over both sides and the scales measured) and fu_<cell>_hz there.
 The bias generator has no loop to break: its vb, vcas and vcm are diode-connected stacks, one node each.
 
@@ -21,14 +21,15 @@ import numpy as np
 from chola import measure
 from chola.bench import ROOT, Chip, Corner, note, say, sources
 
-# In place, each loop at a scale is two .ac runs on the whole chip (each recomputes the ~1600-device operating
-# point, 7 to 21 s). All of R14's set, the three cells on y and the worst ladder cell, both sides, at four
-# scales, is 64 .ac: ~12 min with the trim at tt, over the 10 min limit. This cut is 20: gm_c4, whose loops had
-# least margin side by side (51.7 deg at 8 nA), at the design points 1 and 8 nA; the other two cells on y and
-# gm_a1p, the ladder cell with least margin, at 8 nA, where every loop had its least margin. gm_a1p at 1 nA
-# (87 to 134 deg in every run, against 52 to 57 at 8 nA) was dropped when cell_loop at ss_cold ran 4 s past
-# its 10 minutes in the CI run of 1afce70 (docs/failures.md 33).
-IN_PLACE = {1: ("gm_c4",), 8: ("gm_c2", "gm_c4", "gm_load", "gm_a1p")}
+# R14's set: the three cells on y and gm_a1p, the ladder cell with least margin side by side, both sides, at the
+# four scales: 32 loops, 64 .ac, and 40 more for the ladder at 8 nA. Each .ac recomputes the ~1600-device operating point; from scratch that is 20 to
+# 30 s of gmin stepping, so the first .ac at a scale pins its operating point (Chip.pin_op) and the other fifteen
+# converge from it in ~2 s each (cell_loop at tt, 2026-12-23: 4 .ac in 7 s).
+# At 8 nA, where every loop had its least margin, the other ladder cells of the schematic too (gm_in, drawn, and
+# the replica inside the drawn servo are simulated extracted, and their devices have the layout's names).
+R14 = ("gm_c2", "gm_c4", "gm_load", "gm_a1p")
+LADDER = tuple(f"gm_a{i}{s}" for i in range(1, 6) for s in "pn" if (i, s) != (1, "p")) + ("gm_d",)
+IN_PLACE = {1: R14, 2: R14, 4: R14, 8: R14 + LADDER}
 AC = "ac dec 20 1 1meg"          # 121 points; the booster loops cross between ~10 kHz and ~200 kHz
 
 
@@ -80,18 +81,21 @@ def margin(f, t, n):
     return measure.phase_margin(f[keep], t[keep])
 
 
-def tian(ng, name, side):
-    """Loop gain of one cell side in the chip (all other breaks closed): two .ac runs."""
+def tian(chip, name, side, pin=False):
+    """Loop gain of one cell side in the chip (all other breaks closed): two .ac runs. pin: the first is the
+    first at these conditions, and its operating point is pinned (Chip.pin_op) for every later run."""
     path = f"xchip.xfilt.x{name}"
     runs = []
     for v, i in ((1, 0), (0, 1)):
-        ng.cmd(f"alter @v.{path}.vtb{side}[acmag]={v}")
-        ng.cmd(f"alter @i.{path}.itb{side}[acmag]={i}")
-        ng.cmd(AC)
-        runs.append((ng.vec(f"v({path}.y{side})"), ng.vec(f"v.{path}.vtb{side}#branch")))
-    ng.cmd(f"alter @i.{path}.itb{side}[acmag]=0")
+        chip.ng.cmd(f"alter @v.{path}.vtb{side}[acmag]={v}")
+        chip.ng.cmd(f"alter @i.{path}.itb{side}[acmag]={i}")
+        chip.ng.cmd(AC)
+        runs.append((chip.ng.vec(f"v({path}.y{side})"), chip.ng.vec(f"v.{path}.vtb{side}#branch")))
+        if pin and v:
+            chip.pin_op()
+    chip.ng.cmd(f"alter @i.{path}.itb{side}[acmag]=0")
     (a, b), (c, d) = runs
-    return ng.vec("frequency").real, measure.tian_loop_gain(a, b, c, d)
+    return chip.ng.vec("frequency").real, measure.tian_loop_gain(a, b, c, d)
 
 
 def in_place(corner, netlist, clock):
@@ -102,15 +106,17 @@ def in_place(corner, netlist, clock):
     clock("chip loaded")
     code, _ = chip.trim()
     chip.restore()
-    chip.ng.cmd("alter @vsp[acmag]=0")     # the sensor's drive, which the trim's .ac needs, off: only the break drives
+    chip.alter("alter @vsp[acmag]=0")     # the sensor's drive, which the trim's .ac needs, off: only the break drives
     say("trim_code", code)
     clock(f"trim search ({len(chip.responses)} .ac)")
     per_scale, per_cell, runs = {}, {}, 0
     for n, group in IN_PLACE.items():
-        chip.ng.cmd(f"alter iref dc={n}e-9")
+        chip.alter(f"alter iref dc={n}e-9")
+        first = True
         for name in group:
             for side in "ab":
-                f, t = tian(chip.ng, name, side)
+                f, t = tian(chip, name, side, pin=first)
+                first = False
                 fu, pm = margin(f, t, n)
                 runs += 2
                 note(f"{name} side {side} at {n} nA: PM {pm:.2f} deg at {fu / 1e3:.2f} kHz; T(1 Hz) {abs(t[0]):.3g}"

@@ -34,12 +34,15 @@ def probed_filter():
 
 
 def admittance(chip):
+    """Y at F_PROBE: six .ac at one operating point, pinned after the first (Chip.pin_op)."""
     columns = []
     for i in range(1, 7):
         chip.ng.cmd(f"alter @i.xchip.xfilt.ipr{i}[acmag]=1")
         chip.ng.cmd(f"ac lin 1 {F_PROBE:g} {F_PROBE:g}")
         columns.append([complex(chip.ng.vec(f"v(xchip.xfilt.x{j})")[0]) for j in range(1, 7)])
         chip.ng.cmd(f"alter @i.xchip.xfilt.ipr{i}[acmag]=0")
+        if i == 1:
+            chip.pin_op()
     return measure.node_admittance(np.array(columns).T)
 
 
@@ -48,7 +51,7 @@ def main():
     chip = Chip(corner, "nodes: CHOLA after trim", probed_filter() + sources(), parents=("chola_core",))
     code, _ = chip.trim()
     say("trim_code", code)
-    chip.ng.cmd("alter @vsp[acmag]=0")
+    chip.alter("alter @vsp[acmag]=0")
     w = 2 * np.pi * F_PROBE
     worst = 0.0
     for temp in (corner.temp,) + tuple(t for t in TEMPS if t != corner.temp):

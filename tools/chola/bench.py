@@ -84,7 +84,10 @@ class Chip:
         self.ng = spice.Ngspice()
         # ngspice's own lines go to ngspice.log in the run's folder, whatever happens.
         atexit.register(lambda: (corner.folder / "ngspice.log").write_text("\n".join(self.ng.log()) + "\n"))
-        self.ng.load(deck(corner, title, lines, parents, klu))
+        self.text = deck(corner, title, lines, parents, klu)
+        self.ng.load(self.text)
+        self.state = []             # the bench's own alter commands since load (pin_op replays them)
+        self.temp, self.vdd = None, None
         self.code = None
         self.vhigh = corner.vdd
         self.responses = {}         # code: (f, h) of each .ac the trim search ran, at 27 C and 1.8 V
@@ -97,6 +100,7 @@ class Chip:
         """Move the run to a temperature and supply (logic highs follow the supply)."""
         self.ng.cmd(f"option temp={temp:g}")
         self.ng.cmd(f"alter vsup dc={vdd:g}")
+        self.temp, self.vdd = temp, vdd
         self.vhigh = vdd
         if self.code is not None:
             self.set_code(self.code)
@@ -107,6 +111,45 @@ class Chip:
         self.code = code
         for bit in range(BITS):
             self.ng.cmd(f"alter vtrim{bit} dc={self.vhigh if code >> bit & 1 else 0:g}")
+
+    def alter(self, line):
+        """An alter command of the bench's that sets the present conditions (I_REF, a source's AC drive):
+        run now, and again after pin_op."""
+        self.ng.cmd(line)
+        self.state.append(line)
+
+    def pin_op(self):
+        """Reload the circuit with a .nodeset on every node at the last operating point (of the last op or
+        .ac, which must be at the present conditions), then restore those conditions: temperature, supply,
+        code and the bench's alters (Chip.alter). Every later operating point at the same conditions then
+        converges from the nodesets by Newton's method, without the gmin stepping that each one otherwise
+        needs (whole chip at tt: ~4 s against ~30 s, the same node voltages within 0.1 uV, hand run
+        2026-12-23); at other conditions the nodesets are a poor start and the next pin_op replaces them.
+        For a run without mismatch only: a reload would draw a sample anew."""
+        if re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(?!0\b)", open(self.corner.header).read()):
+            raise SystemExit("pin_op: a mismatch sample would be drawn anew by the reload")
+        plots = [re.match(r"\s*(?:Current\s+)?(op(\d+))\s", line) for line in self.ng.cmd("setplot")]
+        plots = [m for m in plots if m]
+        if not plots:
+            raise SystemExit("pin_op: no operating point to pin")
+        plot = max(plots, key=lambda m: int(m[2]))[1]
+        nodes = [name for name in self.ng.vectors(plot) if "#" not in name and name.lower() not in ("0", "gnd")]
+        if len(nodes) < 10:
+            raise SystemExit(f"pin_op: the operating point {plot} holds {len(nodes)} nodes")
+        values = [(name, float(self.ng.vec(f"{plot}.{name}").real[0])) for name in nodes]
+        sets = [".nodeset " + " ".join(f"v({name})={value:.12g}" for name, value in values[i:i + 20])
+                for i in range(0, len(values), 20)]
+        head, end = self.text.rsplit(".end", 1)
+        self.ng.cmd("destroy all")
+        self.ng.cmd("remcirc")
+        self.ng.load(head + "\n".join(sets) + "\n.end" + end)
+        if self.temp is not None:
+            self.at(self.temp, self.vdd)
+        elif self.code is not None:
+            self.set_code(self.code)
+        for line in self.state:
+            self.ng.cmd(line)
+        return len(values)
 
     def ac(self, start=1.0, stop=1000.0, per_decade=100):
         """(f, h): V(OUT) / V(INP - INN) from an .ac at the present conditions."""

@@ -202,9 +202,9 @@ class Ngspice:
         array = (ctypes.c_char_p * (len(lines) + 1))(*[ln.encode() for ln in lines], None)
         return self._call(f"load '{lines[0].strip()}'", lambda: self._lib.lib.ngSpice_Circ(array))
 
-    def vectors(self):
-        """Names of the vectors in the current plot."""
-        names = self._lib.lib.ngSpice_AllVecs(self._lib.lib.ngSpice_CurPlot())
+    def vectors(self, plot=None):
+        """Names of the vectors in the current plot, or in the named one."""
+        names = self._lib.lib.ngSpice_AllVecs(plot.encode() if plot else self._lib.lib.ngSpice_CurPlot())
         out = []
         while names and names[len(out)]:
             out.append(names[len(out)].decode())
