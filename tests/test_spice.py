@@ -205,3 +205,50 @@ class TestStartup(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestPinOp(unittest.TestCase):
+    """chola.bench.Chip.pin_op: reloaded with nodesets at the last operating point, conditions restored."""
+
+    CIRCUIT = ["Vsup vsup 0 1.8", "Rsup vsup vdd 1", "Iref 0 n1 dc 1e-9", "D1 n1 0 dmod",
+               "R1 vdd n2 100k", "D2 n2 0 dmod", ".model dmod d is=1e-14"]
+
+    def chip(self, mismatch):
+        from chola.bench import Chip, Corner
+        folder = Path(tempfile.mkdtemp(prefix="pin_op_"))
+        (folder / "header.spice").write_text(f"* test header\n.param MC_MM_SWITCH={int(mismatch)}\n")
+        (folder / "cells.spice").write_text("* no cells\n")
+        env = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(folder)}
+        saved = {k: os.environ.get(k) for k in env}
+        os.environ.update(env)
+        try:
+            return Chip(Corner(), "pin_op test", self.CIRCUIT, parents=())
+        finally:
+            for k, v in saved.items():
+                if v is None:
+                    os.environ.pop(k)
+                else:
+                    os.environ[k] = v
+
+    def test_same_solution_and_state(self):
+        chip = self.chip(mismatch=False)
+        chip.at(70.0, 1.62)
+        chip.alter("alter iref dc=1e-6")
+        v = chip.op("n1", "n2")
+        self.assertEqual(chip.pin_op(), 4)              # a nodeset on each of vsup, vdd, n1 and n2
+        text = chip.text
+        again = chip.op("n1", "n2")
+        for node in ("n1", "n2"):
+            self.assertAlmostEqual(again[node], v[node], delta=1e-5)   # within Newton's tolerance
+        # the conditions came back: at 27 C and 1 nA n1 is another voltage
+        chip.at(27.0, 1.8)
+        chip.ng.cmd("alter iref dc=1e-9")
+        self.assertGreater(abs(chip.op("n1")["n1"] - v["n1"]), 0.05)
+        self.assertEqual(chip.text, text)               # the deck kept for the next pin is the plain one
+
+    def test_refused_for_a_mismatch_sample(self):
+        chip = self.chip(mismatch=True)
+        chip.op("n1")
+        with self.assertRaises(SystemExit):
+            chip.pin_op()

@@ -126,7 +126,7 @@ class Chip:
         needs (whole chip at tt: ~4 s against ~30 s, the same node voltages within 0.1 uV, hand run
         2026-12-23); at other conditions the nodesets are a poor start and the next pin_op replaces them.
         For a run without mismatch only: a reload would draw a sample anew."""
-        if re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(?!0\b)", open(self.corner.header).read()):
+        if re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(?!0\b)", Path(self.corner.header).read_text()):
             raise SystemExit("pin_op: a mismatch sample would be drawn anew by the reload")
         plots = [re.match(r"\s*(?:Current\s+)?(op(\d+))\s", line) for line in self.ng.cmd("setplot")]
         plots = [m for m in plots if m]
@@ -134,8 +134,8 @@ class Chip:
             raise SystemExit("pin_op: no operating point to pin")
         plot = max(plots, key=lambda m: int(m[2]))[1]
         nodes = [name for name in self.ng.vectors(plot) if "#" not in name and name.lower() not in ("0", "gnd")]
-        if len(nodes) < 10:
-            raise SystemExit(f"pin_op: the operating point {plot} holds {len(nodes)} nodes")
+        if not nodes:
+            raise SystemExit(f"pin_op: the operating point {plot} holds no node voltage")
         values = [(name, float(self.ng.vec(f"{plot}.{name}").real[0])) for name in nodes]
         sets = [".nodeset " + " ".join(f"v({name})={value:.12g}" for name, value in values[i:i + 20])
                 for i in range(0, len(values), 20)]
