@@ -4,22 +4,25 @@ The specification's three corners (signoff/chola.limits.toml) tie the passives t
 to the temperature: tt at 1.8 V and 27 C, ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
 res and cap low). The crossings untie them. `make crossings` runs each block's shortest bench once at four
 crossing corners, outside CI, and keeps each case's printout in build/crossings/ (mk/crossings.mk). This page
-records its one run.
+records its latest run.
 
 ## The run
 
-- Command: `make crossings`, in a clean work tree at commit ab4a8ee, 2026-12-23. The circuit is that of ae5ecec (and
-  of 26fae5c, whose CI run the README quotes): ab4a8ee adds only the make target, the configurations of
-  signoff/records/ and takes the hand-run `.temp 27` out of two block decks (docs/failures.md 27).
-- 20 cases, two ngspice runs at a time (one core each), 12.6 minutes wall time on an 8-core machine.
-  Every case ran: no crash, no simulation error, no time-out. gm_in and the servo are simulated as extracted
-  from their layouts, as in CI; every other block is its schematic netlist. No mismatch sample was run
-  (`--samples 0`), and no circuit was changed.
+- Command: `make crossings` in /work/main at commit f820c12, 2026-12-23, 22:09 to 22:19 UTC: the circuit of the
+  R16 changes (LOAD 8, y's leads, MIMs sized at 30 Hz, the replica's predistortion; 1afce70) and the trim search of
+  f820c12. While it ran, the bench harness gained Chip.pin_op (c5377f6), which the ac bench does not call; the
+  circuit did not change.
+- 20 cases, two ngspice runs at a time (one core each), 9.9 minutes wall time on an 8-core machine that was running
+  other simulations beside it. Every case ran: no crash, no simulation error, no time-out. gm_in and the servo are
+  simulated as extracted from their layouts, as in CI; every other block is its schematic netlist. No mismatch
+  sample was run (`--samples 0`), and no circuit was changed.
+- An earlier run, at ab4a8ee on the circuit before R16, is superseded by this one; of the blocks below only the
+  whole chip and the servo (its replica 0.685% shorter since) read differently from it.
 - Each case is `signoff sim signoff/records/crossings_BLOCK.toml BENCH --corner CORNER --samples 0 -j 1`. signoff
   judges every row of the configuration at the corner named, in place of the row's own corners, and adds the
   temperatures of a row's `at`: the ac bench therefore ran three times a corner, at the corner's temperature and
   at 0 and 70 C (the fc row), each run trimming first at 27 C and 1.8 V. At ss_1v62_0c the 0 C run repeats the
-  corner's own.
+  corner's own, at ff_1v62_70c the 70 C run.
 
 ## The corners and how they are declared
 
@@ -45,7 +48,7 @@ benches (biasgen_op, outpath), which no CI configuration runs.
 
 | block | bench | why this one | not run here |
 |---|---|---|---|
-| whole chip | ac (signoff/chola.toml) | the shortest bench that reads fc and the shape: trim, then one .ac; 100 to 130 s a run | nodes, scales, thd, noise, power, startup, servo_loop, cell_loop, chip: their rows are not judged at the crossings |
+| whole chip | ac (signoff/chola.toml) | the shortest bench that reads fc and the shape: trim, then one .ac; 73 to 104 s a run | nodes, scales, thd, noise, power, startup, servo_loop, cell_loop, cell_gm, chip: their rows are not judged at the crossings |
 | gm_in (drawn) | gm (signoff/gm_in.toml) | its only bench, 3 to 5 s | |
 | servo (drawn) | vtune (signoff/servo.toml) | its only bench, 12 to 15 s with the extraction | servo_op.sp and servo_start.sp (hand-run decks that set their own temperature) |
 | biasgen | biasgen_op.sp | operating point at 1 to 8 nA and the IREF pin in power-down, 3 s | |
@@ -63,31 +66,32 @@ here.
 | figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
 | trim code found at 27 C, 1.8 V | | 11 | 11 | 7 | 15 |
-| fc at 0 C / 70 C (Hz) | fc, 27.6 to 32.4 | 29.296 / 30.687 met | 29.329 / 30.873 met | 29.439 / 30.832 met | 29.327 / 30.857 met |
-| fc at the corner's temperature (Hz) | fc_mismatch's limits, 27.6 to 32.4 (a sampled row: not judged with no samples) | 29.296 (0 C) within | 30.873 (70 C) within | 29.954 (27 C) within | 29.895 (27 C) within |
-| shape error, 0.3 to 2 fc (dB) | shape, at most 1 (set at tt) | 0.821 met | 0.307 met | 0.267 met | 0.500 met |
-| y's pole (Hz) | y_pole (own), at least 600 | 272.9 **missed** | 281.2 **missed** | 289.4 **missed** | 255.5 **missed** |
-| gain error at 30 Hz (dB) | the quantity of main_corners (chip bench), at most 1 | 0.083 within | 0.130 within | 0.129 within | 0.042 within |
-| phase of OUT against scaled H at fc (deg) | none | -9.47 | -3.06 | -6.03 | -8.31 |
-| V_TUNE (mV), VCM (V) | none | 50.06, 0.396 | 48.48, 0.484 | 49.30, 0.586 | 45.51, 0.620 |
-| run time (three runs) | | 326 s | 304 s | 386 s | 382 s |
+| fc at 0 C / 70 C (Hz) | fc, 27.6 to 32.4 | 29.159 / 30.503 met | 29.226 / 30.701 met | 29.357 / 30.705 met | 29.178 / 30.634 met |
+| fc at the corner's temperature (Hz) | fc_mismatch's limits, 27.6 to 32.4 (a sampled row: not judged with no samples) | 29.159 (0 C) within | 30.701 (70 C) within | 29.852 (27 C) within | 29.716 (27 C) within |
+| shape error, 0.3 to 2 fc (dB) | shape, at most 1 (set at tt) | 0.684 met | 0.440 met | 0.158 met | 0.314 met |
+| y's pole (Hz) | y_pole (own), at least 600 | 619.5 met | 623.8 met | 655.2 met | 569.7 **missed** |
+| gain error at 30 Hz (dB) | the quantity of main_corners (chip bench), at most 1 | 0.010 within | 0.044 within | 0.043 within | 0.035 within |
+| phase of OUT against scaled H at fc (deg) | none | -6.20 | 0.10 | -2.65 | -5.08 |
+| V_TUNE (mV), VCM (V) | none | 49.71, 0.396 | 48.15, 0.484 | 48.96, 0.586 | 45.20, 0.620 |
+| run time (three runs) | | 218 s | 231 s | 253 s | 311 s |
 
-At the added temperatures no row but fc is judged; there the shape error reaches 0.910 dB (ff_1v62_70c at 0 C)
-and 0.943 dB (ff_rc_high at 0 C), and y's pole falls to 235.6 and 236.3 Hz (the same two runs).
+At the added temperatures no row but fc is judged; there the shape error reaches 0.736 dB (ff_rc_high at 0 C)
+and 0.719 dB (ff_1v62_70c at 0 C), and y's pole falls to 529.4 and 529.5 Hz (the same two runs).
 
 The trim code follows the capacitors, not the transistors: ss with low capacitors takes ff_hot's code 7, ff with
 high capacitors ss_cold's code 15 (README), both well inside the 5-bit range; the servo takes out the
-transistors' corner. Against the specification's corners (CI run of 26fae5c, same circuit: fc 29.20 to 31.12 Hz at
-0 and 70 C, y's pole 270.9 to 283.1 Hz) the crossings' fc lies inside that spread; y's pole is lowest at
-ff_rc_high (255.5 Hz at 27 C).
+transistors' corner. y's pole, met at the specification's three corners (609 to 635 Hz, CI run of 1afce70), is
+missed where fast transistors meet high capacitors (569.7 Hz at ff_rc_high, 27 C) and at 0 C on both fast
+crossings: y is the cells' own loop-induced capacitance with no MIM, which grows as the loops slow (cold) and the
+kit's capacitors grow with it. It is not mended: signoff/pending lists it (crossings).
 
 ### gm_in (extracted): gm
 
 | figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
 | gm against its stack's ideal (%) | gm_err (signoff/gm_in.toml), -0.5 to 0.5 | -0.025 met | -0.020 met | -0.010 met | -0.014 met |
-| gm's lag at 30 Hz (deg) | cgd_lag's limit (own; figure from cell_loop), at most 1 | 0.792 within | 0.956 within | 0.773 within | 0.909 within |
-| gm / Re(Y_out) at 30 Hz, 2 nA | gm_rout's limit (own; figure from cell_loop), at least 1000 | 660 **below** | 618 **below** | 771 **below** | 670 **below** |
+| gm's lag at 30 Hz (deg) | cgd_lag's limit (own; figure from cell_gm), at most 1 | 0.792 within | 0.956 within | 0.773 within | 0.909 within |
+| gm / Re(Y_out) at 30 Hz, 2 nA | gm_rout's limit (own; figure from cell_gm), at least 1000 | 660 **below** | 618 **below** | 771 **below** | 670 **below** |
 | gm (nA/V), cout (pF) | none | 9.438, 3.61 | 10.049, 3.50 | 8.817, 3.09 | 11.539, 4.03 |
 | run time | | 4 s | 5 s | 3 s | 4 s |
 
@@ -95,8 +99,8 @@ ff_rc_high (255.5 Hz at 27 C).
 
 | figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| V_TUNE in lock, 2 nA, code 11 (mV) | vtune_2na (signoff/servo.toml), 20 to 200 | 50.06 met | 48.48 met | 54.37 met | 41.57 met |
-| V_C (V), servo supply (nA) | none | 0.725, 4.93 | 0.894, 5.08 | 0.959, 5.06 | 0.995, 4.88 |
+| V_TUNE in lock, 2 nA, code 11 (mV) | vtune_2na (signoff/servo.toml), 20 to 200 | 49.71 met | 48.15 met | 53.99 met | 41.29 met |
+| V_C (V), servo supply (nA) | none | 0.725, 4.93 | 0.895, 5.08 | 0.959, 5.06 | 0.996, 4.88 |
 | run time | | 15 s | 15 s | 12 s | 12 s |
 
 ### Bias generator (schematic): biasgen_op
@@ -123,12 +127,11 @@ running with PD high, where the bias generator would take vb to VSS.
 
 ## Misses and what else was seen
 
-Every case ran. What misses at the crossings misses at the specification's corners too, and is open there
-(signoff/pending):
+Every case ran. y's pole misses at one crossing only, where it is met at the specification's corners; gm_in's
+gm/Re(Y_out) misses at the specification's corners too. Both are listed in signoff/pending:
 
-1. **y_pole**, all four crossings: 255.5 to 289.4 Hz against 600 Hz (270.9 to 283.1 Hz at the specification's
-   corners). The lowest, 255.5 Hz, is ff_rc_high, below every specification corner; at 0 C the ff crossings read
-   236 Hz.
+1. **y_pole** at ff_rc_high: 569.7 Hz against 600 Hz (609 to 635 Hz at the specification's corners, CI run of
+   1afce70); at 0 C, where no row judges it, the two ff crossings read 529 Hz.
 2. **gm_rout**, gm_in's own figure, all four: 618 to 771 against 1000. The same bench at the specification's
    corners reads 557 (ss_cold), 725 (tt) and 757 (ff_hot) (a hand run, below).
 
@@ -136,16 +139,17 @@ No bench that ran stopped working at a crossing. Seen without a row to judge it:
 
 - At the 8 nA scale the bias generator's VCM falls to 91 mV at ss_1v62_0c and 173 mV at ff_1v62_70c (1.62 V). The
   specification sets the scales at tt alone; ss_cold reads the same 91 mV, and signoff/pending already gives the
-  8 nA scale's headroom at ss_cold as the cause of gm_rout's 18 there.
+  8 nA scale's headroom at ss_cold as the cause of gm_rout's 20 there.
 - The mux's edges kick y by 188 mV at ff_1v62_70c (the deck's worst case: y has no capacitance but the
   follower's gate); 183 mV at ff_hot.
-- The shape error at 0 C on ff (0.91 and 0.94 dB) is near the 1 dB that the specification sets at tt.
+- The shape error at 0 C on ff (0.72 and 0.74 dB) stays under the 1 dB that the specification sets at tt.
 
-No circuit was changed for this record (the cells are being edited elsewhere): the misses are listed, not mended.
+No circuit was changed for this record: the misses are listed in signoff/pending (crossings), not mended.
 
 ## Against the specification's corners (hand run, for comparison)
 
-The four block benches at tt, ss_cold and ff_hot through the same configurations:
+The four block benches at tt, ss_cold and ff_hot through the same configurations, before the R16 changes and the
+replica's predistortion (the servo's V_TUNE here is that of the longer replica):
 `signoff sim signoff/records/crossings_BLOCK.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2`, commit
 ab4a8ee, 2026-12-23 (the ac bench was not run again; its figures are the README's, CI run of 26fae5c).
 
