@@ -209,6 +209,13 @@ Seen: .ci/run on a clean clone of 1afce70 (2026-12-23): its last step began at 5
 and a hand run at ss_cold beside two others 574 s. The whole-chip operating point at ss_cold takes up to 21 s, and each
 of the 24 in-place .ac recomputes it. Fix: gm_a1p's loops at 1 nA (85 s at ss_cold; 87 to 134 deg in every run,
 against 52 to 57 deg at 8 nA) leave the in-place set, which signoff/pending lists as cut.
+Then (f820c12, c5377f6) the cause itself went: the trim search asks two or three codes instead of six
+(measure.nearest_code), and after the first .ac at a scale the bench reloads the circuit with a .nodeset on every
+node at that operating point (Chip.pin_op), so that the other .ac at that scale converge without gmin stepping
+(4 .ac in 5 to 7 s against ~100 s). The whole R14 set, gm_c2, gm_c4, gm_load and gm_a1p at 1, 2, 4 and 8 nA, and the
+other ten schematic ladder cells at 8 nA (104 .ac) ran in 319 s at ss_cold beside five other simulations
+(signoff sim cell_loop --corner ss_cold, working tree after c5377f6), with the same margins as before where the
+sets overlap.
 
 ## Power-down and start-up (review of the first circuit, R15)
 

@@ -121,3 +121,29 @@ by hand at ff_hot its power-up and power-down cases read settle_ms 81.0216 and 4
 48.5868 ms at CI's 10 uV, V_TUNE's final 43.8469 mV and OUT's 1.44323 V in both, iref_pd_v 63.796 uV in both;
 505 s against 635 s. That is 0.07 ms against the row's 19 ms of margin.
 
+
+## The six rows not compared at ae5ecec (working tree after c5377f6, 2026-12-23)
+
+What was run: `signoff sim signoff/chola.toml BENCH --corner tt --samples 0 -j 1` for startup, cell_loop and
+cell_gm (which now prints cgd_lag, gm_ratio and gm_rout, moved out of cell_loop), with CI's set and with `-D
+"tol=reltol=1e-4 abstol=1e-13 vntol=1e-6"`, on the working tree after c5377f6 (the circuit of 1afce70; the trim
+search of f820c12; cell_loop pinning each scale's operating point and running R14's whole set), two runs at a
+time beside other simulations. Every run finished within its limit: startup 5.5 min (CI's set) and 7.1 min
+(tightened); cell_loop about 3 min each; cell_gm about 3 min each. The startup bench adds vntol 100 uV to both sets
+(its own option, above), so its tightened run differs from CI's in reltol and abstol and in nothing else.
+
+| row (limit) | figure | CI's set | tightened | movement | margin (CI's set) |
+|---|---|---|---|---|---|
+| startup (at most 100 ms) | startup.settle_ms | 80.2225 | 80.3138 | +0.091 ms | 19.8 ms |
+| iref_powerdown (at most 0.2 V) | startup.iref_pd_v | 65.9102 uV | 65.9102 uV | none printed | 0.2 V |
+| cell_stability (at least 45 deg) | cell_loop.pm_deg | 54.8738 | 54.8738 | none printed | 9.87 deg |
+| cgd_lag (at most 1 deg) | cell_gm.lag_deg | 0.615426 | 0.615425 | -1e-6 deg | 0.385 deg |
+| gm_ratio (at most 0.5 %) | cell_gm.gm_err_pct | 0.508442 | 0.508385 | -5.7e-5 % | missed by 0.008 % (pending) |
+| gm_rout (at least 1000) | cell_gm.gm_rout | 380.227 | 380.227 | none printed | missed by 620 (pending) |
+
+startup's V_TUNE finals (46.68 mV) and OUT's (1.3109 V) are the same in both; its power-down case read 53.407
+against 53.319 ms. cell_loop printed every one of its 32 margins the same in both sets to the printed digits.
+
+So the study is now whole at tt: the largest movement against its row's margin is startup's, 0.091 ms of 19.8 ms
+(4.6e-3 of it); gm_ratio, missed by 0.008 %, moves by 5.7e-5 %, a seventh of its miss, and its verdict does not
+change. CI's set is kept. Not run: any corner other than tt for these six rows.
