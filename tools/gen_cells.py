@@ -56,6 +56,10 @@ SIGNAL_LEAD = {"gm_load": 70e-15}
 # V_TUNE); the cells read 0.62 / 0.67 / 1.22% high against it (cell_loop, CI run of 26fae5c). Shortening the
 # replica moves every slave's gm down alike (R10, docs/failures.md 25). 0.85% left the cells -0.47 to +0.40% off
 # over the corners (signoff run, 2026-12-23); 0.685% centres that spread, with DELTA_L below.
+# The replica's drains also sat 0.16% of V_TUNE off the slaves' (-0.16% at tt and ss_cold, +0.27% at ff_hot): its
+# cascode M3 was drawn as three 4/0.8 fingers, another W bin of the kit's model than the slaves' one 12/0.8 device,
+# so the same I_B left M2 another V_SD. Drawn as one 12/0.8 finger (layout/servo.tcl) it tracks them, and the cells
+# read -0.36 to +0.24% over the three corners (cell_gm, docs/failures.md 25, attempt 3).
 REP_SHORT = 0.00685
 # A unit's gm goes as 1 / (L - dL): the series stacks of 15 to 20 um units read higher the shorter their units,
 # by dL 0.23 um at tt, 0.55 um at ss_cold and 0.06 um at ff_hot (fitted to the fifteen cells' gm errors of that
@@ -124,6 +128,8 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
                         "triode input unit; series length sets gm = beta V_TUNE")
         lines.append(fet(f"XM2{side}", f"w{side}", "vc", f"x{side}", "vdd", "pfet", 4, 20,
                          "common-gate sense, I_B; 80 um2 keeps V_SG2 spread ~0.65 mV; x = V_C + V_SG2"))
+        # M3 is one 12/0.8 device in every cell and in the drawn replica and gm_in: W = 4 fingers are another W bin
+        # of the model, and move x by ~0.1 mV against V_C (docs/failures.md 25, attempt 3)
         lines.append(fet(f"XM3{side}", f"y{side}", "vdc", f"w{side}", "vdd", "pfet", 12, 0.8,
                          "cascode; W/L 75x M2's, so at vdc = V_C it leaves V_SD2 ~ 140 mV at any V_TUNE"))
         lines.append(fet(f"XM8{side}", f"y{side}", "vcas", f"k{side}", "vss", "nfet", 2, 4,

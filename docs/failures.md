@@ -251,10 +251,36 @@ Cause, shown by a scratch DC sweep of one 25-unit stack (0.42 x 19.6 um) at each
 ac runs of that CI run): the servo sets the replica's current over V_REF, its gm averaged over VCM +- 100 mV, and the
 stack's curvature puts that 0.59% (tt), 0.32% (ss_cold) and 0.82% (ff_hot) below the small-signal gm at VCM at which
 the cells work. That accounts for the whole gap at tt and two thirds of it at ff_hot.
-Fix: the replica's units are 0.85% shorter than L_UNIT / 25 (tools/gen_cells.py REP_SHORT; 19.435 um in
+Attempt 1: the replica's units are 0.85% shorter than L_UNIT / 25 (tools/gen_cells.py REP_SHORT; 19.435 um in
 cells/gm_rep.spice and layout/servo.tcl), so every slave's gm moves down alike. The cells then read -0.06 to -0.46%
 at tt (cell_loop by hand on the schematic cells and the extracted servo, 2026-12-23); the corners are in the
 README's table.
+Attempt 2: REP_SHORT 0.685% and the slaves' units drawn DELTA_L (0.41 um) x (1 - L / L_rep) longer for a fitted
+effective-length offset: 0.508 / 0.516 / 0.519% (tt / ss_cold / ff_hot, signoff sim cell_gm on f820c12,
+2026-12-23); every cell still moved with the corner on its own (gm_a1p -0.52% at ss_cold, +0.49% at ff_hot).
+Attempt 3 (branch ratio, 2026-12-23), measured before changing anything (scratch decks on the corners' netlists
+of those runs, the same trim codes). (a) Bare stacks, drain at VDD - V_TUNE of the copies, gate at VCM, against the
+replica's two stacks at VCM +- 100 mV: the curvature is +0.59 / +0.32 / +0.81%; gm_a1 (19.74 um units)
+-0.11 / -0.40 / +0.12%, gm_load (15.4 um) -0.35 / -0.20 / -0.34%. Unit length spreads the cells at one corner
+(0.24 / 0.19 / 0.46%), but gm_a1p, whose units are the replica's within 1.4%, drifts the most (1.01%): units of
+exactly the replica's length would not have helped. (b) In the bench's copies, every cell's stack V_DS (VDD - x)
+read -0.17 / -0.16 / +0.27% (side a) and -0.19 / -0.16 / +0.19% (side b) off the replica's (VDD - vtune_mon).
+Cause: the replica's cascode M3 was drawn as three 4/0.8 fingers (layout/servo.tcl), the slaves' (and gm_in's,
+drawn) as one 12/0.8 device; at L = 0.8 um W = 4 and W = 12 are different bins of the kit's pfet model
+(pshort_model.21 and .5). M3 sets w = V_DC + V_SG3, so at the same I_B M2 sees another V_SD, takes another V_SG2,
+and x = V_C + V_SG2 moves by ~0.1 mV, with the opposite sign at ff_hot. In the scratch deck, three 4/0.8 devices
+in every schematic cell took the offsets to -0.00 / -0.00 / +0.11% (side a), and one 12/0.8 device in the replica
+to -0.01 / -0.00 / -0.01% (side a), -0.03 / -0.00 / -0.09% (side b). (c) The chip's V_TUNE stays 0.12 / -0.01 /
+0.28% above the copies' (each run's note line); not attributed.
+Fix (attempt 3): the replica's M3a and M3b drawn as one 12/0.8 finger each (layout/servo.tcl row P6); the cells,
+gm_in and the generator's outputs are unchanged. signoff run signoff/servo.toml: SIGNOFF PASS (DRC, LVS, pex,
+spec). gm_err_pct 0.343 / 0.359 / 0.341% (signoff sim cell_gm --samples 0 at tt / ss_cold / ff_hot, working
+tree after f820c12, 2026-12-23), met at each corner. Per cell, tt / ss_cold / ff_hot (before: attempt 2):
+a1p -0.061 -0.359 +0.216 (-0.227 -0.516 +0.493), a1n -0.100 -0.347 +0.126, a5p -0.155 -0.236 +0.008,
+a5n -0.195 -0.227 -0.082, d -0.265 -0.226 -0.185 (-0.430 -0.383 +0.090), in +0.053 -0.077 +0.243 (-0.113 -0.235
++0.519), c2 -0.269 -0.236 -0.159, c4 -0.097 -0.356 +0.160, load -0.343 -0.158 -0.341 (-0.508 -0.316 -0.066).
+What is left is the curvature's spread (0.49%) and the unit-length spread at ff_hot; REP_SHORT was not re-centred
+(the worst cells sit at -0.36% and +0.24%), which would move the replica's drawn units again.
 
 **27. biasgen_op.sp and outpath_tb.sp ran at 27 C whatever the corner.**
 Seen: signoff sim refused biasgen_op.sp at ss, 1.62 V, 0 C ("the deck ran at 27 C, not 0 C"), the first time it

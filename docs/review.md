@@ -17,7 +17,7 @@ README's table comes from), unless the row names another run. Nothing here is dr
 | R7 | pA trim branches leak at 70 C | bits of u = I_REF/10 steered by lvt pfet switches between a summing diode and a dump, then a fixed 5/9 divide | ac at 70 C on every process (row fc); benches/blocks/servo_op.sp | fc 30.84 / 30.63 / 31.08 Hz at 70 C (tt / ss / ff); off-switch leakage below 1e-8 % of I_T at tt (hand run of servo_op.sp). LSB 2.1% on average, above the plan's 1.6%: five bits cannot give both, and the range was needed (docs/failures.md 20) |
 | R8 | headroom at ss, 0 C, 1.62 V | VCM = VDD - V_SG of a long 0.42 um pfet fed from I_REF; states' DC and swing printed | thd (row thd; x1_min_v .. y_max_v) | THD -53.3 / -45.4 / -52.9 dB (tt / ss_cold / ff_hot); at ss_cold the states sit at 0.40 V and y swings 0.26 to 0.53 V |
 | R9 | negative taps add distortion | taps positive, sign of B moved into gm_in (inputs swapped) | thd | row thd_stretch (-46 dB) met at tt and ff_hot, missed at ss_cold by 0.6 dB (stretch: signoff/pending) |
-| R10 | mobility law depends on width | W = 0.42 um for every input device, dummy and the replica; coefficients by series length (units 15 to 20 um); the replica 0.685% shorter for its large-signal curvature (REP_SHORT) and the units corrected for their effective-length offset (DELTA_L) | cell_loop gm_err_pct (own row gm_ratio, 0.5%); ac at 0 and 70 C | 0.509 / 0.516 / 0.519% (tt / ss_cold / ff_hot, CI run of 1afce70; ss_cold from the bench alone after it), unmet after two recorded attempts (docs/failures.md 25, signoff/pending); fc at 0 / 70 C in the README's table |
+| R10 | mobility law depends on width | W = 0.42 um for every input device, dummy and the replica; coefficients by series length (units 15 to 20 um); the replica 0.685% shorter for its large-signal curvature (REP_SHORT) and the units corrected for their effective-length offset (DELTA_L); the replica's cascode M3 drawn as the slaves' one 12/0.8 device (a 4/0.8 finger is another W bin of the model) | cell_loop gm_err_pct (own row gm_ratio, 0.5%); ac at 0 and 70 C | 0.343 / 0.359 / 0.341% (tt / ss_cold / ff_hot, signoff sim cell_gm --samples 0 on branch ratio, 2026-12-23; not yet a CI run), met at the third attempt (docs/failures.md 25); 0.509 / 0.516 / 0.519% before (CI run of 1afce70; ss_cold from the bench alone after it); fc at 0 / 70 C in the README's table |
 | R11 | loops shown only at 2 nA | servo_loop and cell_loop take the worst over 1, 2, 4, 8 nA; scales runs a transient of V_TUNE through each step | servo_loop, cell_loop, scales | servo 66.1 deg, cells 49.1 deg (gm_c4 at 8 nA, ff_hot); V_TUNE settles in 4.1 to 4.8 ms per step at tt |
 | R12 | gm sum miscounted; regulation unbudgeted | 49.48 gm_u in 15 cells (LOAD 8 since R16; 40.73 before); per-block current from the power bench | power (row power) | 161.6 nW at tt (CI run of 1afce70; 138 nW with LOAD 4) |
 
