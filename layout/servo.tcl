@@ -96,6 +96,10 @@ proc capcell {W L} {
 # ---------------------------------------------------------------- the rows (top to bottom)
 # A device: name kind W L nf gate {nets of the nf+1 source/drain strips, left to right; "-" = inner node}
 # A row: kind (p: n-well, tap net given; n: p-tap to vss; std: the kit's inverters)
+# (No comments inside the list below: Tcl would read their words as rows.)
+# Row P6: each M3 is one 12/0.8 finger, as in every slave cell (cells/gm_*.spice, layout/gm_in.tcl); three 4/0.8
+# fingers fall in another W bin of the kit's model and set the replica's drain 0.16% of V_TUNE off the slaves'
+# (-0.16% at tt and ss_cold, +0.27% at ff_hot), which the slaves' gm followed (docs/failures.md 25, attempt 3).
 set rows {
   {P1 p vdd {
      {M1a0 p 0.42 19.465 5 vrefp {vdd - - - - a1}}
@@ -112,9 +116,6 @@ set rows {
   {P5 p vdd {
      {M1a4 p 0.42 19.465 5 vrefp {a4 - - - - vtune_mon}}
      {M1b4 p 0.42 19.465 5 vrefn {b4 - - - - xb}} }}
-  # M3 is one 12/0.8 finger, as in every slave cell (cells/gm_*.spice, layout/gm_in.tcl): three 4/0.8 fingers
-  # fall in another W bin of the kit's model, and set the replica's drain 0.16% of V_TUNE off the slaves' (-0.16%
-  # at tt and ss_cold, +0.27% at ff_hot), which the slaves' gm followed (docs/failures.md 25, attempt 3)
   {P6 p vdd {
      {M2a p 4 20 1 vc {vtune_mon wa}}
      {M3a p 12 0.8 1 vc {wa ya}}
