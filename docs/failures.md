@@ -272,15 +272,19 @@ and x = V_C + V_SG2 moves by ~0.1 mV, with the opposite sign at ff_hot. In the s
 in every schematic cell took the offsets to -0.00 / -0.00 / +0.11% (side a), and one 12/0.8 device in the replica
 to -0.01 / -0.00 / -0.01% (side a), -0.03 / -0.00 / -0.09% (side b). (c) The chip's V_TUNE stays 0.12 / -0.01 /
 0.28% above the copies' (each run's note line); not attributed.
-Fix (attempt 3): the replica's M3a and M3b drawn as one 12/0.8 finger each (layout/servo.tcl row P6); the cells,
-gm_in and the generator's outputs are unchanged. signoff run signoff/servo.toml: SIGNOFF PASS (DRC, LVS, pex,
-spec). gm_err_pct 0.343 / 0.359 / 0.341% (signoff sim cell_gm --samples 0 at tt / ss_cold / ff_hot, working
-tree after f820c12, 2026-12-23), met at each corner. Per cell, tt / ss_cold / ff_hot (before: attempt 2):
-a1p -0.061 -0.359 +0.216 (-0.227 -0.516 +0.493), a1n -0.100 -0.347 +0.126, a5p -0.155 -0.236 +0.008,
-a5n -0.195 -0.227 -0.082, d -0.265 -0.226 -0.185 (-0.430 -0.383 +0.090), in +0.053 -0.077 +0.243 (-0.113 -0.235
-+0.519), c2 -0.269 -0.236 -0.159, c4 -0.097 -0.356 +0.160, load -0.343 -0.158 -0.341 (-0.508 -0.316 -0.066).
-What is left is the curvature's spread (0.49%) and the unit-length spread at ff_hot; REP_SHORT was not re-centred
-(the worst cells sit at -0.36% and +0.24%), which would move the replica's drawn units again.
+Fix (attempt 3): the replica's M3a and M3b drawn as one 12/0.8 finger each (layout/servo.tcl row P6, 8 um taller:
+the servo 326 x 333 um); the cells, gm_in and the generator's outputs are unchanged. signoff run signoff/servo.toml:
+SIGNOFF PASS (DRC, LVS, pex, spec). gm_err_pct 0.343 / 0.359 / 0.341% (signoff sim cell_gm --samples 0 at tt /
+ss_cold / ff_hot, branch ratio at 9fbce18, 2026-12-23), met at each corner. Per cell, tt / ss_cold / ff_hot (before:
+attempt 2): a1p -0.061 -0.359 +0.216 (-0.227 -0.516 +0.493), a1n -0.100 -0.347 +0.126, a5p -0.155 -0.236 +0.008, a5n
+-0.195 -0.227 -0.082, d -0.265 -0.226 -0.185 (-0.430 -0.383 +0.090), in +0.053 -0.077 +0.243 (-0.113 -0.235 +0.519),
+c2 -0.269 -0.236 -0.159, c4 -0.097 -0.356 +0.160, load -0.343 -0.158 -0.341 (-0.508 -0.316 -0.066). Other rows, same
+runs: cgd_lag 0.614 / 0.518 / 0.681 deg (0.615 / 0.519 / 0.678); gm_rout 382 / 20.4 / 334 (380 / 20.4 / 341, still
+unmet; every cell's gm x Rout 1.5 to 2% lower at ff_hot, not attributed); ac at tt: fc 29.862 Hz, shape 0.176 dB
+(29.812 Hz, 0.214 dB in the CI run of 1afce70); cell_loop at tt: cell_stability 54.87 deg, as at f820c12 (the same
+bench on the old layout); servo_loop at ff_hot: 50.68 deg (50.73 at f820c12). What is left is the curvature's spread
+(0.49%) and the unit-length spread at ff_hot; REP_SHORT was not re-centred (the worst cells sit at -0.36% and
++0.24%), which would move the replica's drawn units again.
 
 **27. biasgen_op.sp and outpath_tb.sp ran at 27 C whatever the corner.**
 Seen: signoff sim refused biasgen_op.sp at ss, 1.62 V, 0 C ("the deck ran at 27 C, not 0 C"), the first time it
