@@ -282,9 +282,11 @@ c2 -0.269 -0.236 -0.159, c4 -0.097 -0.356 +0.160, load -0.343 -0.158 -0.341 (-0.
 runs: cgd_lag 0.614 / 0.518 / 0.681 deg (0.615 / 0.519 / 0.678); gm_rout 382 / 20.4 / 334 (380 / 20.4 / 341, still
 unmet; every cell's gm x Rout 1.5 to 2% lower at ff_hot, not attributed); ac at tt: fc 29.862 Hz, shape 0.176 dB
 (29.812 Hz, 0.214 dB in the CI run of 1afce70); cell_loop at tt: cell_stability 54.87 deg, as at f820c12 (the same
-bench on the old layout); servo_loop at ff_hot: 50.68 deg (50.73 at f820c12). What is left is the curvature's spread
-(0.49%) and the unit-length spread at ff_hot; REP_SHORT was not re-centred (the worst cells sit at -0.36% and
-+0.24%), which would move the replica's drawn units again.
+bench on the old layout); servo_loop: 56.60 deg at tt (56.7 in the CI run of 1afce70), 50.68 deg at ff_hot (50.73 at
+f820c12); startup at ff_hot: 81.15 ms (81.02 in the CI run of 1afce70). Not run: cell_gm with mismatch samples, ac
+at ss_cold and ff_hot, cell_loop at ss_cold and ff_hot, servo_loop at ss_cold, nodes, scales, thd, noise, power,
+chip. What is left is the curvature's spread (0.49%) and the unit-length spread at ff_hot; REP_SHORT was not
+re-centred (the worst cells sit at -0.36% and +0.24%), which would move the replica's drawn units again.
 
 **27. biasgen_op.sp and outpath_tb.sp ran at 27 C whatever the corner.**
 Seen: signoff sim refused biasgen_op.sp at ss, 1.62 V, 0 C ("the deck ran at 27 C, not 0 C"), the first time it
