@@ -19,3 +19,12 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl | $(LAYOUT_DIR)
 
 $(LAYOUT_DIR):
 	mkdir -p $@
+
+# The README's and datasheet's pictures of the layouts (docs/img/layout_NAME.png), drawn by tools/layout_png.py
+# with KLayout ($PYTHON_EXE has it); not part of the build or of CI.
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/gm_in.gds docs/img/layout_gm_in.png 1600
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/servo.gds docs/img/layout_servo.png 900
