@@ -74,10 +74,12 @@ dev gm_in_pair $P {w 0.42 l 17.83 nf 2 guard 0 topc 0 botc 1}
 dev gm_in_end  $P {w 0.42 l 17.83 nf 1 guard 0 topc 0 botc 1}
 dev gm_in_m2 $P {w 4 l 20 guard 0}
 dev gm_in_m3 $P {w 12 l 0.8 guard 0}
-foreach {n w l} {m7 2 20  m8 2 4  m4 1 2  mp 0.42 4  m5 8.5 4  m6 8.5 10} {
+foreach {n w l} {m7 2 20  m8 2 4  m4 1 2  mp 0.42 16  m5 8.5 4  m6 8.5 10} {
     dev gm_in_$n $N [list w $w l $l guard 0]
 }
-dev gm_in_cf sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
+# side a's lead 250 fF (CF_QUIET); side b's, the side that drives out, 90 fF (tools/gen_cells.py QUIET_LEAD)
+dev gm_in_cfa sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
+dev gm_in_cfb sky130_fd_pr__cap_mim_m3_1 {w 6.558 l 6.558}
 
 cellname create gm_in
 load gm_in
@@ -221,8 +223,8 @@ v1 [expr {$ca-12.55}] -16.45; v1 [expr {$ca-12.55}] -4.15; w2 [expr {$ca-12.55}]
 # the y devices (M4's gates, MP, M8) come first, nearest M3 and the MIMs, to keep the y wires short
 set yn -21.7
 set row {
-    M4a m4 1 2 za xa ya      M4b m4 1 2 xb out yb     MPa mp 0.42 4 vss ya pd   M8a m8 2 4 ya ka vcas
-    M7a m7 2 20 ka vss vb    M7b m7 2 20 vss kb vb    M8b m8 2 4 kb yb vcas     MPb mp 0.42 4 yb vss pd
+    M4a m4 1 2 za xa ya      M4b m4 1 2 xb out yb     MPa mp 0.42 16 vss ya pd   M8a m8 2 4 ya ka vcas
+    M7a m7 2 20 ka vss vb    M7b m7 2 20 vss kb vb    M8b m8 2 4 kb yb vcas     MPb mp 0.42 16 yb vss pd
     M5b m5 8.5 4 out pb vcas M6b m6 8.5 10 pb vss za  M6a m6 8.5 10 vss pa za   M5a m5 8.5 4 pa za vcas
 }
 proc padout {net px s} {
@@ -259,11 +261,13 @@ set xend $x
 ring p 70.0 -27.4 $xend -15.9
 
 # ---- lead capacitors (MIM, top plate y, bottom plate x), between the M2/M3 well and the nfets, near M3 --
-foreach side {a b} xc {47.0 61.4} {
-    place gm_in_cf $xc $yn
+# each MIM is centred on its cell's origin; h is half its side: the bottom plate's contact strip is 0.67 um
+# beyond the top plate's edge
+foreach side {a b} xc {47.0 61.4} h {5.515 3.279} {
+    place gm_in_cf$side $xc $yn
     # top plate: met4 up from its upper edge to the y track; bottom plate: met4 up from its contact strip
-    set tx [expr {$xc - 2.0}]; set bx [expr {$xc + 6.185}]
-    foreach {net px y0} [list y$side $tx [expr {$yn+5.0}] x$side $bx [expr {$yn+5.5}]] {
+    set tx [expr {$xc - 2.0}]; set bx [expr {$xc + $h + 0.67}]
+    foreach {net px y0} [list y$side $tx [expr {$yn+$h-0.515}] x$side $bx [expr {$yn+$h-0.015}]] {
         set ty [dict get $track $net]
         w4 $px $y0 $px $ty; v3 $px $ty
         dict lappend span $net $px

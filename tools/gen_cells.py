@@ -39,17 +39,26 @@ CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: mor
 # regulation loop of the side whose M4 drives the output makes a capacitance C_loop ~ gm4 / w_loop ~ CF g_x / gm2:
 # ~3.4 fF per fF of that side's lead and unit of k at tt, 30 Hz (R16; docs/failures.md 19, 30). OUT_LOAD is each
 # node's share at 30 Hz, where the filter works (nodes bench, tt, 27 C: the node totals minus what the MIMs, gates
-# and wiring were sized for, iterated once), from which the MIMs are sized. The shares differ (1.0 pF on x1, 7.2 pF
-# on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
+# and wiring were sized for, iterated once; again after the positive cells' quiet leads were cut, R3), from which
+# the MIMs are sized. The shares differ (0.7 pF on x1, 5.3 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
 # off 27 C (row node_match, open: docs/failures.md 30).
-OUT_LOAD = {"x1": 0.980e-12, "x2": 1.746e-12, "x3": 2.340e-12, "x4": 2.785e-12, "x5": 4.552e-12, "x6": 7.184e-12}
+OUT_LOAD = {"x1": 0.734e-12, "x2": 1.230e-12, "x3": 1.540e-12, "x4": 1.785e-12, "x5": 2.356e-12, "x6": 5.341e-12}
 # Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
 # gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
 # ~0.9 pF gm_c4's). These leads are cut as far as those loops keep their margin at 8 nA in place (tt: gm_c2 side b
 # 78.6 deg at 60 fF, 44.2 deg at 45 fF; gm_load side b 111.6 deg at 70 fF, 1.4 deg at 40 fF with LOAD 4; gm_c4 side
 # b 68.7 deg at 100 fF), and LOAD is 8, so that y's pole passes 20 fc (R16; docs/failures.md 29).
-QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15}
+# The quiet side b of the positive cells and of gm_in drives the output too, and its lead sets their Re(Y_out):
+# at 30 Hz the booster, past its pole, sees x's conductance through the lead, a loss ~ w^2 CF^2 g_x / gm2^2 that
+# the 250 fF of CF_QUIET made 2 to 3 times the negative cells' (gm / Re(Y_out) 476 to 602 at 1 nA, tt). These
+# leads are cut as far as that side's loop keeps ~50 deg at 8 nA at ff_hot (side by side: gm_a1p 49.3 deg at
+# 185 fF, 46.3 at 170; gm_a2p to gm_a5p and gm_in 52 to 62 deg), the small-k cells, whose x is slowest, least
+# (docs/failures.md 34).
+QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 185e-15, "gm_a2p": 150e-15, "gm_a3p": 130e-15,
+              "gm_a4p": 120e-15, "gm_a5p": 90e-15, "gm_in": 90e-15}
 SIGNAL_LEAD = {"gm_load": 70e-15}
+Y_WRITERS = ("gm_c2", "gm_c4", "gm_load")
+OUT_WHY = "quiet side that drives the output: its lead sets Re(Y_out) at 30 Hz; cut as far as its loop allows (R3)"
 # The replica's stack is this much shorter than L_UNIT: the servo sets its large-signal gm over V_REF (inputs at
 # VCM +- 100 mV), which the triode stack's curvature puts 0.59% (tt), 0.32% (ss_cold) and 0.82% (ff_hot) below
 # the small-signal gm at VCM that the slaves run at (DC sweep of one 25-unit stack at each corner's VCM and
@@ -57,6 +66,11 @@ SIGNAL_LEAD = {"gm_load": 70e-15}
 # replica moves every slave's gm down alike (R10, docs/failures.md 25). 0.85% left the cells -0.47 to +0.40% off
 # over the corners (signoff run, 2026-12-23); 0.685% centres that spread, with DELTA_L below.
 REP_SHORT = 0.00685
+# Length of MP, the booster output's power-down switch. Off, at 70 C on ff, its drain conductance (DIBL) at 0.42/4
+# was 0.11 pS, as much as the two cascodes on y together, and halved the booster's DC gain: gm / Re(Y_out) of
+# every cell fell below 1000 at 1 nA (docs/failures.md 34). 16 um in the cells; the replica, drawn inside the servo
+# (layout/servo.tcl), keeps 4 um: its output is a DC current into the servo's diodes, whose Rout is not used.
+L_MP = {"gm_rep": 4}
 # A unit's gm goes as 1 / (L - dL): the series stacks of 15 to 20 um units read higher the shorter their units,
 # by dL 0.23 um at tt, 0.55 um at ss_cold and 0.06 um at ff_hot (fitted to the fifteen cells' gm errors of that
 # run, within 0.09%). Each stack's units are drawn DELTA_L x (1 - L / L_rep) longer, so that at dL = DELTA_L every
@@ -132,9 +146,10 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
                          "I_B = I_REF / 10; 40 um2 keeps its mismatch ~1.5% (0.13 V x 1.5% offset)"))
         lines.append(fet(f"XM4{side}", f"x{side}", f"y{side}", drive, "vss", "nfet", 1, 2,
                          "regulating device: carries I1 - I_B out of x"))
-        lines.append(fet(f"XMP{side}", f"y{side}", "pd", "vss", "vss", "nfet", W1, 4,
+        lines.append(fet(f"XMP{side}", f"y{side}", "pd", "vss", "vss", "nfet", W1, L_MP.get(name, 16),
                          "pd high: parks the booster output at VSS (M4 off), else only off drains hold it; "
-                         "L = 4 keeps its off leakage far below I_B"))
+                         + ("L = 4 keeps its off leakage far below I_B" if name in L_MP else
+                            "L = 16: its off drain conductance (DIBL) was half of y's at ff_hot (R3)")))
         if not quiet:
             why = "lead from x to the booster output on the signal side: PM >= 45 deg at 8 nA, least lag at 30 Hz"
         elif signal == "":
@@ -143,9 +158,13 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
             why = "both inputs carry signal, and each x carries the other input's dummy: the larger lead"
         else:
             why = "larger lead on the quiet side: its x carries the dummy's load"
-        lead = QUIET_LEAD.get(name, CF_QUIET) if quiet else SIGNAL_LEAD.get(name, CF_SIGNAL)
-        if name in (QUIET_LEAD if quiet else SIGNAL_LEAD):
+        # QUIET_LEAD and SIGNAL_LEAD name side b's lead, the side whose M4 drives the cell's output
+        table = (QUIET_LEAD if quiet else SIGNAL_LEAD) if side == "b" else {}
+        lead = table.get(name, CF_QUIET if quiet else CF_SIGNAL)
+        if name in table and name in Y_WRITERS:
             why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
+        elif name in table:
+            why = OUT_WHY
         lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))
     lines.append("* low-voltage cascode mirror: side a's current is mirrored into out and subtracted")
     lines.append(fet("XM5a", "za", "vcas", "pa", "vss", "nfet", wm, 4, "mirror cascode, same density in every cell"))
