@@ -181,8 +181,8 @@ set rows {
      {M6b n 2 10 1 za {vss pb}}
      {M4a n 1 2 1 ya {vtune_mon za}}
      {M4b n 1 2 1 yb {xb rep}}
-     {MPa n 0.42 4 1 pd {ya vss}}
-     {MPb n 0.42 4 1 pd {vss yb}}
+     {MPa n 0.42 16 1 pd {ya vss}}
+     {MPb n 0.42 16 1 pd {vss yb}}
      {XPGB n 0.42 4 1 pd {gb vss}} }}
 }
 # MIM caps: name W L top bottom (XCC 6 pF to VDD; the replica's two leads)

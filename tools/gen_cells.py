@@ -68,9 +68,10 @@ OUT_WHY = "quiet side that drives the output: its lead sets Re(Y_out) at 30 Hz; 
 REP_SHORT = 0.00685
 # Length of MP, the booster output's power-down switch. Off, at 70 C on ff, its drain conductance (DIBL) at 0.42/4
 # was 0.11 pS, as much as the two cascodes on y together, and halved the booster's DC gain: gm / Re(Y_out) of
-# every cell fell below 1000 at 1 nA (docs/failures.md 34). 16 um in the cells; the replica, drawn inside the servo
-# (layout/servo.tcl), keeps 4 um: its output is a DC current into the servo's diodes, whose Rout is not used.
-L_MP = {"gm_rep": 4}
+# every cell fell below 1000 at 1 nA (docs/failures.md 34). 16 um in every cell and the replica: its off current
+# (0.65 pA at ff_hot) passes M2 beside I_B and moves V_SG2, so a replica left at 4 um read every cell's gm 0.2%
+# high at ff_hot.
+L_MP = 16.0
 # A unit's gm goes as 1 / (L - dL): the series stacks of 15 to 20 um units read higher the shorter their units,
 # by dL 0.23 um at tt, 0.55 um at ss_cold and 0.06 um at ff_hot (fitted to the fifteen cells' gm errors of that
 # run, within 0.09%). Each stack's units are drawn DELTA_L x (1 - L / L_rep) longer, so that at dL = DELTA_L every
@@ -146,10 +147,9 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
                          "I_B = I_REF / 10; 40 um2 keeps its mismatch ~1.5% (0.13 V x 1.5% offset)"))
         lines.append(fet(f"XM4{side}", f"x{side}", f"y{side}", drive, "vss", "nfet", 1, 2,
                          "regulating device: carries I1 - I_B out of x"))
-        lines.append(fet(f"XMP{side}", f"y{side}", "pd", "vss", "vss", "nfet", W1, L_MP.get(name, 16),
+        lines.append(fet(f"XMP{side}", f"y{side}", "pd", "vss", "vss", "nfet", W1, L_MP,
                          "pd high: parks the booster output at VSS (M4 off), else only off drains hold it; "
-                         + ("L = 4 keeps its off leakage far below I_B" if name in L_MP else
-                            "L = 16: its off drain conductance (DIBL) was half of y's at ff_hot (R3)")))
+                         "L = 16: off, its drain conductance (DIBL) was half of y's at ff_hot at L = 4 (R3)"))
         if not quiet:
             why = "lead from x to the booster output on the signal side: PM >= 45 deg at 8 nA, least lag at 30 Hz"
         elif signal == "":

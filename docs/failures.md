@@ -44,6 +44,46 @@ Seen: a scratch Python DFT of a transient: the window held 2001 samples of a 200
 Fix: measure.thd_db resamples whole periods and takes harmonics of the window alone (tests/test_measure.py);
 the ladder keeps its orthonormal scaling.
 
+**34. gm / Re(Y_out) read 380 at tt, 20 at ss_cold and 341 at ff_hot against the 1000 of R3 (row gm_rout).**
+Seen: signoff sim cell_gm at f820c12 (2026-12-23): at tt the negative cells 1166 to 1497, the positive ladder cells
+476 to 602 and gm_in 380 (extracted); at ff_hot every ladder cell 928 to 954 at best and gm_in 341; at ss_cold
+every cell 20 to 29, at 8 nA. Scratch side-by-side copies of cell_gm's circuit (the run's own netlist, the
+output split into M4b's source and the mirror's drain, each held at VCM by its own 0 V source) named the parts.
+Cause, three of them:
+- tt, 1 nA (15 Hz): the quiet side b of the positive cells and of gm_in drives the output, and its 250 fF lead
+  sets Re(Y_out). Past the booster's pole, x's conductance g_x reaches the output through the lead: a loss
+  ~ w^2 Ct (CF g_x / gm2 - C_x) / gm2, nearly CF^2 (gm_a1p: M4b's share 2.75 pS against gm_a1n's 1.00 pS with
+  100 fF, the mirror's 0.18 pS alike in both). At 8 nA the C_x term wins and the same side is a negative
+  conductance that hides part of the mirror's.
+- ff_hot, 1 nA: the booster's DC gain. y's conductance at 70 C was 0.22 pS: M3's cascode 0.058, M8's 0.056 and
+  MP, the off 0.42/4 power-down switch, 0.106 pS by DIBL (gds in .op, gm_d side b); Re(Y_out) at 1 Hz ~
+  (g_x + gm2) g_y / gm2 was 6.8 of gm_d's 8.7 pS. At tt MP's share is 0.006 pS.
+- ss_cold, 8 nA: no headroom for the mirror's output cascode. VCM sits at 0.10 to 0.14 V (1.62 V less V_SG of the
+  input pairs at V_ov ~0.5 V), and the outputs with it: M5b's V_DS 14.2 mV against V_dsat 38.5 mV (gm_a1p; 10.6 mV
+  in gm_c2), M6b 121.5 mV; the cascode is in triode and the mirror's output conductance is 1.05 nS (gm_a1p),
+  8.5 nS (gm_c2): gm / Re(Y_out) 11 to 15. At 1 and 4 nA M5b keeps 128 to 354 mV.
+Attempt 1: side b's lead of gm_a1p to gm_a5p and gm_in cut (the loops side by side at 8 nA by Tian at M4's gate,
+scratch). All at 100 fF: gm / Re(Y_out) at least 1190 at tt, but side b's margin at 8 nA fell to 32.0 deg
+(gm_a1p) and 39.4 deg (gm_a2p) at tt. 170 / 140 / 120 / 110 / 80 / 80 fF: least 1186 at tt (gm_a1p, 1 nA), margins
+51.2 deg at tt and 46.3 deg at ff_hot (gm_a1p). 200 / 150 / 130 / 120 / 90 / 90 fF: 52.0 deg at ff_hot, but gm_a1p
+921 at tt. Kept: 185 / 150 / 130 / 120 / 90 / 90 fF (scratch: gm_a1p 1072 at tt, 49.3 deg at ff_hot; the small-k
+cells, whose x pole is lowest, need the most). gm_in's side b MIM is redrawn (layout/gm_in.tcl, 6.558 um square);
+signoff run signoff/gm_in.toml passed (LVS, DRC, lag 0.71 to 0.74 deg). The outputs' loop-induced capacitance
+falls with the leads (gm_a1p 1.11 to 0.77 pF at 2 nA), so the state nodes read 17.80 to 19.75 pF (nodes, tt,
+OUT_LOAD of f820c12); OUT_LOAD was re-measured from that run (x1 0.734 to x6 5.341 pF).
+Attempt 2: MP 16 um long instead of 4 in every cell (QUIET_LEAD of attempt 1): at ff_hot, 1 nA (scratch), gm_d
+960 to 1407, gm_a1n 989 to 1598. Kept, in the replica too: with the replica's MP left at 4 um the cells' gm read
+0.2% higher at ff_hot (cell_gm, gm_a1p 0.49 to 0.68%), because MP's 0.65 pA off current passes the replica's M2
+beside I_B and moves its V_SG2, and so V_TUNE; layout/servo.tcl follows.
+Attempt 3 (scratch, not kept): the headroom at ss_cold, by VCM. The vcm stack's units at 0.42/10 instead of
+0.42/20 (V_ov / sqrt(2)): VCM at 8 nA 0.259 V (0.136), M5b's V_DS 104.6 mV, gm / Re(Y_out) 1552 (gm_a1n) and 913
+(gm_d) at 8 nA, 2218 to 2840 at 1 nA. It also cuts the pairs' current by a third (gm_a1p's M4 3.87 nA against
+5.54 nA at 8 nA), raises V_TUNE at 8 nA to 216 mV and takes V_ov at 2 nA from ~0.3 to ~0.21 V: THD, noise, power,
+the servo's range and every node move, and no bench was run on it. Open: VCM at high I_REF (a stack whose V_ov
+grows less than sqrt(I_REF), or a mirror that fits in ~0.15 V), and M3's short cascode (12/0.8) on y for more DC
+gain at 1 nA.
+Figures after attempts 1 and 2 are in signoff/pending (row gm_rout).
+
 ## Servo and bias generator
 
 **6. A pfet-input OTA fed from the nfet diode loads cannot reach vc at ff_hot.**
