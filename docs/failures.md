@@ -82,7 +82,10 @@ Attempt 3 (scratch, not kept): the headroom at ss_cold, by VCM. The vcm stack's 
 the servo's range and every node move, and no bench was run on it. Open: VCM at high I_REF (a stack whose V_ov
 grows less than sqrt(I_REF), or a mirror that fits in ~0.15 V), and M3's short cascode (12/0.8) on y for more DC
 gain at 1 nA.
-Figures after attempts 1 and 2 are in signoff/pending (row gm_rout).
+After attempts 1 and 2 (signoff sim at 97e69b6, 2026-12-23): gm_rout 1043.6 at tt and 1058.7 at ff_hot (gm_a1p,
+1 nA; gm_in 1129.6 / 1106.8), 20.1 at ss_cold (gm_c2, 8 nA: the third cause is untouched); cell_stability 54.86 deg at
+tt and 51.88 deg at ff_hot (gm_a1p side a; side b 60.04 / 54.98 deg in place); gm_ratio 0.508 / 0.523 / 0.527%
+(0.508 / 0.516 / 0.519% at f820c12); node_match 1.18% at tt (nodes).
 
 ## Servo and bias generator
 

@@ -10,7 +10,7 @@ README's table comes from), unless the row names another run. Nothing here is dr
 |---|---|---|---|---|
 | R1 | input gates load each state node; unequal nodes | C_node = 20 pF on every node = MIM + input gates + dummies + wiring + the writing cells' output capacitance (measured, docs/failures.md 19); MIMs computed in tools/gen_cells.py | ac (node_c1_pf .. node_c6_pf, shape, fc) | 20.01 to 20.06 pF at tt (19.6 to 20.5 over 0 to 70 C); 21.3 to 22.1 pF at ss_cold and 17.9 to 18.8 pF at ff_hot with the MIMs' cap corners, which the trim takes up; shape 0.30 dB at tt (row shape, 1 dB) |
 | R2 | servo with two high-impedance poles | replica current and I_T into matched diode loads, copied to pfet diodes; the OTA's output vc is the one slow node (6 pF MIM to VDD plus the cells' gates) | servo_loop (Tian's method at the OTA output, whole chip) | PM 66.1 deg worst (ff_hot, 1 nA), 67.4 at tt, 71.8 at ss_cold (row servo_stability, 45 deg) |
-| R3 | node loss from finite Rout; buffer gain | cells' booster with cascodes; outbuf pfet follower 40/2 in its own well | cell_loop gm_rout (own row gm_rout); benches/blocks/outpath_tb.sp | gm/Re(Y_out) 493 at tt, 613 at ff_hot, 17 at ss_cold (8 nA only): under the 1000 budget, listed in signoff/pending; buffer gain 0.988 at tt (hand run of outpath_tb.sp) |
+| R3 | node loss from finite Rout; buffer gain | cells' booster with cascodes, the quiet side b's lead cut in the positive cells and gm_in, MP 16 um; outbuf pfet follower 40/2 in its own well | cell_gm gm_rout (own row gm_rout); benches/blocks/outpath_tb.sp | gm/Re(Y_out) 1043.6 at tt, 1058.7 at ff_hot (met), 20.1 at ss_cold (8 nA only: the mirror's output cascode has no headroom at VCM ~0.1 V), signoff sim cell_gm at 97e69b6 after the quiet leads were cut and MP lengthened (docs/failures.md 34); ss_cold listed in signoff/pending; buffer gain 0.988 at tt (hand run of outpath_tb.sp) |
 | R4 | M3's gate and the mirror's cascode need biases | vcas from biasgen; M3 shares V_C (vdc = vc) and is 75x M2's W/L, so V_SD2 ~ 140 mV at any V_TUNE | cell_loop margins | least over all cells at 2 nA: V_SD2 139 / 133 / 153 mV, V_SD3 457 / 468 / 411 mV, V_DS6 151 / 140 / 167 mV, V_DS7 186 / 173 / 208 mV (tt / ss_cold / ff_hot) |
 | R5 | replica mismatch and small signal | V_REF = 200 mV applied as VCM +-100 mV (second review, case 3); replica at the cells' current density; OTA with cascoded mirror | ac with 20 mismatch samples at each corner (row fc_mismatch) | fc 29.71 to 30.36 / 28.90 to 29.75 / 30.47 to 31.70 Hz (tt / ss_cold / ff_hot, 20 samples each), codes 2 to 20; the first CI run (f6108a5) ran out of trim at ss_cold, and the range was widened (docs/failures.md 20) |
 | R6 | an opened IREF pin charges up in power-down | PD diverts I_REF to VSS through an nfet in biasgen | startup (own row iref_powerdown, 0.2 V) | 66 uV at tt, 75 uV at ss_cold; not measured at ff_hot, where the startup run did not finish within its time-out (signoff/pending). Start-up 74.9 ms at tt, 82.8 ms at ss_cold (row startup, 100 ms) |
