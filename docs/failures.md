@@ -86,7 +86,7 @@ After attempts 1 and 2 (signoff sim at 97e69b6, 2026-12-23): gm_rout 1043.6 at t
 1 nA; gm_in 1129.6 / 1106.8), 20.1 at ss_cold (gm_c2, 8 nA: the third cause is untouched); cell_stability 51.88 deg
 at ff_hot and 57.27 deg at ss_cold (gm_a1p side a; its side b 54.98 / 63.68 deg in place), 54.86 deg at tt (at
 00ef7bb, the replica's MP still 4 um; side b 60.04 deg); gm_ratio 0.508 / 0.523 / 0.527% (0.508 / 0.516 / 0.519%
-at f820c12); at tt node_match 1.18% (1.49% in the CI run of 1afce70), shape 0.109 dB, fc 29.47 to 30.77 Hz at
+at f820c12); node_match 1.18 / 1.77 / 1.71% (1.49 / 2.23 / 2.68% in the CI run of 1afce70); at tt shape 0.109 dB, fc 29.47 to 30.77 Hz at
 0 and 70 C, y_pole 608.7 Hz, power 161.64 nW (unchanged). Only gm_a1p of the changed cells is in cell_loop's
 in-place set; the other positive cells' and gm_in's side b loops are checked side by side only (scratch).
 
