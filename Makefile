@@ -3,6 +3,7 @@
 #   make test   the measurement code's own tests, then the project's sign-off (signoff run)
 #   make cells  regenerate the gm cells and the ladder from tools/gen_cells.py
 #   make layout draw the blocks of layout/ into build/layout (Magic)
+#   make flow   the sequencer through the stock OpenROAD flow (flow/run.sh, into build/flow): routing and slack
 # Longer runs that CI does not run are targets of their own (README, "Records"):
 #   make slow-ramp   the start-up with a 10 ms supply ramp, once at tt
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
@@ -13,7 +14,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
-.PHONY: all build cells check-cells test unit signoff chip clean slow-ramp tolerance crossings
+.PHONY: all build cells check-cells test unit signoff chip flow clean slow-ramp tolerance crossings
 
 all: build chip
 
@@ -35,6 +36,10 @@ check-cells:
 
 chip: build
 	$(SIGNOFF) sim $(CONFIG) chip --corner tt
+
+# The sequencer through the stock sky130hd flow; signoff runs the same script as the bench flow.
+flow:
+	bash flow/run.sh
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
