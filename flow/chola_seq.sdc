@@ -21,7 +21,7 @@ set_timing_derate -late  -net_delay  1.05
 
 set inputs [get_ports {rst_n test pd}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n test pd}]
-set_load 0.02 [get_ports sel] ;# the test mux's gates and the wire to them
+set_load 0.02 [get_ports sel] ;# the test mux's inv_1 (about 2 fF) and the wire across the chip to it
 
 set outside [at_mean_arrival CLK]
 set_input_delay  {*}$outside -max [expr {0.2 * $period}] $inputs
