@@ -40,9 +40,10 @@ CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: mor
 # ~3.4 fF per fF of that side's lead and unit of k at tt, 30 Hz (R16; docs/failures.md 19, 30). OUT_LOAD is each
 # node's share at 30 Hz, where the filter works (nodes bench, tt, 27 C: the node totals minus what the MIMs, gates
 # and wiring were sized for, iterated once; again after the positive cells' quiet leads were cut, R3), from which
-# the MIMs are sized. The shares differ (0.7 pF on x1, 5.3 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
+# the MIMs are sized; and once more after x6's writers' leads were cut (R16). The shares differ (0.7 pF on x1,
+# 4.2 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
 # off 27 C (row node_match, open: docs/failures.md 30).
-OUT_LOAD = {"x1": 0.734e-12, "x2": 1.230e-12, "x3": 1.540e-12, "x4": 1.785e-12, "x5": 2.356e-12, "x6": 5.341e-12}
+OUT_LOAD = {"x1": 0.729e-12, "x2": 1.219e-12, "x3": 1.529e-12, "x4": 1.772e-12, "x5": 2.341e-12, "x6": 4.244e-12}
 # Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
 # gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
 # ~0.9 pF gm_c4's). These leads are cut as far as those loops keep their margin at 8 nA in place (tt: gm_c2 side b
@@ -56,7 +57,13 @@ OUT_LOAD = {"x1": 0.734e-12, "x2": 1.230e-12, "x3": 1.540e-12, "x4": 1.785e-12, 
 # (docs/failures.md 34).
 QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 185e-15, "gm_a2p": 150e-15, "gm_a3p": 130e-15,
               "gm_a4p": 120e-15, "gm_a5p": 90e-15, "gm_in": 90e-15}
-SIGNAL_LEAD = {"gm_load": 70e-15}
+# The signal side b of x6's negative writers, gm_d and gm_a5n, drives x6 too: x6 carried the largest share (5.3 pF
+# after the R3 cuts, 7.2 before) and set node_match. These leads are cut towards their margin at 8 nA (side b
+# alone, scratch copy of cell_loop before MP went to 16 um: gm_d 48.6 deg at 60 fF at ff_hot, 31.8 deg at 50 fF at
+# tt; gm_a5n 48.9 deg at 65 fF at ff_hot) and kept 5 fF above it; cell_loop measures both in place at 8 nA
+# (docs/failures.md 30, attempt 3).
+SIGNAL_LEAD = {"gm_load": 70e-15, "gm_d": 65e-15, "gm_a5n": 70e-15}
+X6_WRITERS = ("gm_d", "gm_a5n")
 Y_WRITERS = ("gm_c2", "gm_c4", "gm_load")
 OUT_WHY = "quiet side that drives the output: its lead sets Re(Y_out) at 30 Hz; cut as far as its loop allows (R3)"
 # The replica's stack is this much shorter than L_UNIT: the servo sets its large-signal gm over V_REF (inputs at
@@ -169,6 +176,8 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         lead = table.get(name, CF_QUIET if quiet else CF_SIGNAL)
         if name in table and name in Y_WRITERS:
             why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
+        elif name in table and name in X6_WRITERS:
+            why = "signal side that drives x6: its lead sets x6's share of loop-induced capacitance; cut (R16)"
         elif name in table:
             why = OUT_WHY
         lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))

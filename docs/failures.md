@@ -193,8 +193,28 @@ x6) move by ~7% each way, which no MIM can follow.
 Attempt 1: the MIMs sized from the shares at 30 Hz (OUT_LOAD): 0.45% apart at 27 C, c_err 1.72% at tt (nodes,
 scratch run). Attempt 2: the quiet-side leads of gm_a1p to gm_a4p scaled up (to 1.16 pF on gm_a1p) so that x1 to
 x4 carry x5's share: c_err 0.79% at tt, but gm_a1p's gm / Re(Y_out) fell from ~500 to 28 (the slower loop leaves
-its output resistive), so it was not kept. Open: the shares could be matched downward only by faster output loops
-on x6's writers (gm_d, gm_a5n, the drawn gm_in), which (29) shows is a margin question at 8 nA.
+its output resistive), so it was not kept.
+Attempt 3: the shares matched downward by faster output loops on x6's writers. A cell's share goes as its
+output-side (side b) lead times k, ~3.4 fF per fF and unit of k, which a scratch nodes run bore out (gm_in 250 to
+90, gm_d and gm_a5n 100 to 75 fF took 2.76 pF off x6; 2.71 pF predicted). First, on the circuit of f820c12, each lead
+cut to its side-b loop's margin at 8 nA (a scratch copy of cell_loop breaking side b, every corner): gm_in 250 to
+75 fF (drawn), gm_d 100 to 60, gm_a5n 100 to 65, gm_a5p 250 to 110 fF, MIMs re-sized: c_err 0.60 / 1.29 / 1.34%
+(nodes, working tree after f820c12, branch nodes); margins at 8 nA at ff_hot 48.6 deg (gm_d) and 48.9 deg (gm_a5n),
+the cliff steep (tt: gm_d 31.8 deg at 50 fF). The R3 changes (34) cut gm_in's and the positive cells' side-b leads
+at the same time (gm_in 90 fF, gm_a5p 90 fF), so what was kept is those and gm_d 65 fF and gm_a5n 70 fF (5 fF above
+the scratch margin), with OUT_LOAD re-measured (x1 0.73 to x6 4.24 pF; the shares were 0.98 to 7.18 pF). In place
+at 8 nA (cell_loop, working tree after the merge of branch flow, 2026-12-23) gm_d reads 76.8 / 90.7 / 61.6 deg and
+gm_a5n 71.1 / 76.4 / 58.7 deg at tt / ss_cold / ff_hot. Result (nodes, same tree): c_err 0.72% at tt, 1.13% at
+ss_cold, 1.21% at ff_hot (1.49 / 2.23 / 2.68% in the CI run of 1afce70); at tt, 27 C the nodes read 20.000 to
+20.001 pF. Kept; the row is still not met.
+What is left at ss_cold and ff_hot is mostly the MIMs' own corner: cap_mim_m3_1 is +11.5% at cap high and -11% at
+cap low, and the trim takes out only what the nodes share, so the nodes drift apart as far as their MIMs differ
+(16.9 pF on x1 to 13.7 pF on x4 on the branch's circuit, because the input gates, 0.95 pF on x6 to 3.63 pF on x2,
+and the shares differ); at tt the rest is the shares' temperature law (+-7% at 0 and 70 C). Open: the MIM, the
+gates and the loop share each equal on every node, or so balanced that their corners and temperatures cancel (for
+example dummy input-unit gates bringing every node to x2's 3.63 pF).
+Also seen on the way: a `signoff sim` run after a merge that changed layout/gm_in.tcl, without `make build`,
+simulated the old GDS (the 250 fF lead) and read x6 1.9 pF high; every figure here is from runs after `make build`.
 
 ## Trim range
 
