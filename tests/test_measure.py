@@ -505,6 +505,12 @@ class TestNearestCode(unittest.TestCase):
         table = {c: 29.5 + 0.6 * (c - 11) for c in range(32)}       # 29.5 at 11, 30.1 at 12
         self.assertEqual(m.nearest_code(table.get, 30.0)[0], 12)
 
+    def test_any_start_same_code(self):
+        for k in (30 / 58.3, 30 / 47.2, 30 / 39.6):
+            fc = self.law(k, 0.05)
+            codes = {m.nearest_code(fc, 30.0, start=s)[0] for s in range(32)}
+            self.assertEqual(codes, {self.exhaustive(fc)})
+
     def test_ends(self):
         self.assertEqual(m.nearest_code(lambda c: 40.0 + c, 30.0)[0], 0)    # every fc above
         self.assertEqual(m.nearest_code(lambda c: 10.0 + c / 2, 30.0)[0], 31)  # every fc below

@@ -24,6 +24,10 @@ from chola import measure, spice
 ROOT = Path(__file__).resolve().parents[2]
 TRIM_TEMP, TRIM_VDD, TARGET_HZ = 27.0, 1.8, 30.0
 BITS = 5
+# Where the trim search starts: the code that the typical part of each process corner takes (tt 11, ss_cold 15 or
+# 16, ff_hot 7 or 8 in the CI runs of 1afce70 and d7c75f7; ss and ff come with high and low capacitors there). Any
+# start finds the same code (measure.nearest_code, tests); one in the final pair saves one .ac of three.
+TRIM_START = {"tt": 11, "ss": 15, "ff": 7}
 TAPPED = {"y": "xchip.y", "x2": "xchip.xfilt.x2", "x4": "xchip.xfilt.x4"}   # y = 0.944 x2 + 0.245 x4 in the ideal ladder
 REPLICA_X = "xchip.vtmon"   # the replica's input-pair drain (gm_rep port xa, the test monitor): V_TUNE = V(VDD) - V(REPLICA_X)
 
@@ -40,6 +44,7 @@ class Corner:
         self.header, self.netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         self.vdd, self.temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
         self.seed = env.get("SIGNOFF_SEED", "")
+        self.process = env.get("SIGNOFF_PROCESS", "")
         self.folder = Path(env.get("SIGNOFF_DIR", "."))
         self.name = env.get("SIGNOFF_CORNER", "")
 
@@ -188,7 +193,7 @@ class Chip:
             self.ops[code] = self.last_op
             return measure.fc_hz(*self.responses[code])
 
-        best, seen = measure.nearest_code(fc_at, TARGET_HZ, BITS)
+        best, seen = measure.nearest_code(fc_at, TARGET_HZ, BITS, start=TRIM_START.get(self.corner.process, 11))
         self.set_code(best)
         return best, seen
 
