@@ -1,0 +1,64 @@
+"""tools/datasheet_table.py: a made-up run folder with known figures; a missing run or figure must fail."""
+
+import importlib.util
+import tempfile
+import unittest
+from pathlib import Path
+
+SPEC = importlib.util.spec_from_file_location("datasheet_table", Path(__file__).resolve().parents[1] / "tools" / "datasheet_table.py")
+dt = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(dt)
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def write(root, bench, run, **values):
+    folder = root / bench / run
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text("note: made up\n" + "".join(f"{k} = {v}\n" for k, v in values.items()))
+
+
+def fake_run(root, skip=None):
+    for i, c in enumerate(CORNERS):
+        write(root, "ac", c, trim_code=11 + i, fc_hz=30.0 + i, shape_err_db=0.1, y_pole_hz=600 + i)
+        write(root, "ac", f"{c}_temp_0", fc_hz=29.0 + i)
+        write(root, "ac", f"{c}_temp_70", fc_hz=31.0 + i)
+        for n, (fc, code, shape, ph) in enumerate(((29.5, 9, 0.3, -1.0), (30.5, 13, 0.9, 2.0), (30.1, 11, 0.5, -3.0)), 1):
+            write(root, "ac", f"{c}_sample_{n}", fc_hz=fc, trim_code=code, shape_err_db=shape, phase_err_fc_deg=ph)
+        for bench, names in (("thd", {"thd_db": -50}), ("noise", {"in_noise_mv": 0.6}), ("servo_loop", {"pm_deg": 55}),
+                             ("cell_loop", {"pm_deg": 52}), ("startup", {"ramp_settle_ms": 80, "pd_settle_ms": 50, "iref_pd_v": 6.6e-5}),
+                             ("chip", {"wavelet_corr": 0.99, "gain_err_db": 0.1, "vtune_track": 0.98}),
+                             ("cell_gm", {"lag_deg": 0.6, "gm_err_pct": 0.3, "gm_rout": 1050}), ("nodes", {"c_err_pct": 0.7})):
+            if (bench, c) != skip:
+                write(root, bench, c, **names)
+    write(root, "scales", "tt", fc1_hz=15, fc2_hz=30, fc4_hz=60, fc8_hz=120, vtune_min_mv=25, vtune_max_mv=175)
+    write(root, "power", "tt", power_nw=161.8)
+    write(root, "flow", "tt", route_violations=0, slack_slow_ns=0.69, slack_fast_ns=0.245)
+
+
+class TestDatasheetTable(unittest.TestCase):
+    def test_known_rows(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            fake_run(Path(tmp))
+            text = dt.table(dt.Run(tmp))
+        self.assertIn("| trim code found | 11 | 12 | 13 |  |", text)
+        self.assertIn("| centre frequency at 0 C / 70 C (Hz) | 29.00 / 31.00 | 30.00 / 32.00 | 31.00 / 33.00 |", text)
+        self.assertIn("29.50 to 30.50 (codes 9 to 13)", text)
+        self.assertIn("0.30 to 0.90, median 0.50", text)
+        self.assertIn("| IREF pin in power-down (uV) | 66 | 66 | 66 |", text)
+        self.assertIn("0; 0.690 / 0.245", text)
+
+    def test_missing_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            fake_run(Path(tmp), skip=("nodes", "ff_hot"))
+            with self.assertRaises(SystemExit):
+                dt.table(dt.Run(tmp))
+        with tempfile.TemporaryDirectory() as tmp:
+            fake_run(Path(tmp))
+            (Path(tmp) / "thd" / "tt" / "command.log").write_text("thd_db = garbled\n")
+            with self.assertRaises(SystemExit):
+                dt.table(dt.Run(tmp))
+
+
+if __name__ == "__main__":
+    unittest.main()

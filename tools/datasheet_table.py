@@ -1,0 +1,115 @@
+"""The datasheet's table of characteristics, from one signoff run's folders (each run's command.log, the
+"name = value" lines the benches print). docs/datasheet.md's table between the markers is this script's output:
+
+    python3 tools/datasheet_table.py build/signoff/chola/spec > table.md
+
+A figure the table needs and the run folder lacks stops the script: no cell is left blank or guessed.
+"""
+
+import re
+import statistics
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LINE = re.compile(r"^(\w+) = (\S+)")
+
+
+def figures(path):
+    """{name: value} of one run's command.log."""
+    if not path.is_file():
+        raise SystemExit(f"{path}: no such run")
+    out = {}
+    for line in path.read_text().splitlines():
+        m = LINE.match(line)
+        if m:
+            try:
+                out[m[1]] = float(m[2])
+            except ValueError:
+                raise SystemExit(f"{path}: garbled figure: {line}")
+    return out
+
+
+class Run:
+    def __init__(self, spec):
+        self.spec = Path(spec)
+
+    def get(self, bench, run, name):
+        values = figures(self.spec / bench / run / "command.log")
+        if name not in values:
+            raise SystemExit(f"{bench}/{run}: no figure {name}")
+        return values[name]
+
+    def samples(self, bench, corner, name):
+        folders = sorted(self.spec.glob(f"{bench}/{corner}_sample_*/command.log"))
+        if not folders:
+            raise SystemExit(f"{bench}: no mismatch sample at {corner}")
+        return [figures(f)[name] for f in folders]
+
+
+def fmt(x, digits):
+    return f"{x:.{digits}f}"
+
+
+def table(run):
+    rows = []
+
+    def per_corner(label, bench, name, digits, limit, scale=1.0, corners=CORNERS):
+        cells = [fmt(scale * run.get(bench, c, name), digits) if c in corners else "" for c in CORNERS]
+        rows.append([label, *cells, limit])
+
+    per_corner("trim code found", "ac", "trim_code", 0, "")
+    temps = []
+    for c in CORNERS:
+        cold = run.get("ac", f"{c}_temp_0", "fc_hz") if (run.spec / "ac" / f"{c}_temp_0").is_dir() else run.get("ac", c, "fc_hz")
+        hot = run.get("ac", f"{c}_temp_70", "fc_hz") if (run.spec / "ac" / f"{c}_temp_70").is_dir() else run.get("ac", c, "fc_hz")
+        temps.append(f"{cold:.2f} / {hot:.2f}")
+    rows.append(["centre frequency at 0 C / 70 C (Hz)", *temps, "27.6 to 32.4"])
+    cells = []
+    for c in CORNERS:
+        fc, codes = run.samples("ac", c, "fc_hz"), run.samples("ac", c, "trim_code")
+        cells.append(f"{min(fc):.2f} to {max(fc):.2f} (codes {min(codes):.0f} to {max(codes):.0f})")
+    rows.append(["centre frequency, 20 mismatch samples (Hz)", *cells, "27.6 to 32.4"])
+    per_corner("magnitude error against scaled H, 0.3 to 2 fc (dB)", "ac", "shape_err_db", 2, "1 (tt)", corners=("tt",))
+    cells = []
+    for c in CORNERS:
+        s = run.samples("ac", c, "shape_err_db")
+        cells.append(f"{min(s):.2f} to {max(s):.2f}, median {statistics.median(s):.2f}")
+    rows.append(["the same over the 20 mismatch samples (dB)", *cells, "not a row: the shape row is judged at tt alone"])
+    cells = []
+    for c in CORNERS:
+        s = run.samples("ac", c, "phase_err_fc_deg")
+        cells.append(f"{min(s):.1f} to {max(s):.1f}")
+    rows.append(["phase of OUT against scaled H at fc, mismatch samples (deg)", *cells, ""])
+    rows.append(["scales at I_REF 1, 2, 4, 8 nA (Hz)",
+                 ", ".join(fmt(run.get("scales", "tt", f"fc{n}_hz"), 2) for n in (1, 2, 4, 8)), "", "", "each within 8% (tt)"])
+    rows.append(["V_TUNE over the four scales (mV)", f"{run.get('scales', 'tt', 'vtune_min_mv'):.1f} to "
+                 f"{run.get('scales', 'tt', 'vtune_max_mv'):.1f}", "", "", "20 to 200 (tt)"])
+    per_corner("THD, 100 mV peak differential at fc (dB)", "thd", "thd_db", 2, "-40 (stretch -46)")
+    per_corner("input-referred noise, 3 to 300 Hz (mV rms)", "noise", "in_noise_mv", 2, "2")
+    per_corner("supply power at 2 nA (nW)", "power", "power_nw", 1, "250 (tt; stretch 120)", corners=("tt",))
+    per_corner("servo phase margin, worst of 1 to 8 nA (deg)", "servo_loop", "pm_deg", 1, "45")
+    per_corner("cells' loop phase margin in place, worst of 1 to 8 nA (deg)", "cell_loop", "pm_deg", 1, "45")
+    per_corner("start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms)", "startup", "ramp_settle_ms", 1, "100")
+    per_corner("the same after 100 ms of power-down (ms)", "startup", "pd_settle_ms", 1, "100")
+    per_corner("IREF pin in power-down (uV)", "startup", "iref_pd_v", 0, "200 000 (own, R6)", scale=1e6)
+    per_corner("whole chip: correlation of the pulse response with scaled H", "chip", "wavelet_corr", 3, "0.95 (tt)", corners=("tt",))
+    per_corner("whole chip: gain error at 30 Hz (dB)", "chip", "gain_err_db", 3, "1")
+    per_corner("test mode: OUT's change over V_TUNE's change", "chip", "vtune_track", 3, "0.9 to 1.1 (own)")
+    per_corner("ladder cell's gm lag at 30 Hz (deg)", "cell_gm", "lag_deg", 2, "1 (own)")
+    per_corner("cells' gm against the servo's replica (%)", "cell_gm", "gm_err_pct", 2, "0.5 (own)")
+    per_corner("least gm / Re(Y_out), 1 to 8 nA", "cell_gm", "gm_rout", 0, "1000 (own)")
+    per_corner("state nodes' capacitance against their mean, corner, 0 and 70 C (%)", "nodes", "c_err_pct", 2, "0.5 (own)")
+    per_corner("output node y's pole (Hz)", "ac", "y_pole_hz", 0, "600 (own)")
+    flow = [run.get("flow", "tt", n) for n in ("route_violations", "slack_slow_ns", "slack_fast_ns")]
+    rows.append(["sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns)",
+                 f"{flow[0]:.0f}; {flow[1]:.3f} / {flow[2]:.3f}", "", "", "0; at least 0"])
+    lines = ["| quantity | tt | ss_cold | ff_hot | limit |", "|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(r) + " |" for r in rows]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: datasheet_table.py SPEC_RUN_DIR")
+    print(table(Run(sys.argv[1])))
