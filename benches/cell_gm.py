@@ -18,22 +18,13 @@ fault that cgd_lag guards runs this short bench and not the loops.
 """
 
 import importlib.util
-import re
-import time
 
 import numpy as np
 
 from chola import spice
-from chola.bench import ROOT, Chip, Corner, note, say, sources
+from chola.bench import ROOT, Chip, Corner, note, say, sources, stopwatch, subckt
 
 SCALES = (1, 2, 4, 8)
-
-
-def subckt(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise SystemExit(f"{name} is not in the netlist")
-    return match[0]
 
 
 def subckt_lines(netlist, name):
@@ -179,14 +170,7 @@ def side_by_side(corner, netlist, cells, code, gm_u, vtune_chip, clock):
 
 
 def main():
-    start = time.time()
-    last = [start]
-
-    def clock(what):
-        now = time.time()
-        note(f"{what}: {now - last[0]:.1f} s (total {now - start:.1f} s)")
-        last[0] = now
-
+    clock = stopwatch()
     corner = Corner()
     cells = table()
     netlist = open(corner.netlist).read()

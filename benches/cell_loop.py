@@ -14,12 +14,11 @@ gm, gm*Rout, the lag of gm and the saturation margins are cell_gm's (benches/cel
 """
 
 import re
-import time
 
 import numpy as np
 
 from chola import measure
-from chola.bench import ROOT, Chip, Corner, note, say, sources
+from chola.bench import ROOT, Chip, Corner, note, say, sources, stopwatch, subckt
 
 # R14's set: the three cells on y and gm_a1p, the ladder cell with least margin side by side, both sides, at the
 # four scales: 32 loops, 64 .ac, and 40 more for the ladder at 8 nA. Each .ac recomputes the ~1600-device operating point; from scratch that is 20 to
@@ -31,13 +30,6 @@ R14 = ("gm_c2", "gm_c4", "gm_load", "gm_a1p")
 LADDER = tuple(f"gm_a{i}{s}" for i in range(1, 6) for s in "pn" if (i, s) != (1, "p")) + ("gm_d",)
 IN_PLACE = {1: R14, 2: R14, 4: R14, 8: R14 + LADDER}
 AC = "ac dec 20 1 1meg"          # 121 points; the booster loops cross between ~10 kHz and ~200 kHz
-
-
-def subckt(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise SystemExit(f"{name} is not in the netlist")
-    return match[0]
 
 
 def broken(netlist, name):
@@ -135,14 +127,7 @@ def in_place(corner, netlist, clock):
 
 
 def main():
-    start = time.time()
-    last = [start]
-
-    def clock(what):
-        now = time.time()
-        note(f"{what}: {now - last[0]:.1f} s (total {now - start:.1f} s)")
-        last[0] = now
-
+    clock = stopwatch()
     corner = Corner()
     in_place(corner, open(corner.netlist).read(), clock)
 

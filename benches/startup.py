@@ -2,8 +2,8 @@
 The digital pins follow the supply as a tester's would: PD is high from the start, the TRIM bits that are
 set ramp with VDD, TEST stays low.
 
-Two transients at every corner, run at once in two processes (each one ngspice run, one thread), so that the
-bench fits its 10 minutes at ff_hot (R18):
+Two transients at every corner, each in a process of its own (each one ngspice run, one thread) beside the
+trim search, so that the bench fits its 10 minutes at ff_hot (R18):
   ramp   from every node at 0 V: the supply ramps to VDD in 1 ms with PD high; PD is released at 2 ms; the
          run ends at 130 ms
   pd     from the operating point, a powered and settled chip: PD raised at 1 ms and held for 100 ms (R15);
@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from chola import measure
-from chola.bench import BITS, REPLICA_X, Chip, Corner, note, say, sources
+from chola.bench import BITS, REPLICA_X, TRIM_START, Chip, Corner, note, say, sources
 
 RAMP, RELEASE, RAMP_END = 1e-3, 2e-3, 0.13
 PD_ON, PD_OFF, PD_END = 1e-3, 0.101, 0.211      # each window longer than the row's 100 ms, so a case that
@@ -38,6 +38,7 @@ EDGE = 1e-5        # the PD pin's edges
 # against 635 s at 10 uV, settle_ms 81.02 against 81.09 ms, V_TUNE's and OUT's finals and iref_pd_v the same to
 # their printed digits (hand runs, 2026-12-23; docs/tolerance.md).
 OPTIONS = ".option method=gear vntol=1e-4"
+RAMP_LINES = sources(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
 
 
 def pwl(points):
@@ -91,20 +92,41 @@ def pd_case(code):
     return run(chip, PD_END, uic=False)
 
 
+def ramp_case(code):
+    """The power-up from 0 V at a code, in a process of its own (its ngspice log in the run folder's ramp/), begun
+    before the trim search ends: the code is the search's start, the process corner's typical one
+    (bench.TRIM_START). Returns (t, vtune, out); where the search finds another code, main runs the case
+    again itself at that code."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ramp"
+    folder.mkdir(exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    corner = Corner()
+    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + RAMP_LINES)
+    chip.at(corner.temp, corner.vdd)
+    chip.set_code(code)
+    power_up(chip, corner.vdd, RAMP, RELEASE)
+    return run(chip, RAMP_END)[:3]
+
+
 def main():
     corner = Corner()
-    # The transient sources are set after the trim search (power_up); their dc values serve the search.
-    lines = sources(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
-    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + lines)
-    code, _ = chip.trim()
-    chip.restore()
-    say("trim_code", code)
-
-    # The power-down case runs beside the ramp, in a fresh process (spawn: no ngspice state is inherited).
-    with multiprocessing.get_context("spawn").Pool(1) as pool:
+    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + RAMP_LINES)
+    guess = TRIM_START.get(corner.process, 11)
+    # The power-up from 0 V, the longest transient, starts at once in its own process at the code the search
+    # starts from, and runs while the search and the power-down case run (R18): the whole bench then takes the
+    # power-up's time, not the search's added to it. Where the search finds another code it is run again here.
+    with multiprocessing.get_context("spawn").Pool(2) as pool:
+        ramp_run = pool.apply_async(ramp_case, (guess,))
+        code, _ = chip.trim()
+        chip.restore()
+        say("trim_code", code)
         pd_run = pool.apply_async(pd_case, (code,))
-        power_up(chip, corner.vdd, RAMP, RELEASE)
-        t, vtune, out, _ = run(chip, RAMP_END)
+        if code == guess:
+            t, vtune, out = ramp_run.get()
+        else:
+            note(f"the trim found code {code}, not the start {guess}: the power-up runs again at {code}")
+            power_up(chip, corner.vdd, RAMP, RELEASE)
+            t, vtune, out, _ = run(chip, RAMP_END)
         tp, vtunep, outp, irefp = pd_run.get()
     cases = {"ramp": settle(t, vtune, out, 0, RAMP_END, 0), "pd": settle(tp, vtunep, outp, PD_OFF, PD_END, PD_OFF)}
     held = (tp > PD_OFF - 0.01) & (tp < PD_OFF)

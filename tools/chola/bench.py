@@ -15,6 +15,7 @@ import atexit
 import re
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -223,6 +224,26 @@ def say(name, value, unit=""):
         raise SystemExit(f"{name} has no value")
     print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""))
     sys.stdout.flush()
+
+
+def stopwatch():
+    """clock(what): prints a note with the seconds since the last call and since the first."""
+    start = time.time()
+    last = [start]
+
+    def clock(what):
+        now = time.time()
+        note(f"{what}: {now - last[0]:.1f} s (total {now - start:.1f} s)")
+        last[0] = now
+    return clock
+
+
+def subckt(text, name):
+    """A subcircuit's text, .subckt to .ends, from a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SystemExit(f"{name} is not in the netlist")
+    return match[0]
 
 
 def note(text):

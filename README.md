@@ -40,54 +40,49 @@ through 10 kOhm each on VREFP and VREFN.
 ## Results
 
 Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run
-of commit 1afce70 on a clean clone, 2026-12-23, which took 36.0 minutes on 8 cores (over the 30 minutes the
-specification aims at), with the trim found at 27 C and 1.8 V for each process corner and sample and then held.
-gm_in and the servo are simulated as extracted from their layouts (layout/, signed off by signoff/gm_in.toml and
-signoff/servo.toml, both SIGNOFF PASS in the same run); every other block is schematic (the netlists of cells/,
-with junction areas and estimated wire loads), which is what "on the schematic" below means. "Where" is the
-corner of the worst figure. A row marked "not measured" is a part not built yet; signoff/pending lists them with
-every row not met. That run ended SIGNOFF FAIL: cell_loop at ss_cold ran 4 s past its 10 minutes, so its four
-rows (cell_stability, cgd_lag, gm_ratio, gm_rout) have no ss_cold value below and the planted fault, judged on
-cgd_lag, could not be judged. The bench's in-place set was cut after it (docs/failures.md 33); that bench alone at
-ss_cold, on the commit after 1afce70, is quoted in the datasheet.
+of commit d7c75f7 on a clean clone, 2026-12-23 (23:42 to 00:15 UTC), which took 32.7 minutes on 8 cores (the specification aims at 30),
+with the trim found at 27 C and 1.8 V for each process corner and sample and then held. gm_in and the servo are
+simulated as extracted from their layouts (layout/, signed off by signoff/gm_in.toml and signoff/servo.toml, both
+SIGNOFF PASS in the same run); every other block is schematic (the netlists of cells/, with junction areas and
+estimated wire loads), which is what "on the schematic" below means. The flow rows are the sequencer after the
+stock OpenROAD flow (flow/). "Where" is the corner of the worst figure. A row marked "not measured" is a part not
+built yet; signoff/pending lists them with every row not met. That run ended SIGNOFF OPEN: everything that failed
+is on that list. The table is signoff's own (build/signoff/chola/spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.21413 | dB | tt | 0.21413 | 0.21413 | met on the schematic |
-| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.002 | Hz | ff_hot temp=70 | 29.29 | 31.002 | met on the schematic |
-| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 31.51 | Hz | ff_hot sample 14 | 28.959 | 31.51 | met on the schematic |
-| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 15 | Hz | tt | 15 | 15 | met on the schematic |
-| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.812 | Hz | tt | 29.812 | 29.812 | met on the schematic |
-| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 59.978 | Hz | tt | 59.978 | 59.978 | met on the schematic |
-| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 121.18 | Hz | tt | 121.18 | 121.18 | met on the schematic |
+| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.083942 | dB | tt | 0.083942 | 0.083942 | met on the schematic |
+| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.028 | Hz | ff_hot temp=70 | 29.167 | 31.028 | met on the schematic |
+| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 31.228 | Hz | ff_hot sample 13 | 29.147 | 31.228 | met on the schematic |
+| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 15.237 | Hz | tt | 15.237 | 15.237 | met on the schematic |
+| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.988 | Hz | tt | 29.988 | 29.988 | met on the schematic |
+| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 59.846 | Hz | tt | 59.846 | 59.846 | met on the schematic |
+| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 120.1 | Hz | tt | 120.1 | 120.1 | met on the schematic |
 | Lowest V_TUNE over the four scales | at least 20 | 25.005 | mV | tt | 25.005 | 25.005 | met on the schematic |
 | Highest V_TUNE over the four scales | at most 200 | 175.69 | mV | tt | 175.69 | 175.69 | met on the schematic |
-| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -44.798 | dB | ss_cold | -52.531 | -44.798 | met on the schematic |
-| THD, stretch goal | at most -46 | -44.798 | dB | ss_cold | -52.531 | -44.798 | missed on the schematic (stretch) |
-| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.70438 | mV | ff_hot | 0.53878 | 0.70438 | met on the schematic |
-| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 161.64 | nW | tt | 161.64 | 161.64 | met on the schematic |
-| Supply power, stretch goal | at most 120 | 161.64 | nW | tt | 161.64 | 161.64 | missed on the schematic (stretch) |
+| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -45.292 | dB | ss_cold | -52.697 | -45.292 | met on the schematic |
+| THD, stretch goal | at most -46 | -45.292 | dB | ss_cold | -52.697 | -45.292 | missed on the schematic (stretch) |
+| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.70643 | mV | ff_hot | 0.54594 | 0.70643 | met on the schematic |
+| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 161.85 | nW | tt | 161.85 | 161.85 | met on the schematic |
+| Supply power, stretch goal | at most 120 | 161.85 | nW | tt | 161.85 | 161.85 | missed on the schematic (stretch) |
 | \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 |  | % |  |  |  | not measured |
-| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99557 |  | tt | 0.99557 | 0.99557 | met on the schematic |
-| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.083993 | dB | tt | 0.017115 | 0.083993 | met on the schematic |
-| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 50.73 | deg | ff_hot | 50.73 | 68.479 | met on the schematic |
-| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 |  | deg |  |  |  | not measured |
-| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 81.022 | ms | ff_hot | 75.251 | 81.022 | met on the schematic |
+| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99666 |  | tt | 0.99666 | 0.99666 | met on the schematic |
+| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.1227 | dB | ss_cold | 0.042156 | 0.1227 | met on the schematic |
+| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 50.941 | deg | ff_hot | 50.941 | 68.087 | met on the schematic |
+| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 51.883 | deg | ff_hot | 51.883 | 57.268 | met on the schematic |
+| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 80.311 | ms | ff_hot | 75.46 | 80.311 | met on the schematic |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Unknown output bits after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 |  | deg |  |  |  | not measured |
+| Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.6897 | ns | tt | 0.6897 | 0.6897 | met |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.245 | ns | tt | 0.245 | 0.245 | met |
+| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 | 0.68248 | deg | ff_hot | 0.53102 | 0.68248 | met on the schematic |
 | In test mode OUT follows V_TUNE: change of OUT over minus the change of V_TUNE (second review, case 2) | at least 0.9, at most 1.1 | 0.98319 |  | ff_hot | 0.98319 | 0.98493 | met on the schematic |
-| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 |  | % |  |  |  | not measured |
-| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 |  |  |  |  |  | not measured |
-| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 2.6763 | % | ff_hot | 1.4854 | 2.6763 | missed on the schematic |
-| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 608.66 | Hz | tt | 608.66 | 634.6 | met on the schematic |
+| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 | 0.36328 | % | ss_cold | 0.30706 | 0.36328 | met on the schematic |
+| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 | 20.153 |  | ss_cold | 20.153 | 1051.1 | missed on the schematic |
+| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 1.2123 | % | ff_hot | 0.72027 | 1.2123 | missed on the schematic |
+| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 609.94 | Hz | tt | 609.94 | 627.51 | met on the schematic |
 | IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5221e-05 | V | ss_cold | 6.3796e-05 | 7.5221e-05 | met on the schematic |
-
-With the servo as a schematic, the startup bench's transient took about 40 minutes at ff_hot and read 129.7 ms
-(a hand run, 2026-12-23; docs/failures.md 21 and 23).
 
 The response after trim at tt and the whole chip's response to a 4 ms pulse (docs/datasheet.md):
 
@@ -104,9 +99,9 @@ The drawn blocks, gm_in (294 x 42 um) and the servo with its replica (326 x 333 
     make          build everything from source, then run the whole chip with its sequencer at tt
     make test     the measurement code's own tests, then the sign-off: signoff run on each configuration in signoff/
 
-`make test` took 28.6 minutes on 8 cores in the CI run of 26fae5c (clean clone), against the 30 that CI
-aims at (34.2 minutes in that of 2e8d763, where the startup bench ran to its 10-minute limit at ff_hot): the ac
-bench's 69 runs (three corners, 0 and 70 C, 60 mismatch samples) take most of it.
+`make test` took 32.7 minutes on 8 cores in the CI run of d7c75f7 (clean clone), against the 30 that CI aims at
+(36.0 in that of 1afce70; a run of 1157776, the same circuit with a faster trim search, took 35.4 minutes on a slower machine and ended red: startup at ff_hot passed its 10 minutes, docs/failures.md 35): the ac bench's 69 runs (three corners, 0 and 70 C, 60
+mismatch samples) take about half of it, the power-ups of startup the longest single runs (about 9 minutes each).
 
 `signoff` is a tool this project needs (installed on the machine; `signoff help` is its manual). It runs
 the benches of benches/ at the corners of signoff/chola.limits.toml (the locked rows) and judges every
@@ -116,7 +111,9 @@ part not yet built, no release is cut.
 
 Other make targets: `make cells` regenerates the gm cells and the ladder from tools/gen_cells.py (the
 generated files say so and are committed with it); `make cosim` builds the sequencer for ngspice's d_cosim;
-`make layout` draws gm_in and the servo from layout/*.tcl into build/layout (GDS is never committed).
+`make layout` draws gm_in and the servo from layout/*.tcl into build/layout (GDS is never committed), and `make
+layout-png` the two pictures above (tools/layout_png.py, KLayout); `make flow` runs the sequencer through the stock
+OpenROAD flow (flow/run.sh, into build/flow).
 
 ## Records
 
@@ -134,8 +131,9 @@ Runs too long for CI, as make targets; their results are recorded with the run t
 | cells/ | one subcircuit a file: gm_* (generated), filter (generated), servo, biasgen, outbuf, vtbuf, testmux, chola_core |
 | layout/ | Magic Tcl scripts of the drawn blocks, gm_in and servo, placing the kit's device generators; signoff/gm_in.toml and signoff/servo.toml (kind analog) sign them off, and chola.toml simulates their extracted netlists in place |
 | rtl/chola_seq.sv | the test-mode sequencer |
+| flow/ | the sequencer's stock OpenROAD flow on sky130_fd_sc_hd: config.mk, the SDC, run.sh (the bench flow) |
 | benches/ | the whole-chip benches (one ngspice run each: trim at 27 C, 1.8 V, then the corner); benches/blocks/ the blocks' own decks |
-| tools/chola/ | bench harness, measurement code, ladder derivation, ngspice driver; tests/ their tests |
+| tools/chola/ | bench harness, measurement code, ladder derivation, ngspice driver; tools/ also the cell generator, the flow's report reader, the datasheet's table and the plots; tests/ their tests |
 | signoff/ | chola.toml (configuration, kind models), chola.limits.toml (copy of the lock), gm_in.toml and servo.toml (the drawn blocks, kind analog), pending (open items), records/ (make crossings' configurations, not run by CI) |
-| docs/ | datasheet.md; review.md (the review findings R1 to R18 and what covers each); failures.md; tolerance.md (solver options); img/ (the datasheet's PNG curves, generated by tools/plots.py from the curve files that the ac and chip benches leave in their run folders) |
+| docs/ | datasheet.md; review.md (the review findings R1 to R18 and what covers each); failures.md; tolerance.md (solver options); crossings.md (make crossings); img/ (the datasheet's PNG curves, generated by tools/plots.py from the curve files that the ac and chip benches leave in their run folders, and the layouts by tools/layout_png.py) |
 | doc/design_review.rst | the second review's cases and what became of them |

@@ -8,16 +8,16 @@ records its latest run.
 
 ## The run
 
-- Command: `make crossings` in /work/main at commit f820c12, 2026-12-23, 22:09 to 22:19 UTC: the circuit of the
-  R16 changes (LOAD 8, y's leads, MIMs sized at 30 Hz, the replica's predistortion; 1afce70) and the trim search of
-  f820c12. While it ran, the bench harness gained Chip.pin_op (c5377f6), which the ac bench does not call; the
-  circuit did not change.
-- 20 cases, two ngspice runs at a time (one core each), 9.9 minutes wall time on an 8-core machine that was running
-  other simulations beside it. Every case ran: no crash, no simulation error, no time-out. gm_in and the servo are
-  simulated as extracted from their layouts, as in CI; every other block is its schematic netlist. No mismatch
-  sample was run (`--samples 0`), and no circuit was changed.
-- An earlier run, at ab4a8ee on the circuit before R16, is superseded by this one; of the blocks below only the
-  whole chip and the servo (its replica 0.685% shorter since) read differently from it.
+- Command: `make crossings` in /work/main at commit d7c75f7, 2026-12-24, 00:16 to 00:24 UTC: the circuit after the
+  R3 and R16 lead cuts (the positive cells' and gm_in's output leads, x6's writers', MP 16 um, OUT_LOAD re-measured)
+  and the replica's cascode redrawn (docs/failures.md 25, 30, 34). The last two ac cases started after the bench
+  harness's trim search began at the process's typical code (0b3a425), which finds the same code.
+- 20 cases, two ngspice runs at a time (one core each), 8.0 minutes wall time on an 8-core machine. Every case ran:
+  no crash, no simulation error, no time-out. gm_in and the servo are simulated as extracted from their layouts,
+  as in CI; every other block is its schematic netlist. No mismatch sample was run (`--samples 0`), and no
+  circuit was changed.
+- Earlier runs, at ab4a8ee (before R16) and at f820c12 (before the lead cuts), are superseded; of the blocks below
+  the bias generator and the output path read the same in all three.
 - Each case is `signoff sim signoff/records/crossings_BLOCK.toml BENCH --corner CORNER --samples 0 -j 1`. signoff
   judges every row of the configuration at the corner named, in place of the row's own corners, and adds the
   temperatures of a row's `at`: the ac bench therefore ran three times a corner, at the corner's temperature and
@@ -66,22 +66,22 @@ here.
 | figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
 | trim code found at 27 C, 1.8 V | | 11 | 11 | 7 | 15 |
-| fc at 0 C / 70 C (Hz) | fc, 27.6 to 32.4 | 29.159 / 30.503 met | 29.226 / 30.701 met | 29.357 / 30.705 met | 29.178 / 30.634 met |
-| fc at the corner's temperature (Hz) | fc_mismatch's limits, 27.6 to 32.4 (a sampled row: not judged with no samples) | 29.159 (0 C) within | 30.701 (70 C) within | 29.852 (27 C) within | 29.716 (27 C) within |
-| shape error, 0.3 to 2 fc (dB) | shape, at most 1 (set at tt) | 0.684 met | 0.440 met | 0.158 met | 0.314 met |
-| y's pole (Hz) | y_pole (own), at least 600 | 619.5 met | 623.8 met | 655.2 met | 569.7 **missed** |
-| gain error at 30 Hz (dB) | the quantity of main_corners (chip bench), at most 1 | 0.010 within | 0.044 within | 0.043 within | 0.035 within |
-| phase of OUT against scaled H at fc (deg) | none | -6.20 | 0.10 | -2.65 | -5.08 |
-| V_TUNE (mV), VCM (V) | none | 49.71, 0.396 | 48.15, 0.484 | 48.96, 0.586 | 45.20, 0.620 |
-| run time (three runs) | | 218 s | 231 s | 253 s | 311 s |
+| fc at 0 C / 70 C (Hz) | fc, 27.6 to 32.4 | 29.312 / 30.469 met | 29.528 / 30.738 met | 29.517 / 30.664 met | 29.475 / 30.674 met |
+| fc at the corner's temperature (Hz) | fc_mismatch's limits, 27.6 to 32.4 (a sampled row: not judged with no samples) | 29.312 (0 C) within | 30.738 (70 C) within | 29.967 (27 C) within | 29.948 (27 C) within |
+| shape error, 0.3 to 2 fc (dB) | shape, at most 1 (set at tt) | 0.579 met | 0.465 met | 0.096 met | 0.127 met |
+| y's pole (Hz) | y_pole (own), at least 600 | 620.9 met | 620.9 met | 656.6 met | 570.8 **missed** |
+| gain error at 30 Hz (dB) | the quantity of main_corners (chip bench), at most 1 | 0.012 within | 0.007 within | 0.023 within | 0.057 within |
+| phase of OUT against scaled H at fc (deg) | none | -5.66 | 0.03 | -2.35 | -4.06 |
+| V_TUNE (mV), VCM (V) | none | 49.71, 0.396 | 48.14, 0.484 | 48.96, 0.586 | 45.20, 0.620 |
+| run time (three runs) | | 206 s | 206 s | 203 s | 195 s |
 
-At the added temperatures no row but fc is judged; there the shape error reaches 0.736 dB (ff_rc_high at 0 C)
-and 0.719 dB (ff_1v62_70c at 0 C), and y's pole falls to 529.4 and 529.5 Hz (the same two runs).
+At the added temperatures no row but fc is judged; there the shape error reaches 0.515 dB (ff_rc_high at 0 C)
+and 0.492 dB (ff_1v62_70c at 0 C), and y's pole falls to 530.7 and 530.9 Hz (the same two runs).
 
 The trim code follows the capacitors, not the transistors: ss with low capacitors takes ff_hot's code 7, ff with
 high capacitors ss_cold's code 15 (README), both well inside the 5-bit range; the servo takes out the
-transistors' corner. y's pole, met at the specification's three corners (609 to 635 Hz, CI run of 1afce70), is
-missed where fast transistors meet high capacitors (569.7 Hz at ff_rc_high, 27 C) and at 0 C on both fast
+transistors' corner. y's pole, met at the specification's three corners (610 to 628 Hz, CI run of d7c75f7), is
+missed where fast transistors meet high capacitors (570.8 Hz at ff_rc_high, 27 C) and at 0 C on both fast
 crossings: y is the cells' own loop-induced capacitance with no MIM, which grows as the loops slow (cold) and the
 kit's capacitors grow with it. It is not mended: signoff/pending lists it (crossings).
 
@@ -89,19 +89,19 @@ kit's capacitors grow with it. It is not mended: signoff/pending lists it (cross
 
 | figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| gm against its stack's ideal (%) | gm_err (signoff/gm_in.toml), -0.5 to 0.5 | -0.025 met | -0.020 met | -0.010 met | -0.014 met |
-| gm's lag at 30 Hz (deg) | cgd_lag's limit (own; figure from cell_gm), at most 1 | 0.792 within | 0.956 within | 0.773 within | 0.909 within |
-| gm / Re(Y_out) at 30 Hz, 2 nA | gm_rout's limit (own; figure from cell_gm), at least 1000 | 660 **below** | 618 **below** | 771 **below** | 670 **below** |
-| gm (nA/V), cout (pF) | none | 9.438, 3.61 | 10.049, 3.50 | 8.817, 3.09 | 11.539, 4.03 |
-| run time | | 4 s | 5 s | 3 s | 4 s |
+| gm against its stack's ideal (%) | gm_err (signoff/gm_in.toml), -0.5 to 0.5 | -0.023 met | -0.015 met | -0.008 met | -0.011 met |
+| gm's lag at 30 Hz (deg) | cgd_lag's limit (own; figure from cell_gm), at most 1 | 0.672 within | 0.816 within | 0.660 within | 0.771 within |
+| gm / Re(Y_out) at 30 Hz, 2 nA | gm_rout's limit (own; figure from cell_gm), at least 1000 | 1524 within | 1537 within | 1670 within | 1749 within |
+| gm (nA/V), cout (pF) | none | 9.438, 1.69 | 10.050, 1.64 | 8.817, 1.48 | 11.540, 1.85 |
+| run time | | 4 s | 5 s | 4 s | 4 s |
 
 ### Servo (extracted): vtune
 
 | figure | row, limit | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| V_TUNE in lock, 2 nA, code 11 (mV) | vtune_2na (signoff/servo.toml), 20 to 200 | 49.71 met | 48.15 met | 53.99 met | 41.29 met |
+| V_TUNE in lock, 2 nA, code 11 (mV) | vtune_2na (signoff/servo.toml), 20 to 200 | 49.71 met | 48.14 met | 53.99 met | 41.29 met |
 | V_C (V), servo supply (nA) | none | 0.725, 4.93 | 0.895, 5.08 | 0.959, 5.06 | 0.996, 4.88 |
-| run time | | 15 s | 15 s | 12 s | 12 s |
+| run time | | 15 s | 18 s | 23 s | 17 s |
 
 ### Bias generator (schematic): biasgen_op
 
@@ -110,7 +110,7 @@ kit's capacitors grow with it. It is not mended: signoff/pending lists it (cross
 | IREF pin in power-down, 8 nA (mV) | iref_powerdown's limit (own; figure from startup), at most 200 | 0.301 within | 0.314 within | 0.298 within | 0.235 within |
 | VCM at 2 nA / 8 nA (mV) | none | 396 / 91 | 484 / 173 | 586 / 260 | 620 / 329 |
 | supply current at 2 nA (nA) | none | 1.42 | 1.45 | 1.45 | 1.46 |
-| run time | | 3 s | 3 s | 3 s | 3 s |
+| run time | | 4 s | 2 s | 4 s | 4 s |
 
 ### Output path (schematic): outpath
 
@@ -120,36 +120,34 @@ kit's capacitors grow with it. It is not mended: signoff/pending lists it (cross
 | buffer gain at 30 Hz (.ac) | R3's budget (own, docs/failures.md 14), at least 0.985 | 0.9886 within | 0.9883 within | 0.9885 within | 0.9885 within |
 | least headroom over a 0.15 V swing at y (V) | none | 0.291 | 0.369 | 0.338 | 0.321 |
 | kick of the mux's edges on y (mV) | none | 30 | 188 | 67 | 80 |
-| run time | | 6 s | 7 s | 7 s | 8 s |
+| run time | | 8 s | 7 s | 8 s | 8 s |
 
 The deck's own power-down current (i_pd_na, 5.3 to 5.4 nA) is not the circuit's: the deck's vb stand-in keeps
 running with PD high, where the bias generator would take vb to VSS.
 
 ## Misses and what else was seen
 
-Every case ran. y's pole misses at one crossing only, where it is met at the specification's corners; gm_in's
-gm/Re(Y_out) misses at the specification's corners too. Both are listed in signoff/pending:
-
-1. **y_pole** at ff_rc_high: 569.7 Hz against 600 Hz (609 to 635 Hz at the specification's corners, CI run of
-   1afce70); at 0 C, where no row judges it, the two ff crossings read 529 Hz.
-2. **gm_rout**, gm_in's own figure, all four: 618 to 771 against 1000. The same bench at the specification's
-   corners reads 557 (ss_cold), 725 (tt) and 757 (ff_hot) (a hand run, below).
+Every case ran. One row misses at one crossing: **y_pole** at ff_rc_high, 570.8 Hz against 600 Hz (610 to 628 Hz
+at the specification's corners, CI run of d7c75f7); at 0 C, where no row judges it, the two ff crossings read
+531 Hz. It is listed in signoff/pending (crossings). gm_in's gm / Re(Y_out), below 1000 at every crossing in the
+earlier runs, now reads 1524 to 1749 (its output lead cut, MP 16 um: docs/failures.md 34).
 
 No bench that ran stopped working at a crossing. Seen without a row to judge it:
 
 - At the 8 nA scale the bias generator's VCM falls to 91 mV at ss_1v62_0c and 173 mV at ff_1v62_70c (1.62 V). The
   specification sets the scales at tt alone; ss_cold reads the same 91 mV, and signoff/pending already gives the
-  8 nA scale's headroom at ss_cold as the cause of gm_rout's 20 there.
+  8 nA scale's headroom at ss_cold as the cause of gm_rout's 20 there (docs/failures.md 34).
 - The mux's edges kick y by 188 mV at ff_1v62_70c (the deck's worst case: y has no capacitance but the
   follower's gate); 183 mV at ff_hot.
-- The shape error at 0 C on ff (0.72 and 0.74 dB) stays under the 1 dB that the specification sets at tt.
+- The shape error at 0 C on ff (0.49 and 0.52 dB) stays under the 1 dB that the specification sets at tt.
 
 No circuit was changed for this record: the misses are listed in signoff/pending (crossings), not mended.
 
 ## Against the specification's corners (hand run, for comparison)
 
-The four block benches at tt, ss_cold and ff_hot through the same configurations, before the R16 changes and the
-replica's predistortion (the servo's V_TUNE here is that of the longer replica):
+The four block benches at tt, ss_cold and ff_hot through the same configurations, before the R16 changes, the
+replica's predistortion and the lead cuts: gm_in's and the servo's rows here are of the earlier circuit (gm_in's
+gm / Re(Y_out) and lag, the servo's V_TUNE have moved since; the bias generator and the output path have not):
 `signoff sim signoff/records/crossings_BLOCK.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2`, commit
 ab4a8ee, 2026-12-23 (the ac bench was not run again; its figures are the README's, CI run of 26fae5c).
 

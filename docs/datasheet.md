@@ -31,57 +31,58 @@ state node carries 20 pF.
 
 ![magnitude response at tt](img/response_tt.png)
 
-|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of 1afce70 (response.csv of that run, drawn by tools/plots.py). fc 30.02 Hz, shape
-error 0.30 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
+|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of d7c75f7 (response.csv of that run, drawn by tools/plots.py). fc 29.99 Hz, shape
+error 0.08 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
 
 ![impulse response at tt](img/impulse_tt.png)
 
 The whole chip at tt, from its operating point, SEL held low by the bench (the sequencer's TEST-low output),
 answering a 4 ms, 100 mV differential pulse at 20 ms, against scaled H(s)'s answer to the same pulse: chip bench in
-the CI run of 1afce70 (impulse.csv of that run). Normalised correlation 0.996 (row main_typical, at least 0.95).
+the CI run of d7c75f7 (impulse.csv of that run). Normalised correlation 0.997 (row main_typical, at least 0.95).
 
 ## Characteristics
 
-From the CI run of 1afce70 on a clean clone (2026-12-23), trim found at 27 C and 1.8 V and held; gm_in and the servo
-extracted. In that run cell_loop at ss_cold ran 4 s past its 10 minutes; its four figures at ss_cold (cells' phase
-margin, gm lag, gm against the replica, gm / Re(Y_out)) are from that bench alone at ss_cold with the in-place set
-cut (signoff sim cell_loop --corner ss_cold on the working tree after 1afce70, 432 s), which read the same as that
-run's log had printed. Corners: tt
-(27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high), ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row
-also at 0 and 70 C on each process. Limits are the specification's (signoff/chola.limits.toml) or, marked own,
-the project's review budgets.
+From the CI run of d7c75f7 on a clean clone (2026-12-23), trim found at 27 C and 1.8 V and held; gm_in and the servo
+extracted. Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high), ff_hot (ff, 70 C, 1.98 V, res
+and cap low); the fc row also at 0 and 70 C on each process. Limits are the specification's
+(signoff/chola.limits.toml) or, marked own, the project's review budgets. The table between the markers is
+written by tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
 
+<!-- table: python3 tools/datasheet_table.py build/signoff/chola/spec -->
 | quantity | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| trim code found | 11 | 16 | 7 |  |
-| centre frequency at 0 C / 70 C (Hz) | 29.29 / 30.68 | 29.62 / 30.95 | 29.52 / 31.00 | 27.6 to 32.4 |
-| centre frequency, 20 mismatch samples (Hz) | 29.70 to 30.35 (codes 7 to 17) | 28.96 to 29.77 (codes 11 to 21) | 30.27 to 31.51 (codes 3 to 12) | 27.6 to 32.4 |
-| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.21 |  |  | 1 (tt) |
-| the same over the 20 mismatch samples (dB) | 0.22 to 1.51, median 0.83 | 0.28 to 1.93, median 0.87 | 0.39 to 2.05, median 0.83 | not a row: the shape row is judged at tt alone |
-| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.6 to -0.5 | -8.1 to -2.0 | -4.8 to 4.4 |  |
-| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.00, 29.81, 59.98, 121.18 |  |  | each within 8% (tt) |
+| trim code found | 11 | 15 | 7 |  |
+| centre frequency at 0 C / 70 C (Hz) | 29.52 / 30.68 | 29.17 / 30.33 | 29.83 / 31.03 | 27.6 to 32.4 |
+| centre frequency, 20 mismatch samples (Hz) | 29.76 to 30.37 (codes 7 to 17) | 29.15 to 29.93 (codes 11 to 22) | 29.93 to 31.23 (codes 3 to 11) | 27.6 to 32.4 |
+| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.08 |  |  | 1 (tt) |
+| the same over the 20 mismatch samples (dB) | 0.28 to 2.07, median 0.57 | 0.35 to 2.22, median 0.82 | 0.25 to 1.45, median 0.57 | not a row: the shape row is judged at tt alone |
+| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.4 to -0.2 | -7.9 to -2.8 | -5.3 to 2.4 |  |
+| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.24, 29.99, 59.85, 120.10 |  |  | each within 8% (tt) |
 | V_TUNE over the four scales (mV) | 25.0 to 175.7 |  |  | 20 to 200 (tt) |
-| THD, 100 mV peak differential at fc (dB) | -51.91 | -44.80 | -52.53 | -40 (stretch -46) |
-| input-referred noise, 3 to 300 Hz (mV rms) | 0.63 | 0.54 | 0.70 | 2 |
-| supply power at 2 nA (nW) | 161.6 |  |  | 250 (tt; stretch 120) |
-| servo phase margin, worst of 1 to 8 nA (deg) | 56.7 | 68.5 | 50.7 | 45 |
-| cells' loop phase margin in place, worst (deg) | 54.9 | 57.4 | 51.9 | 45 |
-| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 80.2 | 75.3 | 81.0 | 100 |
-| the same after 100 ms of power-down (ms) | 53.4 | 56.4 | 48.6 | 100 |
+| THD, 100 mV peak differential at fc (dB) | -52.70 | -45.29 | -52.60 | -40 (stretch -46) |
+| input-referred noise, 3 to 300 Hz (mV rms) | 0.63 | 0.55 | 0.71 | 2 |
+| supply power at 2 nA (nW) | 161.8 |  |  | 250 (tt; stretch 120) |
+| servo phase margin, worst of 1 to 8 nA (deg) | 56.9 | 68.1 | 50.9 | 45 |
+| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 54.9 | 57.3 | 51.9 | 45 |
+| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 79.3 | 75.5 | 80.3 | 100 |
+| the same after 100 ms of power-down (ms) | 54.7 | 58.8 | 48.7 | 100 |
 | IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) |
-| whole chip: correlation of the pulse response with scaled H | 0.996 |  |  | 0.95 (tt) |
-| whole chip: gain error at 30 Hz (dB) | 0.084 | 0.070 | 0.017 | 1 |
+| whole chip: correlation of the pulse response with scaled H | 0.997 |  |  | 0.95 (tt) |
+| whole chip: gain error at 30 Hz (dB) | 0.097 | 0.123 | 0.042 | 1 |
 | test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | 0.983 | 0.9 to 1.1 (own) |
-| ladder cell's gm lag at 30 Hz (deg) | 0.62 | 0.52 | 0.68 | 1 (own) |
-| cells' gm against the servo's replica (%) | 0.51 | 0.52 | 0.52 | 0.5 (own) |
-| least gm / Re(Y_out) | 380 | 20 | 341 | 1000 (own) |
-| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 1.49 | 2.23 | 2.68 | 0.5 (own) |
-| output node y's pole (Hz) | 609 | 635 | 631 | 600 (own) |
+| ladder cell's gm lag at 30 Hz (deg) | 0.61 | 0.53 | 0.68 | 1 (own) |
+| cells' gm against the servo's replica (%) | 0.34 | 0.36 | 0.31 | 0.5 (own) |
+| least gm / Re(Y_out), 1 to 8 nA | 1051 | 20 | 1031 | 1000 (own) |
+| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 0.72 | 1.13 | 1.21 | 0.5 (own) |
+| output node y's pole (Hz) | 610 | 620 | 628 | 600 (own) |
+| sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns) | 0; 0.690 / 0.245 |  |  | 0; at least 0 |
+<!-- end of table -->
 
-The output node's pole is now past 20 fc (609 to 635 Hz: y's leads cut, LOAD 8; docs/failures.md 29); the nodes'
-spread over temperature (1.5 to 2.7%, docs/failures.md 30), the cells' gm against the replica (0.51 to 0.52%) and
-gm / Re(Y_out) are the known limits still open; a mismatch sample can reach 2.05 dB of shape error at ff_hot.
-signoff/pending lists every open row.
+Open, as signoff/pending lists them: gm / Re(Y_out) at ss_cold (20 at the 8 nA scale, where VCM leaves the
+mirror's output cascode in triode; 1051 and 1031 at tt and ff_hot), and the state nodes' spread over corner and
+temperature (0.72 to 1.21%, against the coefficients' 0.5%), each after three recorded attempts
+(docs/failures.md 34 and 30); the stretch rows (THD at ss_cold, power). A mismatch sample can reach 2.2 dB of
+shape error (ss_cold); the shape row itself is judged at tt alone.
 
 ## Deviation from the specification's circuit
 
@@ -97,5 +98,6 @@ The servo's reference current is I_T = I_REF x 5 (32 + code) / 720: 0.74 to 1.46
 
 ## Not yet done
 
-The real-number model, the sequencer's own bench, reset test and flow, and two of the four planted faults (the
-model's and the logic's): signoff/pending lists them with the rows not met.
+The real-number model, the sequencer's own bench and reset test, and two of the four planted faults (the model's
+and the logic's): signoff/pending lists them with the rows not met. The sequencer's flow is built (flow/: the
+stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5% derate), with its figures in the table.

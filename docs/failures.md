@@ -283,6 +283,18 @@ other ten schematic ladder cells at 8 nA (104 .ac) ran in 319 s at ss_cold besid
 (signoff sim cell_loop --corner ss_cold, working tree after c5377f6), with the same margins as before where the
 sets overlap.
 
+**35. In the CI run of 1157776 startup at ff_hot ran past its 10 minutes.**
+Seen: .ci/run on a clean clone of 1157776 (2026-12-24, 35.4 minutes, SIGNOFF FAIL): every other run of that
+machine ran slower than in the CI run of d7c75f7 the hour before (thd 154 to 164 s against 105 to 136 s), and
+startup at ff_hot, 552 s there, did not finish in 600 s. Its power-up from 0 V alone took 404 s at ff_hot (2513
+time points, 550 rejected, 26.6 Newton iterations a point; hand run of the case, 2026-12-24), and it began only
+after the trim search (load and two .ac, 60 to 80 s under CI's load). itl4 = 30 and trtol = 10 were tried on
+the power-up (hand runs, same case): 444 and 496 s, no faster. The power-down case took 89 s.
+Fix: the power-up starts at once in a process of its own at the code the trim search starts from (the process
+corner's typical code, which the search found at tt, ss_cold and ff_hot in every CI run so far), beside the search
+and the power-down case; where the search finds another code, the bench runs the power-up again at that code. The
+bench then takes the power-up's own time.
+
 ## Power-down and start-up (review of the first circuit, R15)
 
 **22. In power-down several nodes were held by nothing but off devices.**
