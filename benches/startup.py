@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from chola import measure
-from chola.bench import BITS, REPLICA_X, TRIM_START, Chip, Corner, note, say, sources
+from chola.bench import BITS, REPLICA_X, Chip, Corner, note, say, sources
 
 RAMP, RELEASE, RAMP_END = 1e-3, 2e-3, 0.13
 PD_ON, PD_OFF, PD_END = 1e-3, 0.101, 0.211      # each window longer than the row's 100 ms, so a case that
@@ -95,7 +95,7 @@ def pd_case(code):
 def ramp_case(code):
     """The power-up from 0 V at a code, in a process of its own (its ngspice log in the run folder's ramp/), begun
     before the trim search ends: the code is the search's start, the process corner's typical one
-    (bench.TRIM_START). Returns (t, vtune, out); where the search finds another code, main runs the case
+    (Corner.trim_start). Returns (t, vtune, out); where the search finds another code, main runs the case
     again itself at that code."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ramp"
     folder.mkdir(exist_ok=True)
@@ -111,7 +111,7 @@ def ramp_case(code):
 def main():
     corner = Corner()
     chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + RAMP_LINES)
-    guess = TRIM_START.get(corner.process, 11)
+    guess = corner.trim_start
     # The power-up from 0 V, the longest transient, starts at once in its own process at the code the search
     # starts from, and runs while the search and the power-down case run (R18): the whole bench then takes the
     # power-up's time, not the search's added to it. Where the search finds another code it is run again here.

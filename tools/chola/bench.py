@@ -46,6 +46,7 @@ class Corner:
         self.vdd, self.temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
         self.seed = env.get("SIGNOFF_SEED", "")
         self.process = env.get("SIGNOFF_PROCESS", "")
+        self.trim_start = TRIM_START.get(self.process, TRIM_START["tt"])   # where the trim search starts
         self.folder = Path(env.get("SIGNOFF_DIR", "."))
         self.name = env.get("SIGNOFF_CORNER", "")
 
@@ -124,6 +125,13 @@ class Chip:
         self.ng.cmd(line)
         self.state.append(line)
 
+    def last_op_plot(self, kind=""):
+        """The name of the newest operating-point plot (opN; of an op or, with keepopinfo, an .ac) whose
+        setplot line holds kind, or None."""
+        plots = [re.match(r"\s*(?:Current\s+)?(op(\d+))\s", line) for line in self.ng.cmd("setplot") if kind in line]
+        plots = [m for m in plots if m]
+        return max(plots, key=lambda m: int(m[2]))[1] if plots else None
+
     def pin_op(self):
         """Reload the circuit with a .nodeset on every node at the last operating point (of the last op or
         .ac, which must be at the present conditions), then restore those conditions: temperature, supply,
@@ -134,11 +142,9 @@ class Chip:
         For a run without mismatch only: a reload would draw a sample anew."""
         if re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(?!0\b)", Path(self.corner.header).read_text()):
             raise SystemExit("pin_op: a mismatch sample would be drawn anew by the reload")
-        plots = [re.match(r"\s*(?:Current\s+)?(op(\d+))\s", line) for line in self.ng.cmd("setplot")]
-        plots = [m for m in plots if m]
-        if not plots:
+        plot = self.last_op_plot()
+        if plot is None:
             raise SystemExit("pin_op: no operating point to pin")
-        plot = max(plots, key=lambda m: int(m[2]))[1]
         nodes = [name for name in self.ng.vectors(plot) if "#" not in name and name.lower() not in ("0", "gnd")]
         if not nodes:
             raise SystemExit(f"pin_op: the operating point {plot} holds no node voltage")
@@ -168,12 +174,9 @@ class Chip:
 
     def ac_op(self):
         """V_TUNE (mV) and VCM (V) at the operating point of the last .ac (its 'AC Operating Point' plot)."""
-        names = [re.match(r"\s*(?:Current\s+)?(op(\d+))\s", line) for line in self.ng.cmd("setplot")
-                 if "AC Operating Point" in line]
-        names = [m for m in names if m]
-        if not names:
+        plot = self.last_op_plot("AC Operating Point")
+        if plot is None:
             raise SystemExit("the .ac left no operating-point plot (keepopinfo)")
-        plot = max(names, key=lambda m: int(m[2]))[1]
         value = lambda node: float(self.ng.vec(f"{plot}.v({node})").real[0])
         return {"vtune_mv": 1e3 * (value("vdd") - value(REPLICA_X)), "vcm_v": value("vcm")}
 
@@ -194,7 +197,7 @@ class Chip:
             self.ops[code] = self.last_op
             return measure.fc_hz(*self.responses[code])
 
-        best, seen = measure.nearest_code(fc_at, TARGET_HZ, BITS, start=TRIM_START.get(self.corner.process, 11))
+        best, seen = measure.nearest_code(fc_at, TARGET_HZ, BITS, start=self.corner.trim_start)
         self.set_code(best)
         return best, seen
 
