@@ -510,3 +510,27 @@ def nearest_code(fc_at, target, bits=5, start=11, offset=32):
         pair = [lo, hi]
     best = min(pair, key=lambda c: (abs(seen[c] - target), c))
     return best, dict(seen)
+
+
+# ---- the model's response ------------------------------------------------------------------------
+def sampled_response(t, u, y, f):
+    """y's response to u at the frequencies f, from one record of both sampled at the same uniform
+    instants t: the ratio of their discrete-time Fourier transforms, sum (y - y[0]) e^(-j w t) over
+    sum u e^(-j w t). u must start at 0 (a pulse from rest) and y must have settled by the record's end
+    (the caller's choice of length); the sum is a rectangle rule, exact for a discrete-time system."""
+    t = _axis("t", t, 8)
+    u = _real("u", u, t.size)
+    y = _real("y", y, t.size)
+    f = _axis("f", f, 1, positive=True)
+    if u.size != t.size or y.size != t.size:
+        raise ValueError("sampled_response: t, u and y differ in length")
+    step = np.diff(t)
+    if not np.allclose(step, step[0], rtol=1e-6, atol=0):
+        raise ValueError("sampled_response: the samples are not uniform in time")
+    if u[0] != 0 or not np.any(u):
+        raise ValueError("sampled_response: u must start at 0 and not be zero throughout")
+    out = np.empty(f.size, dtype=complex)
+    for start in range(0, f.size, 16):                    # a block of frequencies at a time
+        e = np.exp(-2j * np.pi * np.outer(f[start:start + 16], t))
+        out[start:start + 16] = (e @ (y - y[0])) / (e @ u)
+    return out

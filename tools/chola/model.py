@@ -1,0 +1,140 @@
+"""The real-number model (model/chola.sv) from Python: its parameter file, and runs of it in Icarus.
+
+The parameter file is what benches/model.py measures at a corner; its keys are the model's (model/chola.sv
+reads them and stops on any key it does not know or does not get):
+    corner NAME | vdd_v V | ydc_v V             the corner; VDD; V(y) at the operating point
+    cap I J F (I, J = 1..7)                      the nodes' capacitance matrix, x1..x6 and y
+    cond I S                                     each node's own conductance
+    coef CELL k | ratio CELL r                   each cell's design coefficient and measured ratio
+    law_v N v..                                  the grid of the cells' large-signal laws (V)
+    law CELL N F..                               cell CELL's law on that grid (unit slope at 0)
+    servo_gmt N .. | servo_gmu N .. | servo_vtune N ..   gm_u and V_TUNE against gm_t = I_T / V_REF
+    bias_iref N .. | bias_vcm N ..               VCM against I_REF
+    ybuf_in N .. | ybuf_out N ..                 OUT against V(y), SEL low
+    vtbuf_in N .. | vtbuf_out N ..               OUT against VDD - V_TUNE, SEL and TEST high
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ("gm_a1p", "gm_a1n", "gm_a2p", "gm_a2n", "gm_a3p", "gm_a3n", "gm_a4p", "gm_a4n", "gm_a5p", "gm_a5n",
+         "gm_d", "gm_in", "gm_c2", "gm_c4", "gm_load")
+NODES = 7
+TABLES = (("servo_gmt", "servo_gmu", "servo_vtune"), ("bias_iref", "bias_vcm"), ("ybuf_in", "ybuf_out"),
+          ("vtbuf_in", "vtbuf_out"))
+SOURCES = ("model/chola.sv", "rtl/chola_seq.sv")
+I_T_NUM, I_T_DEN = 5, 720       # I_T = I_REF x 5 (32 + code) / 720, as the servo sets it (model/chola.sv)
+
+
+def i_t(iref, code):
+    """The trimmed current the servo holds its replica at."""
+    return iref * I_T_NUM * (32 + code) / I_T_DEN
+
+
+def _row(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a table needs at least 2 finite values")
+    return f"{values.size} " + " ".join(f"{x:.12e}" for x in values)
+
+
+def write_params(path, p, header=()):
+    """Write dict p (the keys above; cap a 7 x 7 array, cond 7 values, coef/ratio/law dicts by cell) to path.
+    header: comment lines put first."""
+    cap = np.asarray(p["cap"], dtype=float)
+    cond = np.asarray(p["cond"], dtype=float)
+    if cap.shape != (NODES, NODES) or cond.shape != (NODES,):
+        raise ValueError("cap must be 7 x 7 and cond 7 values")
+    if not (np.all(np.isfinite(cap)) and np.all(np.isfinite(cond))):
+        raise ValueError("cap or cond holds nan or inf")
+    lines = [f"# {line}" for line in header]
+    lines += [f"corner {p['corner']}", f"vdd_v {p['vdd_v']:.12e}", f"ydc_v {p['ydc_v']:.12e}"]
+    lines += [f"cap {i + 1} {j + 1} {cap[i, j]:.12e}" for i in range(NODES) for j in range(NODES)]
+    lines += [f"cond {i + 1} {cond[i]:.12e}" for i in range(NODES)]
+    for cell in CELLS:
+        lines += [f"coef {cell} {p['coef'][cell]:.12e}", f"ratio {cell} {p['ratio'][cell]:.12e}"]
+    lines.append("law_v " + _row(p["law_v"]))
+    for cell in CELLS:
+        if len(p["law"][cell]) != len(p["law_v"]):
+            raise ValueError(f"law of {cell} is not on law_v's grid")
+        lines.append(f"law {cell} " + _row(p["law"][cell]))
+    for group in TABLES:
+        for key in group:
+            if len(p[key]) != len(p[group[0]]):
+                raise ValueError(f"{key} and {group[0]} differ in length")
+            lines.append(f"{key} " + _row(p[key]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_tb(tb, folder):
+    """Compile the model, the sequencer and the bench tb (a path under ROOT) into folder; the .vvp's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / (Path(tb).stem + ".vvp")
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), *(str(ROOT / s) for s in SOURCES), str(ROOT / tb)]
+    run = subprocess.run(cmd, capture_output=True, text=True)
+    if run.returncode != 0 or not vvp.is_file():
+        raise RuntimeError(f"iverilog failed ({run.returncode}): {run.stdout}{run.stderr}")
+    return vvp
+
+
+def run_vvp(vvp, args, folder):
+    """Run a compiled bench with plusargs; its printout. A non-zero exit or a $fatal fails."""
+    run = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True, cwd=folder)
+    text = run.stdout + run.stderr
+    if run.returncode != 0 or "FATAL" in text:
+        raise RuntimeError(f"vvp {Path(vvp).name} failed ({run.returncode}): {text[-2000:]}")
+    return text
+
+
+def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.25):
+    """The model's V(OUT) / V(INP - INN) at frequencies f, from its response to a pulse of height amp (V)
+    and width (s), recorded to stop (s) (model/chola_fc_tb.sv). Returns (h, record) with record the
+    (t, u, out) arrays."""
+    from chola import measure
+    folder = Path(folder)
+    vvp = compile_tb("model/chola_fc_tb.sv", folder)
+    out = folder / "model_pulse.txt"
+    out.unlink(missing_ok=True)
+    run_vvp(vvp, [f"+chola_params={Path(params).resolve()}", f"+out={out.resolve()}", f"+code={code}",
+                  f"+iref={iref:.9e}", f"+amp={amp:.9e}", f"+width={width:.9e}", f"+stop={stop:.9e}"], folder)
+    if not out.is_file():
+        raise RuntimeError("the model bench wrote no record")
+    data = np.loadtxt(out, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise RuntimeError(f"{out}: expected 3 columns and at least 100 lines, got {data.shape}")
+    t, u, v = data.T
+    return measure.sampled_response(t, u, v, f), (t, u, v)
+
+
+def ideal_params(c_node=20e-12, c_y=5e-12, vdd=1.8, ydc=1.2):
+    """The ideal ladder (tools/chola/ladder.py) as model parameters: equal node capacitance, no node loss,
+    every ratio 1, linear cells and buffers, gm_u = gm_t. At I_T / V_REF = ws C_node the model's response
+    is scaled H with y's pole at 8 gm_u / c_y. For tests and for the logic bench's model."""
+    from gen_cells import cells
+    coef = {name: k for name, k, *_ in cells()}
+    cap = np.zeros((NODES, NODES))
+    np.fill_diagonal(cap, [c_node] * 6 + [c_y])
+    grid = np.linspace(-1.0, 1.0, 21)
+    gmt = np.logspace(-11, -7, 41)
+    iref = np.logspace(-10.5, -7.5, 13)
+    return {"corner": "ideal", "vdd_v": vdd, "ydc_v": ydc, "cap": cap, "cond": np.zeros(NODES),
+            "coef": coef, "ratio": {c: 1.0 for c in CELLS}, "law_v": grid, "law": {c: grid for c in CELLS},
+            "servo_gmt": gmt, "servo_gmu": gmt, "servo_vtune": 15e6 * gmt,
+            "bias_iref": iref, "bias_vcm": vdd - 0.9 - 0.03 * np.log(iref / 2e-9),
+            "ybuf_in": np.array([-1.0, vdd + 1.0]), "ybuf_out": np.array([-1.0, vdd + 1.0]) - 0.2,
+            "vtbuf_in": np.array([-1.0, vdd + 1.0]), "vtbuf_out": np.array([-1.0, vdd + 1.0]) - 0.4}
+
+
+if __name__ == "__main__":
+    # python3 -m chola.model FILE: the ideal parameters (ideal_params) into FILE, for the logic bench's model
+    import sys
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 -m chola.model FILE")
+    write_params(sys.argv[1], ideal_params(), header=(
+        "Generated by tools/chola/model.py (python3 -m chola.model FILE); do not edit.",
+        "The ideal ladder as the model's parameters (ideal_params): no figure measured on transistors."))
