@@ -4,6 +4,7 @@
 #   make cells  regenerate the gm cells and the ladder from tools/gen_cells.py
 #   make layout draw the blocks of layout/ into build/layout (Magic)
 #   make flow   the sequencer through the stock OpenROAD flow (flow/run.sh, into build/flow): routing and slack
+#   make logic  the sequencer's self-checking bench around the model and its reset test, in Icarus (benches/logic.sh)
 # Longer runs that CI does not run are targets of their own (README, "Records"):
 #   make slow-ramp   the start-up with a 10 ms supply ramp, once at tt
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
@@ -14,7 +15,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
-.PHONY: all build cells check-cells test unit signoff chip flow clean slow-ramp tolerance crossings
+.PHONY: all build cells check-cells test unit signoff chip flow logic clean slow-ramp tolerance crossings
 
 all: build chip
 
@@ -40,6 +41,10 @@ chip: build
 # The sequencer through the stock sky130hd flow; signoff runs the same script as the bench flow.
 flow:
 	bash flow/run.sh
+
+# The sequencer in Icarus, around the real-number model; signoff runs the same script as the bench logic.
+logic:
+	bash benches/logic.sh
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
