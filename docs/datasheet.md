@@ -98,6 +98,10 @@ The servo's reference current is I_T = I_REF x 5 (32 + code) / 720: 0.74 to 1.46
 
 ## Not yet done
 
-The real-number model, the sequencer's own bench and reset test, and two of the four planted faults (the model's
-and the logic's): signoff/pending lists them with the rows not met. The sequencer's flow is built (flow/: the
-stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5% derate), with its figures in the table.
+The real-number model (its parameters from block simulations at each corner, and its bench) and one of the four
+planted faults (the model's): signoff/pending lists them with the rows not met. The sequencer's flow is built
+(flow/: the stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5% derate), with its figures in the
+table. So are the sequencer's self-checking bench around the model and its reset test in Icarus (the bench logic,
+benches/logic/), not in the table's run: 0 failed checks of 525 and 0 unknown bits of 4320 after reset
+(`signoff sim signoff/chola.toml logic` at e31e573), and the planted logic fault (tests/faults/seq_pd_ungated.patch:
+PD left out of SEL's gate), with which that bench reads 2 failed checks (by hand on a patched copy of e31e573).
