@@ -22,37 +22,9 @@ import importlib.util
 import numpy as np
 
 from chola import spice
-from chola.bench import ROOT, Chip, Corner, note, say, sources, stopwatch, subckt
+from chola.bench import ROOT, Chip, Corner, note, replica, say, sources, stopwatch
 
 SCALES = (1, 2, 4, 8)
-
-
-def subckt_lines(netlist, name):
-    """The words of each line of a subcircuit's body."""
-    return [line.split() for line in subckt(netlist, name).splitlines()[1:] if line.strip() and not line.startswith("*")]
-
-
-def replica(netlist):
-    """Where the servo's replica is in the run's netlist, schematic or extracted (flat, nets named xcore_...):
-    (the drain-current vectors of the rep node's diodes, of the replica's M4b and of its M5b, the prefix of
-    the replica's own nodes)."""
-    def fets(lines, prefix, d, g, s=None):
-        # an extraction may swap a device's drain and source: match either way (callers take |id|)
-        found = [f"@m.{prefix}{w[0].lower()}.m{w[5]}[id]" for w in lines
-                 if len(w) > 5 and "fet" in w[5] and w[2] == g
-                 and (d in (w[1], w[3])) and (s is None or {w[1], w[3]} == {d, s})]
-        if not found:
-            raise SystemExit(f"the servo's replica: no device with drain {d} and gate {g}")
-        return found
-    servo = subckt_lines(netlist, "servo")
-    if any(w[-1].lower() == "servo_core" for w in servo):
-        core = subckt_lines(netlist, "servo_core")
-        rep = subckt_lines(netlist, "gm_rep")
-        return (fets(core, "xchip.xservo.xcore.", "rep", "rep"), fets(rep, "xchip.xservo.xcore.xrep.", "xb", "yb", "out"),
-                fets(rep, "xchip.xservo.xcore.xrep.", "out", "vcas"), "xchip.xservo.xcore.xrep.")
-    return (fets(servo, "xchip.xservo.", "xcore_rep", "xcore_rep"),
-            fets(servo, "xchip.xservo.", "xcore_xrep_xb", "xcore_xrep_yb", "xcore_rep"),
-            fets(servo, "xchip.xservo.", "xcore_rep", "vcas"), "xchip.xservo.xcore_xrep_")
 
 
 def table():

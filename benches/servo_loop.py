@@ -11,17 +11,14 @@ copy instantiates servo_lb. Bench instruments only.
 import re
 
 from chola import measure
-from chola.bench import ROOT, Chip, Corner, say, sources
+from chola.bench import ROOT, Chip, Corner, say, sources, subckt
 
 SCALES = (1, 2, 4, 8)
 
 
 def broken_servo(netlist):
     """servo_lb: the run's servo with the replica's gates on vcr and the break between vc and vcr."""
-    match = re.search(r"(?ims)^\.subckt\s+servo\s.*?^\.ends\b[^\n]*", netlist)
-    if not match:
-        raise SystemExit("the run's netlist has no servo subcircuit")
-    head, *body = match[0].splitlines()
+    head, *body = subckt(netlist, "servo").splitlines()
     lines, moved = [re.sub(r"(?i)^\.subckt\s+servo\b", ".subckt servo_lb", head)], 0
     for line in body:
         words = line.split()

@@ -6,7 +6,9 @@
 
 `timescale 1ns / 1ps
 
-module chola_fc_tb;
+module chola_fc_tb #(
+    parameter real STEP_NS = 20000.0  // the model's step (the model's default; tests take a longer one)
+);
   real inp, inn, vcm, out, iref, vrefp, vrefn;
   logic [4:0] trim;
   logic pd, test, clk, rst_n;
@@ -14,7 +16,7 @@ module chola_fc_tb;
   int code, fd;
   string path;
 
-  chola dut (.INP(inp), .INN(inn), .VCM(vcm), .OUT(out), .IREF(iref), .VREFP(vrefp), .VREFN(vrefn),
+  chola #(.STEP_NS(STEP_NS)) dut (.INP(inp), .INN(inn), .VCM(vcm), .OUT(out), .IREF(iref), .VREFP(vrefp), .VREFN(vrefn),
              .TRIM(trim), .PD(pd), .TEST(test), .CLK(clk), .RST_N(rst_n));
 
   initial begin

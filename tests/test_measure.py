@@ -522,3 +522,67 @@ class TestNearestCode(unittest.TestCase):
             m.nearest_code(lambda c: float("nan"), 30.0)
         with self.assertRaises(ValueError):
             m.nearest_code(lambda c: 30.0, 30.0, start=40)
+
+
+class TestSampledResponse(unittest.TestCase):
+    def test_first_order_known_answer(self):
+        # y[n] = a y[n-1] + (1 - a) u[n-1]: H(z) = (1 - a) z^-1 / (1 - a z^-1)
+        h, a = 1e-4, 0.99
+        t = np.arange(20000) * h
+        u = np.zeros(t.size)
+        u[1:4] = 1.0
+        y = np.zeros(t.size)
+        for n in range(1, t.size):
+            y[n] = a * y[n - 1] + (1 - a) * u[n - 1]
+        f = np.array([10.0, 100.0])
+        z = np.exp(2j * np.pi * f * h)
+        exact = (1 - a) / z / (1 - a / z)
+        got = m.sampled_response(t, u, y + 0.3, f)        # an offset in y is taken out
+        np.testing.assert_allclose(got, exact, rtol=1e-6)
+
+    def test_garbled(self):
+        t = np.arange(100) * 1e-3
+        u = np.zeros(100)
+        u[1] = 1
+        with self.assertRaises(ValueError):
+            m.sampled_response(t, u, np.zeros(99), [10.0])
+        with self.assertRaises(ValueError):
+            m.sampled_response(t, np.zeros(100), np.zeros(100), [10.0])
+        with self.assertRaises(ValueError):
+            m.sampled_response(np.r_[t[:50], t[50:] * 1.1], u, np.zeros(100), [10.0])
+        y = np.zeros(100)
+        y[5] = np.nan
+        with self.assertRaises(ValueError):
+            m.sampled_response(t, u, y, [10.0])
+
+
+class TestPchip(unittest.TestCase):
+    def test_line_and_points(self):
+        x = np.array([-0.5, -0.2, 0.0, 0.1, 0.5])
+        np.testing.assert_allclose(m.pchip(x, 3 * x - 1, np.linspace(-0.5, 0.5, 11)),
+                                   3 * np.linspace(-0.5, 0.5, 11) - 1, atol=1e-12)
+        y = np.tanh(4 * x)
+        np.testing.assert_allclose(m.pchip(x, y, x), y, atol=1e-12)
+
+    def test_monotone_without_overshoot(self):
+        x = np.linspace(-0.5, 0.5, 11)
+        y = np.clip(x, -0.2, 0.2)                     # a hard limit: flat, ramp, flat
+        yi = m.pchip(x, y, np.linspace(-0.5, 0.5, 201))
+        self.assertTrue(np.all(np.diff(yi) >= -1e-15))
+        self.assertLessEqual(yi.max(), 0.2 + 1e-12)
+        self.assertGreaterEqual(yi.min(), -0.2 - 1e-12)
+
+    def test_smooth_known_answer(self):
+        x = np.linspace(-0.5, 0.5, 21)
+        xi = np.linspace(-0.45, 0.45, 50)
+        self.assertLess(np.max(np.abs(m.pchip(x, np.tanh(3 * x), xi) - np.tanh(3 * xi))), 2e-3)
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            m.pchip([0, 1, 1], [0, 1, 2], [0.5])
+        with self.assertRaises(ValueError):
+            m.pchip([0, 1, 2], [0, 1], [0.5])
+        with self.assertRaises(ValueError):
+            m.pchip([0, 1, 2], [0, 1, 2], [2.5])
+        with self.assertRaises(ValueError):
+            m.pchip([0, 1, 2], [0, np.nan, 2], [0.5])

@@ -249,6 +249,34 @@ def subckt(text, name):
     return match[0]
 
 
+def subckt_lines(netlist, name):
+    """The words of each line of a subcircuit's body."""
+    return [line.split() for line in subckt(netlist, name).splitlines()[1:] if line.strip() and not line.startswith("*")]
+
+
+def replica(netlist, at="xchip.xservo."):
+    """Where the servo's replica is in the run's netlist, schematic or extracted (flat, nets named xcore_...),
+    for a servo instance whose vectors start with `at`: (the drain-current vectors of the rep node's diodes,
+    of the replica's M4b and of its M5b, the prefix of the replica's own nodes)."""
+    def fets(lines, prefix, d, g, s=None):
+        # an extraction may swap a device's drain and source: match either way (callers take |id|)
+        found = [f"@m.{prefix}{w[0].lower()}.m{w[5]}[id]" for w in lines
+                 if len(w) > 5 and "fet" in w[5] and w[2] == g
+                 and (d in (w[1], w[3])) and (s is None or {w[1], w[3]} == {d, s})]
+        if not found:
+            raise SystemExit(f"the servo's replica: no device with drain {d} and gate {g}")
+        return found
+    servo = subckt_lines(netlist, "servo")
+    if any(w[-1].lower() == "servo_core" for w in servo):
+        core = subckt_lines(netlist, "servo_core")
+        rep = subckt_lines(netlist, "gm_rep")
+        return (fets(core, f"{at}xcore.", "rep", "rep"), fets(rep, f"{at}xcore.xrep.", "xb", "yb", "out"),
+                fets(rep, f"{at}xcore.xrep.", "out", "vcas"), f"{at}xcore.xrep.")
+    return (fets(servo, at, "xcore_rep", "xcore_rep"),
+            fets(servo, at, "xcore_xrep_xb", "xcore_xrep_yb", "xcore_rep"),
+            fets(servo, at, "xcore_rep", "vcas"), f"{at}xcore_xrep_")
+
+
 def note(text):
     print(f"note: {text}")
     sys.stdout.flush()

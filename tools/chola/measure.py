@@ -534,3 +534,34 @@ def sampled_response(t, u, y, f):
         e = np.exp(-2j * np.pi * np.outer(f[start:start + 16], t))
         out[start:start + 16] = (e @ (y - y[0])) / (e @ u)
     return out
+
+
+def pchip(x, y, xi):
+    """Piecewise cubic Hermite interpolation of the points (x, y) at xi (Fritsch and Carlson's slopes): it
+    passes through every point, its slope is continuous, and it keeps monotone data monotone (no overshoot
+    between points). xi must lie within x's range."""
+    x = _axis("x", x, 3)
+    y = _real("y", y, 3)
+    xi = _real("xi", xi, 1)
+    if y.size != x.size:
+        raise ValueError("pchip: x and y differ in length")
+    if xi.min() < x[0] or xi.max() > x[-1]:
+        raise ValueError("pchip: xi outside x's range")
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    d = np.zeros_like(y)
+    for k in range(1, x.size - 1):                       # weighted harmonic mean where the slopes agree in sign
+        if delta[k - 1] * delta[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            d[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    for k, (hk, hn, dk, dn) in ((0, (h[0], h[1], delta[0], delta[1])), (-1, (h[-1], h[-2], delta[-1], delta[-2]))):
+        end = ((2 * hk + hn) * dk - hk * dn) / (hk + hn)     # three-point end slope, kept monotone
+        if np.sign(end) != np.sign(dk):
+            end = 0.0
+        elif np.sign(dk) != np.sign(dn) and abs(end) > abs(3 * dk):
+            end = 3 * dk
+        d[k] = end
+    i = np.clip(np.searchsorted(x, xi, side="right") - 1, 0, x.size - 2)
+    t = (xi - x[i]) / h[i]
+    h00, h10, h01, h11 = (2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2)
+    return h00 * y[i] + h10 * h[i] * d[i] + h01 * y[i + 1] + h11 * h[i] * d[i + 1]

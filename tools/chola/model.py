@@ -21,9 +21,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ("gm_a1p", "gm_a1n", "gm_a2p", "gm_a2n", "gm_a3p", "gm_a3n", "gm_a4p", "gm_a4n", "gm_a5p", "gm_a5n",
-         "gm_d", "gm_in", "gm_c2", "gm_c4", "gm_load")
 NODES = 7
+# Each cell's input node, output node (1..7 = x1..x6, y; 0 = the sensor, INP - INN) and sign, as model/chola.sv
+# has them (cells/filter.spice: gm_in's inputs are swapped, R9)
+WIRING = {"gm_a1p": (2, 1, 1), "gm_a1n": (1, 2, -1), "gm_a2p": (3, 2, 1), "gm_a2n": (2, 3, -1),
+          "gm_a3p": (4, 3, 1), "gm_a3n": (3, 4, -1), "gm_a4p": (5, 4, 1), "gm_a4n": (4, 5, -1),
+          "gm_a5p": (6, 5, 1), "gm_a5n": (5, 6, -1), "gm_d": (6, 6, -1), "gm_in": (0, 6, -1),
+          "gm_c2": (2, 7, 1), "gm_c4": (4, 7, 1), "gm_load": (7, 7, -1)}
+CELLS = tuple(WIRING)
 TABLES = (("servo_gmt", "servo_gmu", "servo_vtune"), ("bias_iref", "bias_vcm"), ("ybuf_in", "ybuf_out"),
           ("vtbuf_in", "vtbuf_out"))
 SOURCES = ("model/chola.sv", "rtl/chola_seq.sv")
@@ -70,12 +75,52 @@ def write_params(path, p, header=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compile_tb(tb, folder):
-    """Compile the model, the sequencer and the bench tb (a path under ROOT) into folder; the .vvp's path."""
+def laws(v, f, grid):
+    """The cells' laws on the model's grid from one cell's measured law f at the points v (its input on inp,
+    unit slope at 0): (F_p, F_n) with F_p = f through the points (measure.pchip, slope continuous) and
+    F_n(v) = -F_p(-v), the law of a cell fed on its inn (its pair sees -v; the model's sign -1 undoes the
+    minus of the current)."""
+    from chola import measure
+    v, f, grid = (np.asarray(a, dtype=float) for a in (v, f, grid))
+    if not (np.allclose(v, -v[::-1]) and np.allclose(grid, -grid[::-1])):
+        raise ValueError("laws: the points and the grid must be symmetric about 0")
+    law_p = measure.pchip(v, f, grid)
+    law_n = -measure.pchip(v, f, -grid[::-1])[::-1]
+    return law_p, law_n
+
+
+def read_params(path):
+    """The dict that write_params wrote (for the records and for checks)."""
+    p = {"coef": {}, "ratio": {}, "law": {}, "cap": np.zeros((NODES, NODES)), "cond": np.zeros(NODES)}
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("#"):
+            continue
+        if w[0] == "corner":
+            p["corner"] = w[1]
+        elif w[0] == "cap":
+            p["cap"][int(w[1]) - 1, int(w[2]) - 1] = float(w[3])
+        elif w[0] == "cond":
+            p["cond"][int(w[1]) - 1] = float(w[2])
+        elif w[0] in ("coef", "ratio"):
+            p[w[0]][w[1]] = float(w[2])
+        elif w[0] == "law":
+            p["law"][w[1]] = np.array([float(x) for x in w[3:]])
+        elif len(w) == 2:
+            p[w[0]] = float(w[1])
+        else:
+            p[w[0]] = np.array([float(x) for x in w[2:]])
+    return p
+
+
+def compile_tb(tb, folder, step_ns=None):
+    """Compile the model, the sequencer and the bench tb (a path under ROOT) into folder; the .vvp's path.
+    step_ns: the model's step, where the bench takes one (its STEP_NS parameter)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / (Path(tb).stem + ".vvp")
-    cmd = ["iverilog", "-g2012", "-o", str(vvp), *(str(ROOT / s) for s in SOURCES), str(ROOT / tb)]
+    step = [f"-P{Path(tb).stem}.STEP_NS={step_ns:g}"] if step_ns else []
+    cmd = ["iverilog", "-g2012", *step, "-o", str(vvp), *(str(ROOT / s) for s in SOURCES), str(ROOT / tb)]
     run = subprocess.run(cmd, capture_output=True, text=True)
     if run.returncode != 0 or not vvp.is_file():
         raise RuntimeError(f"iverilog failed ({run.returncode}): {run.stdout}{run.stderr}")
@@ -91,13 +136,13 @@ def run_vvp(vvp, args, folder):
     return text
 
 
-def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.25):
+def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.25, step_ns=None):
     """The model's V(OUT) / V(INP - INN) at frequencies f, from its response to a pulse of height amp (V)
     and width (s), recorded to stop (s) (model/chola_fc_tb.sv). Returns (h, record) with record the
     (t, u, out) arrays."""
     from chola import measure
     folder = Path(folder)
-    vvp = compile_tb("model/chola_fc_tb.sv", folder)
+    vvp = compile_tb("model/chola_fc_tb.sv", folder, step_ns)
     out = folder / "model_pulse.txt"
     out.unlink(missing_ok=True)
     run_vvp(vvp, [f"+chola_params={Path(params).resolve()}", f"+out={out.resolve()}", f"+code={code}",
@@ -109,6 +154,24 @@ def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.2
         raise RuntimeError(f"{out}: expected 3 columns and at least 100 lines, got {data.shape}")
     t, u, v = data.T
     return measure.sampled_response(t, u, v, f), (t, u, v)
+
+
+def linear_response(p, gm_u, f):
+    """The small-signal V(OUT) / V(INP - INN) of the model's equations with parameters p at gm_u (S), at the
+    frequencies f, solved in the frequency domain: C s v = G v + b u, OUT = ybuf's slope at ydc times v7."""
+    coef, ratio = p["coef"], p["ratio"]
+    G = -np.diag(np.asarray(p["cond"], dtype=float))
+    b = np.zeros(NODES)
+    for name, (src, dst, sign) in WIRING.items():
+        slope = np.interp(0.0, p["law_v"], np.gradient(p["law"][name], p["law_v"]))
+        gm = sign * coef[name] * ratio[name] * gm_u * slope
+        if src == 0:
+            b[dst - 1] += gm
+        else:
+            G[dst - 1, src - 1] += gm
+    out = np.interp(p["ydc_v"], p["ybuf_in"], np.gradient(p["ybuf_out"], p["ybuf_in"]))
+    cap = np.asarray(p["cap"], dtype=float)
+    return np.array([out * np.linalg.solve(2j * np.pi * fk * cap - G, b)[6] for fk in np.atleast_1d(f)])
 
 
 def ideal_params(c_node=20e-12, c_y=5e-12, vdd=1.8, ydc=1.2):

@@ -1,0 +1,142 @@
+"""The real-number model (model/chola.sv) run in Icarus with known parameters, and its parameter file.
+
+The ideal ladder's parameters (tools/chola/model.py, ideal_params) give a known answer: the model's response
+must match the same equations solved in the frequency domain (linear_response), which for the ideal ladder
+is scaled H with fc near 30 Hz. The model runs at a 50 us step here (20 us in the bench) to keep the tests
+short; the trapezoidal rule's warping at 30 Hz is then 1e-4.
+"""
+
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from chola import measure, model  # noqa: E402
+
+STEP_NS = 50000
+F = np.logspace(np.log10(3), np.log10(300), 201)
+GM_U = measure.WS * 20e-12            # the ideal ladder's unit gm: ws C_node
+CODE = 16
+IREF = GM_U * 0.2 / (model.I_T_NUM * (32 + CODE) / model.I_T_DEN)   # I_T / V_REF = GM_U at V_REF = 200 mV
+
+
+def run(p, folder, stop=0.2):
+    path = Path(folder) / "p.params"
+    model.write_params(path, p)
+    h, _ = model.pulse_response(path, folder, CODE, IREF, F, stop=stop, step_ns=STEP_NS)
+    return h
+
+
+class TestModelRuns(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = tempfile.TemporaryDirectory()
+        cls.ideal = model.ideal_params()
+        cls.h = run(cls.ideal, cls.tmp.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.tmp.cleanup()
+
+    def test_ideal_matches_its_equations(self):
+        lin = model.linear_response(self.ideal, GM_U, F)
+        fc, fc_lin = measure.fc_hz(F, self.h, 80), measure.fc_hz(F, lin, 80)
+        self.assertAlmostEqual(fc / fc_lin, 1.0, delta=0.002)
+        self.assertAlmostEqual(fc_lin, 30.0, delta=0.3)           # the ideal ladder: 29.89 Hz with y's pole
+        band = (F > 9) & (F < 60)                                   # 0.3 to 2 fc
+        self.assertLess(np.max(np.abs(20 * np.log10(abs(self.h[band]) / abs(lin[band])))), 0.01)
+
+    def test_capacitance_doubled_halves_fc(self):
+        p = dict(self.ideal, cap=2 * np.asarray(self.ideal["cap"]))
+        with tempfile.TemporaryDirectory() as folder:
+            h = run(p, folder, stop=0.35)
+        self.assertAlmostEqual(measure.fc_hz(F, h, 80) / measure.fc_hz(F, self.h, 80), 0.5, delta=0.005)
+
+    def test_input_sign_flips_the_output(self):
+        p = dict(self.ideal, ratio=dict(self.ideal["ratio"], gm_in=-1.0))
+        with tempfile.TemporaryDirectory() as folder:
+            h = run(p, folder)
+        k = np.argmin(abs(F - 30))
+        self.assertAlmostEqual(abs(np.degrees(np.angle(h[k] / self.h[k]))), 180.0, delta=1.0)
+        self.assertAlmostEqual(abs(h[k]) / abs(self.h[k]), 1.0, delta=0.002)
+
+
+class TestModelFails(unittest.TestCase):
+    """A missing, incomplete or garbled parameter file stops the model: no response comes back."""
+
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.path = Path(self.tmp.name) / "p.params"
+        model.write_params(self.path, model.ideal_params())
+        self.text = self.path.read_text()
+
+    def tearDown(self):
+        self.tmp.cleanup()
+
+    def fails(self, text):
+        self.path.write_text(text)
+        with self.assertRaises(RuntimeError):
+            model.pulse_response(self.path, self.tmp.name, CODE, IREF, F, stop=0.01, step_ns=STEP_NS)
+
+    def test_missing_key(self):
+        self.fails("\n".join(line for line in self.text.splitlines() if not line.startswith("cond 3 ")))
+
+    def test_garbled_value(self):
+        self.fails(self.text.replace("\ncond 3 ", "\ncond 3 abc "))
+
+    def test_unknown_key(self):
+        self.fails(self.text + "gain 2\n")
+
+    def test_table_not_ascending(self):
+        lines = self.text.splitlines()
+        i = next(k for k, line in enumerate(lines) if line.startswith("servo_gmt "))
+        words = lines[i].split()
+        words[2], words[3] = words[3], words[2]
+        lines[i] = " ".join(words)
+        self.fails("\n".join(lines))
+
+    def test_no_file(self):
+        self.path.unlink()
+        with self.assertRaises(RuntimeError):
+            model.pulse_response(self.path, self.tmp.name, CODE, IREF, F, stop=0.01, step_ns=STEP_NS)
+
+
+class TestWriteParams(unittest.TestCase):
+    def test_refuses_a_wrong_shape_or_nan(self):
+        p = model.ideal_params()
+        with tempfile.TemporaryDirectory() as folder:
+            for bad in (dict(p, cap=np.eye(6)), dict(p, cond=[np.nan] * 7),
+                        dict(p, law=dict(p["law"], gm_d=p["law"]["gm_d"][:-1])), dict(p, servo_gmu=p["servo_gmu"][:-1])):
+                with self.assertRaises(ValueError):
+                    model.write_params(Path(folder) / "x.params", bad)
+
+    def test_i_t_known_answer(self):
+        self.assertAlmostEqual(model.i_t(2e-9, 11), 2e-9 * 5 * 43 / 720, places=20)
+        self.assertAlmostEqual(model.i_t(2e-9, 31) / model.i_t(2e-9, 0), 63 / 32, places=12)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class TestLaws(unittest.TestCase):
+    def test_n_law_is_the_p_law_turned(self):
+        v = np.linspace(-0.5, 0.5, 21)
+        f = np.where(v < 0, v, 0.14 * np.tanh(v / 0.14))           # linear below 0, limited above (as measured)
+        grid = np.linspace(-0.5, 0.5, 101)
+        law_p, law_n = model.laws(v, f, grid)
+        np.testing.assert_allclose(law_n, -law_p[::-1], atol=1e-12)
+        self.assertAlmostEqual(law_p[75], 0.14 * np.tanh(0.25 / 0.14), delta=2e-3)   # p limits above 0
+        self.assertAlmostEqual(law_n[25], -0.14 * np.tanh(0.25 / 0.14), delta=2e-3)  # n limits below 0
+        self.assertAlmostEqual(law_n[75], 0.25, delta=1e-9)                          # and is linear above
+        for law in (law_p, law_n):
+            self.assertAlmostEqual((law[51] - law[49]) / (grid[51] - grid[49]), 1.0, delta=0.02)
+
+    def test_asymmetric_points_refused(self):
+        with self.assertRaises(ValueError):
+            model.laws(np.linspace(-0.4, 0.5, 10), np.zeros(10), np.linspace(-0.5, 0.5, 11))
