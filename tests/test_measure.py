@@ -456,6 +456,38 @@ class TestPhaseAndPole(unittest.TestCase):
                 m.pole_hz(30.0, lag)
 
 
+class TestMagAt(unittest.TestCase):
+    f = dec_grid(1, 1000)
+
+    def test_single_pole(self):
+        h = 2.0 / (1 + 1j * self.f / 50.0)
+        exact = lambda x: 2.0 / np.sqrt(1 + (np.asarray(x) / 50.0) ** 2)
+        on = self.f[[0, 120, 300]]                          # on the grid: the samples themselves
+        np.testing.assert_allclose(m.mag_at(self.f, h, on), exact(on), rtol=1e-12)
+        between = np.array([3.0, 47.5, 999.0])              # between samples: within 1e-4 in dB
+        np.testing.assert_allclose(m.mag_at(self.f, h, between), exact(between), rtol=2e-4)
+        # points in either order give the same values in their own order
+        np.testing.assert_allclose(m.mag_at(self.f, h, between[::-1]), exact(between)[::-1], rtol=2e-4)
+        self.assertEqual(m.mag_at(self.f, h, 30.0).shape, (1,))
+
+    def test_raises(self):
+        h = m.scaled_h(self.f)
+        with self.assertRaises(ValueError):
+            m.mag_at(self.f, h, [0.5, 30.0])                # below the data
+        with self.assertRaises(ValueError):
+            m.mag_at(self.f, h, [30.0, 2000.0])             # above it
+        with self.assertRaises(ValueError):
+            m.mag_at(self.f, h[:-1], [30.0])
+        with self.assertRaises(ValueError):
+            m.mag_at(self.f, h, [np.nan])
+        with self.assertRaises(ValueError):
+            m.mag_at(self.f[::-1], h[::-1], [30.0])
+        bad = h.copy()
+        bad[10] = 0
+        with self.assertRaises(ValueError):
+            m.mag_at(self.f, bad, [30.0])
+
+
 class TestNodeAdmittance(unittest.TestCase):
     def test_two_nodes(self):
         w = 2 * np.pi * 30.0

@@ -137,6 +137,18 @@ def phase_err_deg(f, h, f0):
     return _interp_log(f, diff, f0, "phase_err_deg")
 
 
+def mag_at(f, h, points):
+    """|h| at each of points (Hz), interpolated linearly in dB on log f; every point must lie inside f."""
+    f = _axis("f", f, 2, positive=True)
+    db = _db(_response("h", h, f.size))
+    points = _real("points", np.atleast_1d(points), 1)
+    if points.min() < f[0] * (1 - 1e-9) or points.max() > f[-1] * (1 + 1e-9):
+        raise ValueError(f"mag_at: points {points.min():g} to {points.max():g} Hz reach outside the data "
+                         f"({f[0]:g} to {f[-1]:g} Hz)")
+    points = np.clip(points, f[0], f[-1])
+    return 10 ** (np.interp(np.log10(points), np.log10(f), db) / 20)
+
+
 def lag_deg(f, a, b, f0):
     """Phase lag of a behind b at f0 in degrees (positive where a lags), the phase of a / b unwrapped
     along f and interpolated on log f."""
