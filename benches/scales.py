@@ -1,10 +1,11 @@
 """scales: the four dyadic scales. The trim is found at I_REF = 2 nA (27 C, 1.8 V) and held; I_REF is then
 1, 2, 4 and 8 nA at the corner. Prints fc at each (fc1_hz .. fc8_hz), V_TUNE at each (VDD minus the
 replica's drain), their least and greatest, and from one transient in which I_REF steps 1 -> 2 -> 4 -> 8 nA,
-the time V_TUNE takes to settle within 1% after each step (vtune_settle2_ms ..).
+the time V_TUNE takes to settle within 1% after each step (vtune_settle2_ms ..). The responses of the four .ac
+runs go to scales.csv in the run's folder (f_hz, mag_1na .. mag_8na: |V(OUT)/V(INP-INN)|; tools/plots.py draws it).
 """
 
-from chola import measure
+from chola import curves, measure
 from chola.bench import REPLICA_X, Chip, Corner, say, sources
 
 SCALES = (1, 2, 4, 8)
@@ -18,12 +19,18 @@ def main():
     code, _ = chip.trim()
     chip.restore()
     say("trim_code", code)
-    vtunes = []
+    vtunes, grids, mags = [], [], []
     for n in SCALES:
         chip.ng.cmd(f"alter iref dc={n}e-9")
-        say(f"fc{n}_hz", chip.fc())
+        f, h = chip.ac()
+        say(f"fc{n}_hz", measure.fc_hz(f, h))
+        grids.append(f)
+        mags.append((f"mag_{n}na", abs(h)))
         vtunes.append(chip.vtune_mv()[0])
         say(f"vtune{n}_mv", vtunes[-1])
+    if any(grid.shape != f.shape or (grid != f).any() for grid in grids):
+        raise SystemExit("scales: the four .ac runs are on different frequency grids")
+    curves.write_csv(corner.folder / "scales.csv", [("f_hz", f)] + mags)
     say("vtune_min_mv", min(vtunes))
     say("vtune_max_mv", max(vtunes))
     # The transient follows Iref's PWL: it starts settled at 1 nA, then steps to 2, 4 and 8 nA.
