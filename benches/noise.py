@@ -1,12 +1,15 @@
 """noise: input-referred noise of the chip from .noise after trim: the output noise at OUT integrated from
 3 to 300 Hz, divided by |V(OUT)/V(INP-INN)| at fc (in_noise_mv). ngspice's own inoise_total over the same
 band, referred to the differential input, is printed beside it (in_noise_ng_mv). .noise is linear: it is
-the circuit's small-signal noise at the operating point, flicker and thermal of every device.
+the circuit's small-signal noise at the operating point, flicker and thermal of every device. The spectra go to
+noise.csv in the run's folder (tools/plots.py draws it): f_hz, onoise_v_rthz (at OUT), mag (|V(OUT)/V(INP-INN)|
+from the .ac, interpolated in dB on log f), in_v_rthz (onoise / mag: the density referred to the input pins at
+each frequency) and in_ng_v_rthz (twice ngspice's inoise_spectrum, as in_noise_ng_mv).
 """
 
 import numpy as np
 
-from chola import measure
+from chola import curves, measure
 from chola.bench import Chip, Corner, say, sources
 
 
@@ -33,6 +36,10 @@ def main():
     say("in_noise_mv", 1e3 * measure.noise_rms(fn, onoise, 3.0, 300.0) / gain)
     # inoise refers to Vsp, half of the differential input: twice it is the differential figure.
     say("in_noise_ng_mv", 1e3 * 2 * inoise_total)
+    mag = measure.mag_at(f, h, fn)
+    curves.write_csv(corner.folder / "noise.csv", [
+        ("f_hz", fn), ("onoise_v_rthz", onoise), ("mag", mag), ("in_v_rthz", onoise / mag),
+        ("in_ng_v_rthz", 2 * chip.ng.vec(f"{spectra}.inoise_spectrum").real)])
 
 
 if __name__ == "__main__":
