@@ -16,6 +16,10 @@ Each case's settling time: from the start of the ramp (power-up) or from the rel
 V_TUNE stays within 1% of its final value and OUT within 5 mV of its own, the finals being the last values
 of that case's window. settle_ms is the worst case; each case is printed apart (ramp_settle_ms,
 pd_settle_ms, slow_settle_ms), with V_TUNE's and OUT's times and the finals.
+
+Each case's waveforms, as the transient saved them, go to the run's folder (tools/plots.py draws them):
+startup.csv (ramp), startup_pd.csv (pd) and, with --slow-ramp, startup_slow.csv; columns t_s, vdd_v, vtune_v,
+out_v, pd_v (the PD pin) and iref_v (the IREF pin).
 """
 
 import multiprocessing
@@ -25,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chola import measure
+from chola import curves, measure
 from chola.bench import BITS, REPLICA_X, Chip, Corner, note, say, sources
 
 RAMP, RELEASE, RAMP_END = 1e-3, 2e-3, 0.13
@@ -70,17 +74,23 @@ def power_up(chip, vdd, ramp, release):
 
 
 def run(chip, end, uic=True):
-    chip.ng.cmd(f"save v(vdd) v(out) v(iref) v({REPLICA_X})")
+    """The transient to `end`: {t_s, vdd_v, vtune_v, out_v, pd_v, iref_v}, the curve file's columns."""
+    chip.ng.cmd(f"save v(vdd) v(out) v(iref) v(pd) v({REPLICA_X})")
     # steps of at most 0.5 ms: 200 a 100 ms window, 0.5% of the row
     chip.ng.cmd(f"tran 0.1m {end:g} 0 0.5m" + " uic" * uic)
-    t = chip.ng.vec("time").real
-    vtune = chip.ng.vec("v(vdd)").real - chip.ng.vec(f"v({REPLICA_X})").real
-    return t, vtune, chip.ng.vec("v(out)").real, chip.ng.vec("v(iref)").real
+    vdd = chip.ng.vec("v(vdd)").real
+    return {"t_s": chip.ng.vec("time").real, "vdd_v": vdd, "vtune_v": vdd - chip.ng.vec(f"v({REPLICA_X})").real,
+            "out_v": chip.ng.vec("v(out)").real, "pd_v": chip.ng.vec("v(pd)").real, "iref_v": chip.ng.vec("v(iref)").real}
+
+
+def settle_of(w, t0, t1, start):
+    """settle() of one case's transient w (run's dict)."""
+    return settle(w["t_s"], w["vtune_v"], w["out_v"], t0, t1, start)
 
 
 def pd_case(code):
     """The power-down case, in a process of its own (its ngspice log in the run folder's pd/): the chip at
-    its operating point with the code held, PD high from PD_ON to PD_OFF. Returns (t, vtune, out, iref)."""
+    its operating point with the code held, PD high from PD_ON to PD_OFF. Returns run's dict."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pd"
     folder.mkdir(exist_ok=True)
     os.environ["SIGNOFF_DIR"] = str(folder)
@@ -95,8 +105,8 @@ def pd_case(code):
 def ramp_case(code):
     """The power-up from 0 V at a code, in a process of its own (its ngspice log in the run folder's ramp/), begun
     before the trim search ends: the code is the search's start, the process corner's typical one
-    (Corner.trim_start). Returns (t, vtune, out); where the search finds another code, main runs the case
-    again itself at that code."""
+    (Corner.trim_start). Returns run's dict; where the search finds another code, main runs the case again
+    itself at that code."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ramp"
     folder.mkdir(exist_ok=True)
     os.environ["SIGNOFF_DIR"] = str(folder)
@@ -105,7 +115,7 @@ def ramp_case(code):
     chip.at(corner.temp, corner.vdd)
     chip.set_code(code)
     power_up(chip, corner.vdd, RAMP, RELEASE)
-    return run(chip, RAMP_END)[:3]
+    return run(chip, RAMP_END)
 
 
 def main():
@@ -122,20 +132,21 @@ def main():
         say("trim_code", code)
         pd_run = pool.apply_async(pd_case, (code,))
         if code == guess:
-            t, vtune, out = ramp_run.get()
+            waves = {"ramp": ramp_run.get()}
         else:
             note(f"the trim found code {code}, not the start {guess}: the power-up runs again at {code}")
             power_up(chip, corner.vdd, RAMP, RELEASE)
-            t, vtune, out, _ = run(chip, RAMP_END)
-        tp, vtunep, outp, irefp = pd_run.get()
-    cases = {"ramp": settle(t, vtune, out, 0, RAMP_END, 0), "pd": settle(tp, vtunep, outp, PD_OFF, PD_END, PD_OFF)}
+            waves = {"ramp": run(chip, RAMP_END)}
+        waves["pd"] = pd_run.get()
+    cases = {"ramp": settle_of(waves["ramp"], 0, RAMP_END, 0), "pd": settle_of(waves["pd"], PD_OFF, PD_END, PD_OFF)}
+    tp = waves["pd"]["t_s"]
     held = (tp > PD_OFF - 0.01) & (tp < PD_OFF)
-    iref_pd = float(np.max(np.abs(irefp[held])))
+    iref_pd = float(np.max(np.abs(waves["pd"]["iref_v"][held])))
 
     if "--slow-ramp" in sys.argv[1:]:
         power_up(chip, corner.vdd, SLOW_RAMP, SLOW_RAMP + RAMP)
-        t2, vtune2, out2, _ = run(chip, SLOW_END)
-        cases["slow"] = settle(t2, vtune2, out2, 0, SLOW_END, 0)
+        waves["slow"] = run(chip, SLOW_END)
+        cases["slow"] = settle_of(waves["slow"], 0, SLOW_END, 0)
     else:
         note("the 10 ms supply ramp is a record outside CI (make slow-ramp)")
 
@@ -148,6 +159,9 @@ def main():
     say("settle_ms", 1e3 * max(case[0] for case in cases.values()))
     say("vtune_final_mv", 1e3 * cases["ramp"][3])
     say("iref_pd_v", iref_pd)
+    for name, w in waves.items():
+        curves.write_csv(corner.folder / {"ramp": "startup.csv", "pd": "startup_pd.csv", "slow": "startup_slow.csv"}[name],
+                         list(w.items()))
 
 
 if __name__ == "__main__":
