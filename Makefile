@@ -8,13 +8,14 @@
 #   make slow-ramp   the start-up with a 10 ms supply ramp, once at tt
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
 #   make crossings   each block's shortest bench once at the crossings of the ranges (docs/crossings.md)
+#   make trim-curve  fc at each of the 32 trim codes on transistors, once at tt (docs/records.md)
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
-.PHONY: all build cells check-cells test unit signoff chip flow clean slow-ramp tolerance crossings
+.PHONY: all build cells check-cells test unit signoff chip flow clean slow-ramp tolerance crossings trim-curve
 
 all: build chip
 
@@ -70,3 +71,14 @@ tolerance: build
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt > build/tolerance/$$b.ci.txt 2>&1; \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt -D "tol=$(TIGHT)" > build/tolerance/$$b.tight.txt 2>&1; \
 	done; echo "build/tolerance: one printout a bench and option set"
+
+# The trim curve on transistors: benches/trim_curve.py through signoff/records/trim_curve.toml (chola.toml with that
+# bench; CI runs signoff/*.toml only), at tt, one .ac a code at 27 C and 1.8 V; about 15 minutes. Its figures are
+# printed, its run folder keeps trim_curve.csv (docs/records.md, "Trim curve on transistors (tt)").
+TRIM_DIR := build/records/trim_curve
+
+trim-curve: build
+	@echo "trim-curve: commit $$(git rev-parse --short HEAD), $$(date -u '+%F %T') UTC"
+	@start=$$(date +%s); $(SIGNOFF) sim signoff/records/trim_curve.toml trim_curve --corner tt -j 1 --out $(TRIM_DIR); \
+	  rc=$$?; echo "trim-curve: $$(( $$(date +%s) - start )) s"; \
+	  grep -h '^note: code ' $(TRIM_DIR)/spec/trim_curve/tt/command.log || true; exit $$rc
