@@ -9,13 +9,17 @@
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
 #   make crossings   each block's shortest bench once at the crossings of the ranges (docs/crossings.md)
 #   make trim-curve  fc at each of the 32 trim codes on transistors, once at tt (docs/records.md)
+# The datasheet's curves (docs/img/, tools/plots.py, which needs matplotlib; CI runs neither):
+#   make curve-runs  the hand runs they are drawn from, one bench at a time, into build/curves
+#   make plots       draws docs/img/*.png from build/curves and the trim curve's run
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
-.PHONY: all build cells check-cells test unit signoff chip flow clean slow-ramp tolerance crossings trim-curve
+.PHONY: all build cells check-cells test unit signoff chip flow clean slow-ramp tolerance crossings trim-curve \
+        curve-runs plots
 
 all: build chip
 
@@ -82,3 +86,23 @@ trim-curve: build
 	@start=$$(date +%s); $(SIGNOFF) sim signoff/records/trim_curve.toml trim_curve --corner tt -j 1 --out $(TRIM_DIR); \
 	  rc=$$?; echo "trim-curve: $$(( $$(date +%s) - start )) s"; \
 	  grep -h '^note: code ' $(TRIM_DIR)/spec/trim_curve/tt/command.log || true; exit $$rc
+
+# The hand runs that the datasheet's curves are drawn from: BENCH.CORNER, each alone (-j 1), no mismatch
+# samples, each into build/curves/BENCH_CORNER with its printout beside it (BENCH_CORNER.txt: commit, date, seconds).
+CURVE_DIR  := build/curves
+CURVE_RUNS := ac.tt ac.ss_cold ac.ff_hot chip.tt scales.tt noise.tt startup.tt
+
+curve-runs: build
+	@mkdir -p $(CURVE_DIR); status=0; for r in $(CURVE_RUNS); do \
+	  bench=$${r%%.*}; corner=$${r#*.}; out=$(CURVE_DIR)/$${bench}_$${corner}; rm -rf $$out; start=$$(date +%s); \
+	  echo "== $$bench $$corner: commit $$(git rev-parse --short HEAD), $$(date -u '+%F %T') UTC" | tee $$out.txt; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out $$out >> $$out.txt 2>&1 || status=1; \
+	  echo "seconds = $$(( $$(date +%s) - start ))" >> $$out.txt; tail -n +2 $$out.txt; \
+	done; exit $$status
+
+# Draws every curve of tools/plots.py into docs/img/ from the runs above (PLOT_RUNS: other folders, such as a whole
+# signoff run's build/signoff/chola).
+PLOT_RUNS ?= $(CURVE_DIR) $(TRIM_DIR)
+
+plots:
+	$(PYTHON) tools/plots.py docs/img $(PLOT_RUNS)

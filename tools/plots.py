@@ -1,11 +1,21 @@
-"""The datasheet's curves, drawn from the files that the benches leave in their run folders.
+"""The datasheet's curves, drawn from the curve files that the benches leave in their run folders.
 
-    python3 tools/plots.py AC_RUN_DIR CHIP_RUN_DIR OUT_DIR
+    python3 tools/plots.py OUT_DIR FOLDER [FOLDER ...] [--only NAME,NAME]
 
-AC_RUN_DIR holds response.csv (benches/ac.py: f_hz, mag, phase_deg, mag_scaled_h); CHIP_RUN_DIR holds
-impulse.csv (benches/chip.py: t_s, vin_v, out_v, ref_v). Writes OUT_DIR/response_tt.png and
-OUT_DIR/impulse_tt.png (the PNGs under docs/img/ are this script's output). Needs matplotlib, which only
-this script imports; CI does not run it.
+Each FOLDER is searched for the benches' run folders (.../spec/BENCH/RUN, chola.curves.find_runs): a whole signoff
+run (build/signoff/chola), the --out folder of a hand run (signoff sim ... --out DIR), a folder of several, or a
+run folder itself. The docs/img/ PNGs are this script's output from the runs that docs/datasheet.md names
+(`make plots`, from the hand runs of `make curve-runs` and `make trim-curve`). Needs matplotlib, which only this
+script imports; CI does not run it. A curve whose file is missing, found twice or garbled stops the script before
+anything is drawn. The PNGs (OUT_DIR/NAME.png), each from the files named:
+
+    response_tt        ac tt: response.csv (f_hz, mag, mag_scaled_h)
+    response_corners   ac tt, ss_cold, ff_hot: response.csv
+    impulse_tt         chip tt: impulse.csv (t_s, out_v, ref_v)
+    scales_tt          scales tt: scales.csv (f_hz, mag_1na .. mag_8na)
+    noise_tt           noise tt: noise.csv (f_hz, onoise_v_rthz, in_v_rthz)
+    startup_tt         startup tt: startup.csv and startup_pd.csv (t_s, vdd_v, vtune_v, out_v, pd_v)
+    fc_vs_code_tt      trim_curve tt: trim_curve.csv (code, fc_hz)
 """
 
 import sys
@@ -13,47 +23,153 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from chola import curves, measure  # noqa: E402
 
-def read(path, columns):
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing: run the bench that writes it")
-    data = np.genfromtxt(path, delimiter=",", names=True)
-    if data.size < 10 or any(c not in data.dtype.names for c in columns):
-        raise SystemExit(f"{path}: expected columns {', '.join(columns)} and at least 10 rows")
+CORNERS = {"tt": "tt, 27 C, 1.8 V", "ss_cold": "ss_cold, 0 C, 1.62 V", "ff_hot": "ff_hot, 70 C, 1.98 V"}
+SCALES = (1, 2, 4, 8)
+SIZE, DPI = (6.4, 3.6), 100
+# What each curve reads: (bench, run names, file, columns, axis column that must rise or None)
+NEEDS = {
+    "response_tt": [("ac", ("tt",), "response.csv", ("f_hz", "mag", "mag_scaled_h"), "f_hz")],
+    "response_corners": [("ac", tuple(CORNERS), "response.csv", ("f_hz", "mag", "mag_scaled_h"), "f_hz")],
+    "impulse_tt": [("chip", ("tt",), "impulse.csv", ("t_s", "out_v", "ref_v"), None)],
+    "scales_tt": [("scales", ("tt",), "scales.csv", ("f_hz",) + tuple(f"mag_{n}na" for n in SCALES), "f_hz")],
+    "noise_tt": [("noise", ("tt",), "noise.csv", ("f_hz", "onoise_v_rthz", "in_v_rthz"), "f_hz")],
+    "startup_tt": [("startup", ("tt",), name, ("t_s", "vdd_v", "vtune_v", "out_v", "pd_v"), None)
+                   for name in ("startup.csv", "startup_pd.csv")],
+    "fc_vs_code_tt": [("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
+}
+
+
+def load(folders, names):
+    """{(bench, run, file): {column: array}} of every file the named curves read; stops on the first fault."""
+    data = {}
+    try:
+        for name in names:
+            for bench, runs, filename, columns, axis in NEEDS[name]:
+                for run, path in curves.corner_runs(folders, bench, filename, runs).items():
+                    data[bench, run, filename] = curves.read_csv(path, columns, axis=axis)
+    except ValueError as error:
+        raise SystemExit(f"plots: {error}") from None
     return data
 
 
-def main():
-    if len(sys.argv) != 4:
+def figure(plt, rows=1, cols=1, **kw):
+    return plt.subplots(rows, cols, figsize=SIZE, dpi=DPI, **kw)
+
+
+def save(fig, out, name):
+    fig.tight_layout()
+    fig.savefig(out / f"{name}.png")
+    print(f"{out / name}.png")
+
+
+def db(x):
+    return 20 * np.log10(x)
+
+
+def draw(plt, name, data, out):
+    if name == "response_tt":
+        r = data["ac", "tt", "response.csv"]
+        fig, ax = figure(plt)
+        ax.semilogx(r["f_hz"], db(r["mag"]), label="CHOLA, schematic, tt, after trim")
+        ax.semilogx(r["f_hz"], db(r["mag_scaled_h"]), "--", label="scaled H(s)")
+        ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
+        ax.legend(loc="upper right")
+    elif name == "response_corners":
+        fig, ax = figure(plt)
+        for corner, label in CORNERS.items():
+            r = data["ac", corner, "response.csv"]
+            ax.semilogx(r["f_hz"], db(r["mag"]), label=label)
+        r = data["ac", "tt", "response.csv"]
+        ax.semilogx(r["f_hz"], db(r["mag_scaled_h"]), "k--", lw=1, label="scaled H(s)")
+        ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
+        ax.legend(loc="lower center", fontsize="small", title="after trim at 27 C, 1.8 V; then", title_fontsize="small")
+    elif name == "impulse_tt":
+        c = data["chip", "tt", "impulse.csv"]
+        t, v, ref = c["t_s"], c["out_v"], c["ref_v"]
+        pre = t < t[0] + 0.015                            # the bench's window starts 15 ms before the pulse (benches/chip.py)
+        fig, ax = figure(plt)
+        ax.plot(1e3 * t, 1e3 * (v - v[pre].mean()), label="V(OUT), whole chip with its logic, tt")
+        ax.plot(1e3 * t, 1e3 * (ref - ref[pre].mean()), "--", label="scaled H(s), same pulse")
+        ax.set(xlabel="time (ms)", ylabel="output change (mV)")
+        ax.legend(loc="lower right")
+    elif name == "scales_tt":
+        s = data["scales", "tt", "scales.csv"]
+        f = s["f_hz"]
+        fig, ax = figure(plt)
+        for n in SCALES:
+            line, = ax.semilogx(f, db(s[f"mag_{n}na"]), label=f"I_REF {n} nA")
+            ax.semilogx(f, db(abs(measure.scaled_h(f * 2 / n))), "--", lw=1, color=line.get_color())
+        ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
+        ax.legend(loc="lower center", ncol=4, fontsize="small", title="tt, trim found at 2 nA and held; dashed: H(s) at n x 15 Hz",
+                  title_fontsize="small")
+    elif name == "noise_tt":
+        n = data["noise", "tt", "noise.csv"]
+        fig, ax = figure(plt)
+        ax.loglog(n["f_hz"], 1e6 * n["in_v_rthz"], label="referred to INP-INN: onoise / |H(f)|")
+        ax.loglog(n["f_hz"], 1e6 * n["onoise_v_rthz"], label="at OUT (onoise)")
+        ax.set(xlabel="frequency (Hz)", ylabel="noise density (uV/rtHz)")
+        ax.legend(loc="upper right", fontsize="small")
+    elif name == "startup_tt":
+        fig, axes = figure(plt, 2, 2, sharex="col", gridspec_kw={"height_ratios": (3, 2)})
+        cases = (("startup.csv", "from 0 V: 1 ms ramp, PD low at 2 ms"),
+                 ("startup_pd.csv", "settled: PD high from 1 to 101 ms"))
+        for col, (filename, title) in enumerate(cases):
+            s = data["startup", "tt", filename]
+            ms = 1e3 * s["t_s"]
+            top, low = axes[0][col], axes[1][col]
+            top.plot(ms, s["vdd_v"], label="VDD")
+            top.plot(ms, s["pd_v"], label="PD")
+            top.plot(ms, s["out_v"], label="OUT")
+            low.plot(ms, 1e3 * s["vtune_v"], color="C3", label="V_TUNE")
+            top.set_title(title, fontsize="small")
+            top.set_ylim(-0.1, 2.1)
+            low.set_xlabel("time (ms)")
+        axes[0][0].set_ylabel("V")
+        axes[1][0].set_ylabel("V_TUNE (mV)")
+        axes[0][0].legend(loc="center right", fontsize="x-small")
+    elif name == "fc_vs_code_tt":
+        t = data["trim_curve", "tt", "trim_curve.csv"]
+        code, fc = t["code"], t["fc_hz"]
+        fig, (ax, step) = figure(plt, 1, 2, gridspec_kw={"width_ratios": (3, 2)})
+        ax.plot(code, fc, "o-", ms=3)
+        ax.axhline(30.0, color="k", ls="--", lw=1)
+        ax.set(xlabel="trim code", ylabel="fc (Hz), 27 C, 1.8 V, tt")
+        step.bar(code[:-1] + 0.5, 100 * (fc[1:] / fc[:-1] - 1), width=0.8)
+        step.set(xlabel="step from code c to c + 1", ylabel="fc step (%)")
+    else:
+        raise SystemExit(f"plots: no curve {name}")
+    for ax in fig.axes:
+        ax.grid(True, which="both", alpha=0.3)
+    save(fig, out, name)
+    plt.close(fig)
+
+
+def main(argv):
+    args = list(argv)
+    only = list(NEEDS)
+    if "--only" in args:
+        k = args.index("--only")
+        if k + 1 >= len(args):
+            raise SystemExit(__doc__)
+        only = args[k + 1].split(",")
+        del args[k:k + 2]
+        if unknown := [name for name in only if name not in NEEDS]:
+            raise SystemExit(f"plots: no curve {', '.join(unknown)}; the curves are {', '.join(NEEDS)}")
+    if len(args) < 2:
         raise SystemExit(__doc__)
-    ac_dir, chip_dir, out = (Path(a) for a in sys.argv[1:])
+    out, folders = Path(args[0]), args[1:]
+    data = load(folders, only)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     out.mkdir(parents=True, exist_ok=True)
-    r = read(ac_dir / "response.csv", ("f_hz", "mag", "mag_scaled_h"))
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.semilogx(r["f_hz"], 20 * np.log10(r["mag"]), label="CHOLA, schematic, tt, after trim")
-    ax.semilogx(r["f_hz"], 20 * np.log10(r["mag_scaled_h"]), "--", label="scaled H(s)")
-    ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(loc="upper right")
-    fig.tight_layout()
-    fig.savefig(out / "response_tt.png")
-
-    c = read(chip_dir / "impulse.csv", ("t_s", "out_v", "ref_v"))
-    t, v, ref = c["t_s"], c["out_v"], c["ref_v"]
-    pre = t < t[0] + 0.015                                   # the bench's window starts 15 ms before the pulse (benches/chip.py)
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot(1e3 * t, 1e3 * (v - v[pre].mean()), label="V(OUT), whole chip with its logic, tt")
-    ax.plot(1e3 * t, 1e3 * (ref - ref[pre].mean()), "--", label="scaled H(s), same pulse")
-    ax.set(xlabel="time (ms)", ylabel="output change (mV)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(loc="lower right")
-    fig.tight_layout()
-    fig.savefig(out / "impulse_tt.png")
+    for name in only:
+        draw(plt, name, data, out)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
