@@ -78,14 +78,20 @@ def draw(plt, name, data, out):
         ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
         ax.legend(loc="upper right")
     elif name == "response_corners":
-        fig, ax = figure(plt)
+        fig, (ax, err) = figure(plt, 1, 2, gridspec_kw={"width_ratios": (1, 1)})
         for corner, label in CORNERS.items():
             r = data["ac", corner, "response.csv"]
             ax.semilogx(r["f_hz"], db(r["mag"]), label=label)
+            band = (r["f_hz"] >= 9) & (r["f_hz"] <= 60)           # 0.3 to 2 fc, the shape row's band
+            err.semilogx(r["f_hz"][band], db(r["mag"][band] / r["mag_scaled_h"][band]), label=label)
         r = data["ac", "tt", "response.csv"]
         ax.semilogx(r["f_hz"], db(r["mag_scaled_h"]), "k--", lw=1, label="scaled H(s)")
         ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
-        ax.legend(loc="lower center", fontsize="small", title="after trim at 27 C, 1.8 V; then", title_fontsize="small")
+        ax.legend(loc="lower center", fontsize="x-small", title="trim at 27 C, 1.8 V, then", title_fontsize="x-small")
+        err.axhline(0, color="k", ls="--", lw=1)
+        err.set(xlabel="frequency (Hz), 0.3 to 2 x 30 Hz", ylabel="|V(OUT) / V(INP-INN)| / |H| (dB)", ylim=(-1, 1))
+        err.set_xticks([10, 20, 30, 40, 60], ["10", "20", "30", "40", "60"])
+        err.minorticks_off()
     elif name == "impulse_tt":
         c = data["chip", "tt", "impulse.csv"]
         t, v, ref = c["t_s"], c["out_v"], c["ref_v"]
@@ -103,15 +109,14 @@ def draw(plt, name, data, out):
             line, = ax.semilogx(f, db(s[f"mag_{n}na"]), label=f"I_REF {n} nA")
             ax.semilogx(f, db(abs(measure.scaled_h(f * 2 / n))), "--", lw=1, color=line.get_color())
         ax.set(xlabel="frequency (Hz)", ylabel="|V(OUT) / V(INP-INN)| (dB)", ylim=(-60, 10))
-        ax.legend(loc="lower center", ncol=4, fontsize="small", title="tt, trim found at 2 nA and held; dashed: H(s) at n x 15 Hz",
-                  title_fontsize="small")
+        ax.legend(loc="lower left", ncol=2, fontsize="small", title="tt; dashed: H(s) at n x 15 Hz", title_fontsize="small")
     elif name == "noise_tt":
         n = data["noise", "tt", "noise.csv"]
         fig, ax = figure(plt)
         ax.loglog(n["f_hz"], 1e6 * n["in_v_rthz"], label="referred to INP-INN: onoise / |H(f)|")
         ax.loglog(n["f_hz"], 1e6 * n["onoise_v_rthz"], label="at OUT (onoise)")
         ax.set(xlabel="frequency (Hz)", ylabel="noise density (uV/rtHz)")
-        ax.legend(loc="upper right", fontsize="small")
+        ax.legend(loc="upper left", fontsize="small")
     elif name == "startup_tt":
         fig, axes = figure(plt, 2, 2, sharex="col", gridspec_kw={"height_ratios": (3, 2)})
         cases = (("startup.csv", "from 0 V: 1 ms ramp, PD low at 2 ms"),
@@ -124,6 +129,7 @@ def draw(plt, name, data, out):
             top.plot(ms, s["pd_v"], label="PD")
             top.plot(ms, s["out_v"], label="OUT")
             low.plot(ms, 1e3 * s["vtune_v"], color="C3", label="V_TUNE")
+            low.set_ylim(-5, max(100.0, 3e3 * s["vtune_v"][-1]))   # the spikes while VDD or PD moves run off the top
             top.set_title(title, fontsize="small")
             top.set_ylim(-0.1, 2.1)
             low.set_xlabel("time (ms)")
@@ -137,8 +143,10 @@ def draw(plt, name, data, out):
         ax.plot(code, fc, "o-", ms=3)
         ax.axhline(30.0, color="k", ls="--", lw=1)
         ax.set(xlabel="trim code", ylabel="fc (Hz), 27 C, 1.8 V, tt")
-        step.bar(code[:-1] + 0.5, 100 * (fc[1:] / fc[:-1] - 1), width=0.8)
+        step.plot(code[:-1] + 0.5, 100 * (fc[1:] / fc[:-1] - 1), "o", ms=3, label="transistors")
+        step.plot(code[:-1] + 0.5, 100 / (32 + code[:-1]), "k--", lw=1, label="I_T law: 1 / (32 + c)")
         step.set(xlabel="step from code c to c + 1", ylabel="fc step (%)")
+        step.legend(loc="upper right", fontsize="x-small")
     else:
         raise SystemExit(f"plots: no curve {name}")
     for ax in fig.axes:
