@@ -77,7 +77,7 @@ tolerance: build
 	done; echo "build/tolerance: one printout a bench and option set"
 
 # The trim curve on transistors: benches/trim_curve.py through signoff/records/trim_curve.toml (chola.toml with that
-# bench; CI runs signoff/*.toml only), at tt, one .ac a code at 27 C and 1.8 V; about 15 minutes. Its figures are
+# bench; CI runs signoff/*.toml only), at tt, one .ac a code at 27 C and 1.8 V; 7.5 minutes at cb11a78. Its figures are
 # printed, its run folder keeps trim_curve.csv (docs/records.md, "Trim curve on transistors (tt)").
 TRIM_DIR := build/records/trim_curve
 

@@ -84,6 +84,47 @@ temperature (0.72 to 1.21%, against the coefficients' 0.5%), each after three re
 (docs/failures.md 34 and 30); the stretch rows (THD at ss_cold, power). A mismatch sample can reach 2.2 dB of
 shape error (ss_cold); the shape row itself is judged at tt alone.
 
+## Curves
+
+Drawn by tools/plots.py (`make plots`) from hand runs on commit cb11a78 of branch curves, 2026-12-24: `make
+curve-runs` (03:07 to 03:30 UTC; each bench alone, -j 1, no mismatch sample, into build/curves) and `make trim-curve`
+(docs/records.md). The circuit and the harness are those of the CI run of d7c75f7, and every figure these runs
+printed is the table's above; response_tt.png and impulse_tt.png, drawn again from the ac and chip hand runs at tt,
+came out byte for byte as committed from that CI run.
+
+![magnitude response at the three corners](img/response_corners.png)
+
+|V(OUT)/V(INP-INN)| after trim at each corner, at its own temperature and supply with the code found at 27 C and
+1.8 V held (11, 15, 7), against scaled H(s) dashed; right, their ratio to |H| from 9 to 60 Hz. Shape error 0.08,
+0.69 and 0.70 dB from 0.3 to 2 fc at tt, ss_cold and ff_hot (the row judges tt alone). Run: ac bench at tt, ss_cold
+and ff_hot, hand runs on cb11a78, 2026-12-24 (response.csv of each).
+
+![the four scales](img/scales_tt.png)
+
+|V(OUT)/V(INP-INN)| at I_REF 1, 2, 4 and 8 nA, the code found at 2 nA held, each with scaled H(s) moved to n x 15 Hz
+dashed: fc 15.24, 29.99, 59.85 and 120.10 Hz. Run: scales bench at tt, hand run on cb11a78, 2026-12-24 (scales.csv).
+
+![noise density](img/noise_tt.png)
+
+Noise density at OUT from .noise after trim, and referred to INP-INN by |H(f)| at each frequency: 83 uV/rtHz at its
+lowest, near 33 Hz, rising below the band and at the response's notch near 97 Hz, where |H| falls to -36 dB.
+ngspice's own inoise (noise.csv) agrees within 0.2%, and within 6% in the notch, where |H| is interpolated between
+the .ac's points. The row's 0.63 mV rms divides the band's output noise by |H| at fc alone. Run: noise bench at tt,
+hand run on cb11a78, 2026-12-24 (noise.csv).
+
+![start-up and power-down release](img/startup_tt.png)
+
+Left, the power-up from 0 V (VDD ramps in 1 ms with PD high, PD released at 2 ms): settled 79.3 ms after the ramp
+starts. Right, the settled chip with PD high from 1 to 101 ms: settled 54.7 ms after the release. V_TUNE's scale
+stops at 140 mV: its spikes while VDD or PD moves run off it. Run: startup bench at tt, hand run on cb11a78,
+2026-12-24 (startup.csv and startup_pd.csv).
+
+![fc against trim code](img/fc_vs_code_tt.png)
+
+fc at each trim code at tt, 27 C and 1.8 V (left), and each step against the servo's law (right): monotonic, 22.24
+Hz at code 0 to 44.24 Hz at code 31 (-33.6% to +32.0% about code 16), steps from 3.18% (code 0) to 1.68% (code 30).
+Run: `make trim-curve` (trim_curve bench) at tt on cb11a78, 2026-12-24 (docs/records.md, trim_curve.csv).
+
 ## Deviation from the specification's circuit
 
 The specification names a five-transistor OTA in the servo; the servo's OTA has seven: its nfet mirror is
@@ -93,7 +134,9 @@ offset by 2.6 mV per volt of vc, about 7% of gm per volt (docs/failures.md 7); c
 ## Trim
 
 The servo's reference current is I_T = I_REF x 5 (32 + code) / 720: 0.74 to 1.46 times its value at code 11,
-2.1% a code on average, monotonic (benches/blocks/servo_op.sp, hand run at tt). The code that brings fc nearest
+2.1% a code on average, monotonic (benches/blocks/servo_op.sp, hand run at tt). On the whole chip's transistors at
+tt, 27 C and 1.8 V, fc runs monotonically from 22.24 Hz at code 0 to 44.24 Hz at code 31, 0.742 to 1.475 times its
+29.99 Hz at code 11, in steps of 3.18 to 1.68% (`make trim-curve`, docs/records.md; the last curve above). The code that brings fc nearest
 30 Hz at 27 C and 1.8 V is found by the benches' search (measure.nearest_code, the code a binary search over the five bits finds) and then held at every other condition.
 
 ## Not yet done
