@@ -22,11 +22,11 @@ sample drawn:
                                                gm_t = I_T / V_REF, I_T = I_REF x 5 (32 + code) / 720
      .dc and ops of the buffers' inputs        OUT against V(y) (SEL low), and against VDD - V_TUNE (SEL high)
 Then the parameter file (chola.params in the run's folder, tools/chola/model.py's keys), the model's response
-to a 20 mV, 0.2 ms pulse in Icarus (model/chola_fc_tb.sv, trapezoidal at 20 us) and its fc.
+to a 20 mV, 0.2 ms pulse in Icarus (model/chola_fc_tb.sv, trapezoidal at 40 us) and its fc.
 
 Prints trim_code, fc_tr_hz, fc_model_hz, fc_err_pct (|fc model - fc transistors| / fc transistors, row
 model_fc), shape_tr_db and shape_model_db (largest |dB| from scaled H from 0.3 to 2 fc), gain30_tr_db and
-gain30_model_db (gain at 30 Hz), gm_u_nav and vtune_mv at the bench's I_REF, ratio_<cell> (the measured
+gain30_model_db (gain at 30 Hz), gain_err30_model_db (|the model's gain at 30 Hz - scaled H's|, row model_gain), gm_u_nav and vtune_mv at the bench's I_REF, ratio_<cell> (the measured
 ratios) and the largest coupling that the model leaves out (offladder_pct of gm_u). model_response.csv holds
 both responses.
 """
@@ -50,6 +50,9 @@ SERVO_IREF = np.array([0.5, 1, 2, 4, 8, 16]) * 1e-9
 # length"). A cell wired with its input on inn (sign -1 in WIRING: the n cells, gm_d, gm_load and gm_in, whose
 # inputs are swapped) sees -v across its pair, so its law is -F(-v).
 LAW_CELL = "gm_a1p"
+# The model's run: a 20 mV, 0.2 ms pulse, recorded to 0.2 s (settled below 1e-12 of its peak), at a 40 us step
+# (the trapezoidal rule's warping at 30 Hz: 6e-5; each fixed-point pass shrinks the error 13-fold at y's pole)
+STEP_NS, PULSE_STOP = 40000, 0.2
 VTUNE_POINTS = np.array([0.02, 0.05, 0.1, 0.2])        # V_TUNE at which the monitor path's OUT is read (V)
 
 
@@ -200,7 +203,7 @@ def main():
         f"Written by benches/model.py at corner {corner.name} (trim code {code}, I_REF {IREF:g} A); do not edit.",))
     clock("parameters written")
 
-    hm, _ = model.pulse_response(pfile, corner.folder / "model_run", code, IREF, f)
+    hm, _ = model.pulse_response(pfile, corner.folder / "model_run", code, IREF, f, stop=PULSE_STOP, step_ns=STEP_NS)
     clock("the model in Icarus")
     fc_tr, fc_m = measure.fc_hz(f, h), measure.fc_hz(f, hm)
     say("trim_code", code)
@@ -211,6 +214,7 @@ def main():
     say("shape_model_db", measure.shape_err_db(f, hm, fc_m))
     say("gain30_tr_db", 20 * np.log10(np.interp(np.log10(30.0), np.log10(f), abs(h))))
     say("gain30_model_db", 20 * np.log10(np.interp(np.log10(30.0), np.log10(f), abs(hm))))
+    say("gain_err30_model_db", measure.gain_err_db(f, hm, 30.0))
     say("gm_u_nav", 1e9 * gm_u, "nA/V")
     say("vtune_mv", 1e3 * (op["vdd"] - op["vtmon"]))
     for name in WIRING:

@@ -28,12 +28,15 @@ def fake_run(root, skip=None):
         for bench, names in (("thd", {"thd_db": -50}), ("noise", {"in_noise_mv": 0.6}), ("servo_loop", {"pm_deg": 55}),
                              ("cell_loop", {"pm_deg": 52}), ("startup", {"ramp_settle_ms": 80, "pd_settle_ms": 50, "iref_pd_v": 6.6e-5}),
                              ("chip", {"wavelet_corr": 0.99, "gain_err_db": 0.1, "vtune_track": 0.98}),
-                             ("cell_gm", {"lag_deg": 0.6, "gm_err_pct": 0.3, "gm_rout": 1050}), ("nodes", {"c_err_pct": 0.7})):
+                             ("cell_gm", {"lag_deg": 0.6, "gm_err_pct": 0.3, "gm_rout": 1050}), ("nodes", {"c_err_pct": 0.7}),
+                             ("model", {"fc_tr_hz": 30.0 + i, "fc_model_hz": 30.3 + i, "fc_err_pct": 1.0, "shape_model_db": 0.2,
+                                        "gain_err30_model_db": 0.05})):
             if (bench, c) != skip:
                 write(root, bench, c, **names)
     write(root, "scales", "tt", fc1_hz=15, fc2_hz=30, fc4_hz=60, fc8_hz=120, vtune_min_mv=25, vtune_max_mv=175)
     write(root, "power", "tt", power_nw=161.8)
     write(root, "flow", "tt", route_violations=0, slack_slow_ns=0.69, slack_fast_ns=0.245)
+    write(root, "logic", "tt", failures=0, checks=525, reset_unknowns=0)
 
 
 class TestDatasheetTable(unittest.TestCase):
@@ -47,10 +50,17 @@ class TestDatasheetTable(unittest.TestCase):
         self.assertIn("0.30 to 0.90, median 0.50", text)
         self.assertIn("| IREF pin in power-down (uV) | 66 | 66 | 66 |", text)
         self.assertIn("0; 0.690 / 0.245", text)
+        self.assertIn("| fc of the real-number model, same corner and code (Hz) | 30.30 | 31.30 | 32.30 |  | model |", text)
+        self.assertIn("| 0 of 525; 0 |", text)
+        self.assertIn("| trim code found | 11 | 12 | 13 |  | extracted gm_in, servo; schematic rest |", text)
 
     def test_missing_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             fake_run(Path(tmp), skip=("nodes", "ff_hot"))
+            with self.assertRaises(SystemExit):
+                dt.table(dt.Run(tmp))
+        with tempfile.TemporaryDirectory() as tmp:
+            fake_run(Path(tmp), skip=("model", "ss_cold"))
             with self.assertRaises(SystemExit):
                 dt.table(dt.Run(tmp))
         with tempfile.TemporaryDirectory() as tmp:

@@ -2,8 +2,8 @@
 
 The ideal ladder's parameters (tools/chola/model.py, ideal_params) give a known answer: the model's response
 must match the same equations solved in the frequency domain (linear_response), which for the ideal ladder
-is scaled H with fc near 30 Hz. The model runs at a 50 us step here (20 us in the bench) to keep the tests
-short; the trapezoidal rule's warping at 30 Hz is then 1e-4.
+is scaled H with fc near 30 Hz. The model runs at a 100 us step here (40 us in the bench) to keep the tests
+short; the trapezoidal rule's warping at 30 Hz is then 4e-4.
 """
 
 import os
@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from chola import measure, model  # noqa: E402
 
-STEP_NS = 50000
+STEP_NS = 100000
 F = np.logspace(np.log10(3), np.log10(300), 201)
 GM_U = measure.WS * 20e-12            # the ideal ladder's unit gm: ws C_node
 CODE = 16
@@ -69,19 +69,29 @@ class TestModelRuns(unittest.TestCase):
 class TestModelFails(unittest.TestCase):
     """A missing, incomplete or garbled parameter file stops the model: no response comes back."""
 
-    def setUp(self):
-        self.tmp = tempfile.TemporaryDirectory()
-        self.path = Path(self.tmp.name) / "p.params"
-        model.write_params(self.path, model.ideal_params())
-        self.text = self.path.read_text()
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = tempfile.TemporaryDirectory()
+        cls.vvp = model.compile_tb("model/chola_fc_tb.sv", cls.tmp.name, STEP_NS)
+        cls.path = Path(cls.tmp.name) / "p.params"
+        model.write_params(cls.path, model.ideal_params())
+        cls.text = cls.path.read_text()
 
-    def tearDown(self):
-        self.tmp.cleanup()
+    @classmethod
+    def tearDownClass(cls):
+        cls.tmp.cleanup()
+
+    def response(self):
+        return model.pulse_response(self.path, self.tmp.name, CODE, IREF, F, stop=0.01, vvp=self.vvp)
+
+    def test_complete_file_runs(self):
+        self.path.write_text(self.text)
+        self.assertEqual(len(self.response()[0]), F.size)
 
     def fails(self, text):
         self.path.write_text(text)
         with self.assertRaises(RuntimeError):
-            model.pulse_response(self.path, self.tmp.name, CODE, IREF, F, stop=0.01, step_ns=STEP_NS)
+            self.response()
 
     def test_missing_key(self):
         self.fails("\n".join(line for line in self.text.splitlines() if not line.startswith("cond 3 ")))
@@ -103,7 +113,7 @@ class TestModelFails(unittest.TestCase):
     def test_no_file(self):
         self.path.unlink()
         with self.assertRaises(RuntimeError):
-            model.pulse_response(self.path, self.tmp.name, CODE, IREF, F, stop=0.01, step_ns=STEP_NS)
+            self.response()
 
 
 class TestWriteParams(unittest.TestCase):

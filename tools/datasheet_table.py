@@ -51,12 +51,19 @@ def fmt(x, digits):
     return f"{x:.{digits}f}"
 
 
+# What each figure comes from: the transistors (every block's schematic netlist, gm_in and the servo extracted
+# from their layouts), the real-number model (its parameters measured on those transistors at the corner), the
+# sequencer's RTL in Icarus, or its layout after the stock flow.
+TRANSISTORS, MODEL, RTL, FLOW = "extracted gm_in, servo; schematic rest", "model", "RTL, Icarus", "layout, OpenROAD"
+
+
 def table(run):
     rows = []
+    source = TRANSISTORS
 
     def per_corner(label, bench, name, digits, limit, scale=1.0, corners=CORNERS):
         cells = [fmt(scale * run.get(bench, c, name), digits) if c in corners else "" for c in CORNERS]
-        rows.append([label, *cells, limit])
+        rows.append([label, *cells, limit, source])
 
     per_corner("trim code found", "ac", "trim_code", 0, "")
     temps = []
@@ -64,27 +71,27 @@ def table(run):
         cold = run.get("ac", f"{c}_temp_0", "fc_hz") if (run.spec / "ac" / f"{c}_temp_0").is_dir() else run.get("ac", c, "fc_hz")
         hot = run.get("ac", f"{c}_temp_70", "fc_hz") if (run.spec / "ac" / f"{c}_temp_70").is_dir() else run.get("ac", c, "fc_hz")
         temps.append(f"{cold:.2f} / {hot:.2f}")
-    rows.append(["centre frequency at 0 C / 70 C (Hz)", *temps, "27.6 to 32.4"])
+    rows.append(["centre frequency at 0 C / 70 C (Hz)", *temps, "27.6 to 32.4", source])
     cells = []
     for c in CORNERS:
         fc, codes = run.samples("ac", c, "fc_hz"), run.samples("ac", c, "trim_code")
         cells.append(f"{min(fc):.2f} to {max(fc):.2f} (codes {min(codes):.0f} to {max(codes):.0f})")
-    rows.append(["centre frequency, 20 mismatch samples (Hz)", *cells, "27.6 to 32.4"])
+    rows.append(["centre frequency, 20 mismatch samples (Hz)", *cells, "27.6 to 32.4", source])
     per_corner("magnitude error against scaled H, 0.3 to 2 fc (dB)", "ac", "shape_err_db", 2, "1 (tt)", corners=("tt",))
     cells = []
     for c in CORNERS:
         s = run.samples("ac", c, "shape_err_db")
         cells.append(f"{min(s):.2f} to {max(s):.2f}, median {statistics.median(s):.2f}")
-    rows.append(["the same over the 20 mismatch samples (dB)", *cells, "not a row: the shape row is judged at tt alone"])
+    rows.append(["the same over the 20 mismatch samples (dB)", *cells, "not a row: the shape row is judged at tt alone", source])
     cells = []
     for c in CORNERS:
         s = run.samples("ac", c, "phase_err_fc_deg")
         cells.append(f"{min(s):.1f} to {max(s):.1f}")
-    rows.append(["phase of OUT against scaled H at fc, mismatch samples (deg)", *cells, ""])
+    rows.append(["phase of OUT against scaled H at fc, mismatch samples (deg)", *cells, "", source])
     rows.append(["scales at I_REF 1, 2, 4, 8 nA (Hz)",
-                 ", ".join(fmt(run.get("scales", "tt", f"fc{n}_hz"), 2) for n in (1, 2, 4, 8)), "", "", "each within 8% (tt)"])
+                 ", ".join(fmt(run.get("scales", "tt", f"fc{n}_hz"), 2) for n in (1, 2, 4, 8)), "", "", "each within 8% (tt)", source])
     rows.append(["V_TUNE over the four scales (mV)", f"{run.get('scales', 'tt', 'vtune_min_mv'):.1f} to "
-                 f"{run.get('scales', 'tt', 'vtune_max_mv'):.1f}", "", "", "20 to 200 (tt)"])
+                 f"{run.get('scales', 'tt', 'vtune_max_mv'):.1f}", "", "", "20 to 200 (tt)", source])
     per_corner("THD, 100 mV peak differential at fc (dB)", "thd", "thd_db", 2, "-40 (stretch -46)")
     per_corner("input-referred noise, 3 to 300 Hz (mV rms)", "noise", "in_noise_mv", 2, "2")
     per_corner("supply power at 2 nA (nW)", "power", "power_nw", 1, "250 (tt; stretch 120)", corners=("tt",))
@@ -101,10 +108,21 @@ def table(run):
     per_corner("least gm / Re(Y_out), 1 to 8 nA", "cell_gm", "gm_rout", 0, "1000 (own)")
     per_corner("state nodes' capacitance against their mean, corner, 0 and 70 C (%)", "nodes", "c_err_pct", 2, "0.5 (own)")
     per_corner("output node y's pole (Hz)", "ac", "y_pole_hz", 0, "600 (own)")
+    per_corner("fc of the transistors in the model bench, after trim (Hz)", "model", "fc_tr_hz", 2, "")
+    source = MODEL
+    per_corner("fc of the real-number model, same corner and code (Hz)", "model", "fc_model_hz", 2, "")
+    per_corner("|fc of the model - fc of the transistors| (%)", "model", "fc_err_pct", 2, "3")
+    per_corner("the model's magnitude error against scaled H, 0.3 to 2 fc (dB)", "model", "shape_model_db", 2, "")
+    per_corner("the model's gain error at 30 Hz against scaled H (dB)", "model", "gain_err30_model_db", 2, "1 (own)")
+    source = RTL
+    logic = [run.get("logic", "tt", n) for n in ("failures", "checks", "reset_unknowns")]
+    rows.append(["sequencer's bench around the model: failed checks of all; unknown bits after reset",
+                 f"{logic[0]:.0f} of {logic[1]:.0f}; {logic[2]:.0f}", "", "", "0; 0", source])
+    source = FLOW
     flow = [run.get("flow", "tt", n) for n in ("route_violations", "slack_slow_ns", "slack_fast_ns")]
     rows.append(["sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns)",
-                 f"{flow[0]:.0f}; {flow[1]:.3f} / {flow[2]:.3f}", "", "", "0; at least 0"])
-    lines = ["| quantity | tt | ss_cold | ff_hot | limit |", "|---|---|---|---|---|"]
+                 f"{flow[0]:.0f}; {flow[1]:.3f} / {flow[2]:.3f}", "", "", "0; at least 0", source])
+    lines = ["| quantity | tt | ss_cold | ff_hot | limit | from |", "|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(r) + " |" for r in rows]
     return "\n".join(lines)
 

@@ -136,13 +136,13 @@ def run_vvp(vvp, args, folder):
     return text
 
 
-def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.25, step_ns=None):
+def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.25, step_ns=None, vvp=None):
     """The model's V(OUT) / V(INP - INN) at frequencies f, from its response to a pulse of height amp (V)
     and width (s), recorded to stop (s) (model/chola_fc_tb.sv). Returns (h, record) with record the
-    (t, u, out) arrays."""
+    (t, u, out) arrays. vvp: a bench compiled before (compile_tb), else it is compiled into folder."""
     from chola import measure
     folder = Path(folder)
-    vvp = compile_tb("model/chola_fc_tb.sv", folder, step_ns)
+    vvp = vvp or compile_tb("model/chola_fc_tb.sv", folder, step_ns)
     out = folder / "model_pulse.txt"
     out.unlink(missing_ok=True)
     run_vvp(vvp, [f"+chola_params={Path(params).resolve()}", f"+out={out.resolve()}", f"+code={code}",
