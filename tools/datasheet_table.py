@@ -111,7 +111,7 @@ def table(run):
     per_corner("fc of the transistors in the model bench, after trim (Hz)", "model", "fc_tr_hz", 2, "")
     source = MODEL
     per_corner("fc of the real-number model, same corner and code (Hz)", "model", "fc_model_hz", 2, "")
-    per_corner("|fc of the model - fc of the transistors| (%)", "model", "fc_err_pct", 2, "3")
+    per_corner("\\|fc of the model - fc of the transistors\\| (%)", "model", "fc_err_pct", 2, "3")
     per_corner("the model's magnitude error against scaled H, 0.3 to 2 fc (dB)", "model", "shape_model_db", 2, "")
     per_corner("the model's gain error at 30 Hz against scaled H (dB)", "model", "gain_err30_model_db", 2, "1 (own)")
     source = RTL

@@ -11,7 +11,8 @@ frequency-scaled by ws = 149.98 rad/s, as an orthonormal ladder of fifteen VLPT 
 Haddad, De Lima, Serdijn and Saotome, SBCCI 2007, sections 2 and 3). A master-slave servo sets every cell's
 V_TUNE so that gm_u = I_REF x 0.3 / V_REF, and a 5-bit trim, written once at test, centres it. Everything
 is hand-written SPICE for ngspice on the kit's devices (sky130A under $PDK_ROOT), with a SystemVerilog
-test-mode sequencer.
+test-mode sequencer, and a SystemVerilog real-number model of the whole IP (model/chola.sv) whose numbers are
+measured on those transistors at each corner by the model bench.
 
 ## Block diagram
 
@@ -33,6 +34,10 @@ test-mode sequencer.
  CLK, RST_N, TEST, PD --> chola_seq (rtl/chola_seq.sv) --> SEL -------------------------------+
 ```
 
+The real-number model (model/chola.sv) has the same pins and the same sequencer, and the same blocks as equations:
+gm_u from the servo's measured table, the 15 cells as k x ratio x gm_u x a measured large-signal law, the nodes'
+measured 7 x 7 capacitance matrix, the buffers' measured transfers (docs/datasheet.md, "The real-number model").
+
 Pins: VDD VSS INP INN VCM OUT IREF VREFP VREFN PD TRIM0..TRIM4 CLK RST_N TEST. The bench sources I_REF
 into IREF (2 nA at the 30 Hz scale; 1, 2, 4, 8 nA for the four dyadic scales) and V_REF as VCM +-100 mV
 through 10 kOhm each on VREFP and VREFN.
@@ -40,14 +45,17 @@ through 10 kOhm each on VREFP and VREFN.
 ## Results
 
 Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run
-of commit d7c75f7 on a clean clone, 2026-12-23 (23:42 to 00:15 UTC), which took 32.7 minutes on 8 cores (the specification aims at 30),
-with the trim found at 27 C and 1.8 V for each process corner and sample and then held. gm_in and the servo are
-simulated as extracted from their layouts (layout/, signed off by signoff/gm_in.toml and signoff/servo.toml, both
-SIGNOFF PASS in the same run); every other block is schematic (the netlists of cells/, with junction areas and
-estimated wire loads), which is what "on the schematic" below means. The flow rows are the sequencer after the
-stock OpenROAD flow (flow/). "Where" is the corner of the worst figure. A row marked "not measured" is a part not
-built yet; signoff/pending lists them with every row not met. That run ended SIGNOFF OPEN: everything that failed
-is on that list. The table is signoff's own (build/signoff/chola/spec/table.md of that run).
+of commit 4ae5379 on a clean clone, 2026-12-24 (04:03 to 04:43 UTC), which took 39.3 minutes on 8 cores while
+another job held about three of them (the specification aims at 30; see Commands), with the trim found at 27 C and
+1.8 V for each process corner and sample and then held. gm_in and the servo are simulated as extracted from their
+layouts (layout/, signed off by signoff/gm_in.toml and signoff/servo.toml, both SIGNOFF PASS in the same run); every
+other block is schematic (the netlists of cells/, with junction areas and estimated wire loads), which is what "on
+the schematic" below means. The two model rows judge the real-number model (model/chola.sv) with its parameters
+measured on those transistors at the corner (benches/model.py); the logic rows the sequencer's RTL in Icarus,
+around the model; the flow rows the sequencer after the stock OpenROAD flow (flow/). "Where" is the corner of the
+worst figure. That run ended SIGNOFF OPEN: everything that failed is on the list of open items, signoff/pending,
+and all four planted faults (tests/faults/) were caught. The table is signoff's own (build/signoff/chola/spec/table.md
+of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,14 +73,14 @@ is on that list. The table is signoff's own (build/signoff/chola/spec/table.md o
 | Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.70643 | mV | ff_hot | 0.54594 | 0.70643 | met on the schematic |
 | Supply power at the 30 Hz scale, bench references excluded | at most 250 | 161.85 | nW | tt | 161.85 | 161.85 | met on the schematic |
 | Supply power, stretch goal | at most 120 | 161.85 | nW | tt | 161.85 | 161.85 | missed on the schematic (stretch) |
-| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 |  | % |  |  |  | not measured |
+| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.1622 | % | ss_cold | 0.010934 | 0.1622 | met on the schematic |
 | Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99666 |  | tt | 0.99666 | 0.99666 | met on the schematic |
 | Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.1227 | dB | ss_cold | 0.042156 | 0.1227 | met on the schematic |
 | Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 50.941 | deg | ff_hot | 50.941 | 68.087 | met on the schematic |
 | Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 51.883 | deg | ff_hot | 51.883 | 57.268 | met on the schematic |
 | Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 80.311 | ms | ff_hot | 75.46 | 80.311 | met on the schematic |
-| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown output bits after reset | at most 0 |  |  |  |  |  | not measured |
+| Failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.6897 | ns | tt | 0.6897 | 0.6897 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.245 | ns | tt | 0.245 | 0.245 | met |
@@ -83,9 +91,7 @@ is on that list. The table is signoff's own (build/signoff/chola/spec/table.md o
 | Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 1.2123 | % | ff_hot | 0.72027 | 1.2123 | missed on the schematic |
 | The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 609.94 | Hz | tt | 609.94 | 627.51 | met on the schematic |
 | IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5221e-05 | V | ss_cold | 6.3796e-05 | 7.5221e-05 | met on the schematic |
-
-The two logic rows, not measured in that run, were met in `signoff sim signoff/chola.toml logic` at e31e573
-(2026-12-24): 0 failed checks of 525 in the sequencer's bench around the model, 0 unknown bits of 4320 after reset.
+| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.09371 | dB | ss_cold | 0.0057359 | 0.09371 | met on the schematic |
 
 The response after trim at tt and the whole chip's response to a 4 ms pulse (docs/datasheet.md):
 
@@ -102,9 +108,11 @@ The drawn blocks, gm_in (294 x 42 um) and the servo with its replica (326 x 333 
     make          build everything from source, then run the whole chip with its sequencer at tt
     make test     the measurement code's own tests, then the sign-off: signoff run on each configuration in signoff/
 
-`make test` took 32.7 minutes on 8 cores in the CI run of d7c75f7 (clean clone), against the 30 that CI aims at
-(36.0 in that of 1afce70; a run of 1157776, the same circuit with a faster trim search, took 35.4 minutes on a slower machine and ended red: startup at ff_hot passed its 10 minutes, docs/failures.md 35): the ac bench's 69 runs (three corners, 0 and 70 C, 60
-mismatch samples) take about half of it, the power-ups of startup the longest single runs (about 9 minutes each).
+`make test` took 39.3 minutes in the CI run of 4ae5379 (clean clone, 8 cores, about three of them held by another
+job), against the 30 that CI aims at; that of c85afc5, before the model and the logic benches, took 29.7 minutes on
+a quiet machine. The sign-off's benches are bound by the cores: their runs add up to about 15,000 core-seconds, of
+which the ac bench's 69 runs (three corners, 0 and 70 C, 60 mismatch samples) take 6,600 and startup's three
+power-ups 1,600; the planted faults then take about 6.5 minutes, the longest being the model bench's at every corner.
 
 `signoff` is a tool this project needs (installed on the machine; `signoff help` is its manual). It runs
 the benches of benches/ at the corners of signoff/chola.limits.toml (the locked rows) and judges every

@@ -11,17 +11,32 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 
 ## Pins
 
-| pin | dir | what |
+| pin | dir | level | what |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| INP, INN | in | analog, about VCM | differential input (sensor: 20 kOhm and 100 pF a side in every bench) |
+| VCM | out | analog, VDD - V_SG | common-mode reference of a long pfet fed from I_REF (0.40 V at ss_cold to 0.84 V at ff_hot); parked at VSS in power-down |
+| OUT | out | analog, V(y) + V_SG (1.31 V at tt) | buffered filter output (TEST low), or V_TUNE's monitor in its test phase; parked at VSS in power-down; 10 pF and 1 GOhm load in the benches |
+| IREF | in | current, pin below 0.2 V | reference current, sourced into the pin: 2 nA for the 30 Hz scale; 1, 2, 4, 8 nA for 15 to 120 Hz |
+| VREFP, VREFN | in | analog | V_REF = V(VREFP) - V(VREFN) = 200 mV, applied as VCM + 100 mV and VCM - 100 mV |
+| PD | in | CMOS, 0 / VDD | power-down, high: I_REF diverted to VSS, V_C, VCM and OUT parked |
+| TRIM0..TRIM4 | in | CMOS, 0 / VDD, static | trim code, found once at 27 C and 1.8 V and then held |
+| CLK | in | CMOS, 0 / VDD | 1 kHz in test mode only; none needed with TEST low |
+| RST_N | in | CMOS, 0 / VDD | the sequencer's asynchronous reset, active low: SEL = y at once |
+| TEST | in | CMOS, 0 / VDD | test mode: OUT alternates between the filter and V_TUNE's monitor every 16 clocks (rtl/chola_seq.sv) |
+
+## Operating conditions
+
+| quantity | range | notes |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | in | differential input about VCM (sensor: 20 kOhm and 100 pF a side in every bench) |
-| VCM | out | common-mode reference, VDD - V_SG of a long pfet fed from I_REF (0.40 V at ss_cold to 0.84 V at ff_hot) |
-| OUT | out | buffered filter output (TEST low), or V_TUNE's monitor in its test phase; 10 pF and 1 GOhm load in the benches |
-| IREF | in | reference current, sourced into the pin by the bench: 2 nA for the 30 Hz scale; 1, 2, 4, 8 nA for 15 to 120 Hz |
-| VREFP, VREFN | in | V_REF = V(VREFP) - V(VREFN) = 200 mV, applied as VCM + 100 mV and VCM - 100 mV |
-| PD | in | power-down, high: I_REF diverted to VSS, V_C parked at VDD |
-| TRIM0..TRIM4 | in | trim code, written once at 27 C and 1.8 V |
-| CLK, RST_N, TEST | in | the test-mode sequencer (rtl/chola_seq.sv): TEST high alternates OUT between the filter and V_TUNE every 16 clocks |
+| supply | 1.62 to 1.98 V | every figure below at its corner's supply |
+| temperature | 0 to 70 C | |
+| I_REF | 1 to 8 nA | 2 nA puts fc at 30 Hz; fc scales with I_REF (the four scales) |
+| V_REF | 200 mV | gm_u = I_T / V_REF, I_T = I_REF x 5 (32 + code) / 720 |
+| input | up to 100 mV peak differential at fc for THD below -40 dB | larger inputs: THD against amplitude on the model (docs/records.md) |
+| source | 20 kOhm and 100 pF a side | the benches' sensor |
+| load on OUT | 10 pF and 1 GOhm | |
+| CLK | 1 kHz, only with TEST high | |
 
 ## Transfer function
 
@@ -42,47 +57,52 @@ the CI run of d7c75f7 (impulse.csv of that run). Normalised correlation 0.997 (r
 
 ## Characteristics
 
-From the CI run of d7c75f7 on a clean clone (2026-12-23), trim found at 27 C and 1.8 V and held; gm_in and the servo
-extracted. Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high), ff_hot (ff, 70 C, 1.98 V, res
-and cap low); the fc row also at 0 and 70 C on each process. Limits are the specification's
-(signoff/chola.limits.toml) or, marked own, the project's review budgets. The table between the markers is
-written by tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
+From the CI run of 4ae5379 on a clean clone (2026-12-24, 04:03 to 04:43 UTC), trim found at 27 C and 1.8 V and
+held; gm_in and the servo extracted. Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high),
+ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row also at 0 and 70 C on each process. Limits are the
+specification's (signoff/chola.limits.toml) or, marked own, the project's review budgets. "From" says what made
+each figure: the transistors (every block's schematic netlist, gm_in and the servo as extracted from their layouts),
+the real-number model (its parameters measured on those transistors at the corner by the model bench), the
+sequencer's RTL in Icarus, or its layout after the stock flow. The table between the markers is written by
+tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
 
 <!-- table: python3 tools/datasheet_table.py build/signoff/chola/spec -->
-| quantity | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| trim code found | 11 | 15 | 7 |  |
-| centre frequency at 0 C / 70 C (Hz) | 29.52 / 30.68 | 29.17 / 30.33 | 29.83 / 31.03 | 27.6 to 32.4 |
-| centre frequency, 20 mismatch samples (Hz) | 29.76 to 30.37 (codes 7 to 17) | 29.15 to 29.93 (codes 11 to 22) | 29.93 to 31.23 (codes 3 to 11) | 27.6 to 32.4 |
-| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.08 |  |  | 1 (tt) |
-| the same over the 20 mismatch samples (dB) | 0.28 to 2.07, median 0.57 | 0.35 to 2.22, median 0.82 | 0.25 to 1.45, median 0.57 | not a row: the shape row is judged at tt alone |
-| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.4 to -0.2 | -7.9 to -2.8 | -5.3 to 2.4 |  |
-| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.24, 29.99, 59.85, 120.10 |  |  | each within 8% (tt) |
-| V_TUNE over the four scales (mV) | 25.0 to 175.7 |  |  | 20 to 200 (tt) |
-| THD, 100 mV peak differential at fc (dB) | -52.70 | -45.29 | -52.60 | -40 (stretch -46) |
-| input-referred noise, 3 to 300 Hz (mV rms) | 0.63 | 0.55 | 0.71 | 2 |
-| supply power at 2 nA (nW) | 161.8 |  |  | 250 (tt; stretch 120) |
-| servo phase margin, worst of 1 to 8 nA (deg) | 56.9 | 68.1 | 50.9 | 45 |
-| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 54.9 | 57.3 | 51.9 | 45 |
-| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 79.3 | 75.5 | 80.3 | 100 |
-| the same after 100 ms of power-down (ms) | 54.7 | 58.8 | 48.7 | 100 |
-| IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) |
-| whole chip: correlation of the pulse response with scaled H | 0.997 |  |  | 0.95 (tt) |
-| whole chip: gain error at 30 Hz (dB) | 0.097 | 0.123 | 0.042 | 1 |
-| test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | 0.983 | 0.9 to 1.1 (own) |
-| ladder cell's gm lag at 30 Hz (deg) | 0.61 | 0.53 | 0.68 | 1 (own) |
-| cells' gm against the servo's replica (%) | 0.34 | 0.36 | 0.31 | 0.5 (own) |
-| least gm / Re(Y_out), 1 to 8 nA | 1051 | 20 | 1031 | 1000 (own) |
-| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 0.72 | 1.13 | 1.21 | 0.5 (own) |
-| output node y's pole (Hz) | 610 | 620 | 628 | 600 (own) |
-| sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns) | 0; 0.690 / 0.245 |  |  | 0; at least 0 |
+| quantity | tt | ss_cold | ff_hot | limit | from |
+|---|---|---|---|---|---|
+| trim code found | 11 | 15 | 7 |  | extracted gm_in, servo; schematic rest |
+| centre frequency at 0 C / 70 C (Hz) | 29.52 / 30.68 | 29.17 / 30.33 | 29.83 / 31.03 | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
+| centre frequency, 20 mismatch samples (Hz) | 29.76 to 30.37 (codes 7 to 17) | 29.15 to 29.93 (codes 11 to 22) | 29.93 to 31.23 (codes 3 to 11) | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
+| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.08 |  |  | 1 (tt) | extracted gm_in, servo; schematic rest |
+| the same over the 20 mismatch samples (dB) | 0.28 to 2.07, median 0.57 | 0.35 to 2.22, median 0.82 | 0.25 to 1.45, median 0.57 | not a row: the shape row is judged at tt alone | extracted gm_in, servo; schematic rest |
+| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.4 to -0.2 | -7.9 to -2.8 | -5.3 to 2.4 |  | extracted gm_in, servo; schematic rest |
+| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.24, 29.99, 59.85, 120.10 |  |  | each within 8% (tt) | extracted gm_in, servo; schematic rest |
+| V_TUNE over the four scales (mV) | 25.0 to 175.7 |  |  | 20 to 200 (tt) | extracted gm_in, servo; schematic rest |
+| THD, 100 mV peak differential at fc (dB) | -52.70 | -45.29 | -52.60 | -40 (stretch -46) | extracted gm_in, servo; schematic rest |
+| input-referred noise, 3 to 300 Hz (mV rms) | 0.63 | 0.55 | 0.71 | 2 | extracted gm_in, servo; schematic rest |
+| supply power at 2 nA (nW) | 161.8 |  |  | 250 (tt; stretch 120) | extracted gm_in, servo; schematic rest |
+| servo phase margin, worst of 1 to 8 nA (deg) | 56.9 | 68.1 | 50.9 | 45 | extracted gm_in, servo; schematic rest |
+| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 54.9 | 57.3 | 51.9 | 45 | extracted gm_in, servo; schematic rest |
+| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 79.3 | 75.5 | 80.3 | 100 | extracted gm_in, servo; schematic rest |
+| the same after 100 ms of power-down (ms) | 54.7 | 58.8 | 48.7 | 100 | extracted gm_in, servo; schematic rest |
+| IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) | extracted gm_in, servo; schematic rest |
+| whole chip: correlation of the pulse response with scaled H | 0.997 |  |  | 0.95 (tt) | extracted gm_in, servo; schematic rest |
+| whole chip: gain error at 30 Hz (dB) | 0.097 | 0.123 | 0.042 | 1 | extracted gm_in, servo; schematic rest |
+| test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | 0.983 | 0.9 to 1.1 (own) | extracted gm_in, servo; schematic rest |
+| ladder cell's gm lag at 30 Hz (deg) | 0.61 | 0.53 | 0.68 | 1 (own) | extracted gm_in, servo; schematic rest |
+| cells' gm against the servo's replica (%) | 0.34 | 0.36 | 0.31 | 0.5 (own) | extracted gm_in, servo; schematic rest |
+| least gm / Re(Y_out), 1 to 8 nA | 1051 | 20 | 1031 | 1000 (own) | extracted gm_in, servo; schematic rest |
+| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 0.72 | 1.13 | 1.21 | 0.5 (own) | extracted gm_in, servo; schematic rest |
+| output node y's pole (Hz) | 610 | 620 | 628 | 600 (own) | extracted gm_in, servo; schematic rest |
+| fc of the transistors in the model bench, after trim (Hz) | 29.99 | 29.17 | 31.03 |  | extracted gm_in, servo; schematic rest |
+| fc of the real-number model, same corner and code (Hz) | 29.98 | 29.12 | 31.01 |  | model |
+| \|fc of the model - fc of the transistors\| (%) | 0.01 | 0.16 | 0.07 | 3 | model |
+| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.11 | 0.59 | 0.73 |  | model |
+| the model's gain error at 30 Hz against scaled H (dB) | 0.05 | 0.09 | 0.01 | 1 (own) | model |
+| sequencer's bench around the model: failed checks of all; unknown bits after reset | 0 of 525; 0 |  |  | 0; 0 | RTL, Icarus |
+| sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns) | 0; 0.690 / 0.245 |  |  | 0; at least 0 | layout, OpenROAD |
 <!-- end of table -->
 
-Open, as signoff/pending lists them: gm / Re(Y_out) at ss_cold (20 at the 8 nA scale, where VCM leaves the
-mirror's output cascode in triode; 1051 and 1031 at tt and ff_hot), and the state nodes' spread over corner and
-temperature (0.72 to 1.21%, against the coefficients' 0.5%), each after three recorded attempts
-(docs/failures.md 34 and 30); the stretch rows (THD at ss_cold, power). A mismatch sample can reach 2.2 dB of
-shape error (ss_cold); the shape row itself is judged at tt alone.
+The rows not met and the other open items are under "Known limits and open items" at the end.
 
 ## Curves
 
@@ -139,12 +159,57 @@ tt, 27 C and 1.8 V, fc runs monotonically from 22.24 Hz at code 0 to 44.24 Hz at
 29.99 Hz at code 11, in steps of 3.18 to 1.68% (`make trim-curve`, docs/records.md; the last curve above). The code that brings fc nearest
 30 Hz at 27 C and 1.8 V is found by the benches' search (measure.nearest_code, the code a binary search over the five bits finds) and then held at every other condition.
 
-## Not yet done
+Production trim, once per part, at 27 C and 1.8 V with I_REF = 2 nA and V_REF = 200 mV, TEST and PD low (no
+clock): the tester drives INP - INN (a swept sine, or two tones either side of 30 Hz), reads OUT, and takes fc as
+the geometric mean of the two frequencies 3 dB below the peak. It starts at code 11 (the typical part's), and since
+fc rises as (32 + code), moves straight to the code whose (32 + code) / (32 + code now) best matches 30 Hz / fc, and
+checks the codes either side: two or three measurements, the code a binary search over the five bits would find
+(measure.nearest_code, its tests). The code is then written to TRIM0..TRIM4 and held by the system; the part is
+not trimmed again at any other supply or temperature: the servo carries those.
 
-The real-number model (its parameters from block simulations at each corner, and its bench) and one of the four
-planted faults (the model's): signoff/pending lists them with the rows not met. The sequencer's flow is built
-(flow/: the stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, 5% derate), with its figures in the
-table. So are the sequencer's self-checking bench around the model and its reset test in Icarus (the bench logic,
-benches/logic/), not in the table's run: 0 failed checks of 525 and 0 unknown bits of 4320 after reset
-(`signoff sim signoff/chola.toml logic` at e31e573), and the planted logic fault (tests/faults/seq_pd_ungated.patch:
-PD left out of SEL's gate), with which that bench reads 2 failed checks (by hand on a patched copy of e31e573).
+## Power-down and test mode
+
+PD high diverts I_REF to VSS (the IREF pin stays at 64 to 75 uV with I_REF flowing), parks V_C at VDD and VCM and
+OUT at VSS; the cells and buffers then carry only leakage. After PD falls the chip settles in 48.7 to 58.8 ms
+(V_TUNE within 1%, OUT within 5 mV; startup bench, table above). With TEST low the sequencer selects the filter at
+once, with no clock. With TEST high and CLK at 1 kHz it alternates: 16 clocks of the filter's output, then 16 of
+V_TUNE's monitor (VDD - V_TUNE through a source follower: OUT moves 0.98 times as much as V_TUNE, with the opposite
+sign), starting with the filter; PD high or RST_N low selects the filter at once and, with PD, holds the count.
+Known behaviour of rtl/chola_seq.sv: the count is cleared by a clock edge with TEST low, so TEST lowered and raised
+again between two edges resumes the phase where it was instead of starting a fresh one on the filter (no bench
+checks it).
+
+## The real-number model
+
+model/chola.sv is a SystemVerilog real-number model of the whole IP for a chip's digital simulation: the chip's
+pins (INP, INN, VCM, OUT and V(VREFP), V(VREFN) as reals, IREF as a real current, TRIM, PD, TEST, CLK, RST_N as
+logic), with rtl/chola_seq.sv inside as on the chip. Its equations are in its header: gm_u from I_REF, V_REF and the
+code through the servo's measured table; each of the 15 cells as k x measured ratio x gm_u x its large-signal law
+(measured on a copy of gm_a1p: linear below 0, limited near +0.14 V of input above); the 7 x 7 capacitance matrix
+and the nodes' own conductances of x1..x6 and y as measured in place; the output buffer's and the monitor's measured
+transfer; PD and the mux. It is integrated by the trapezoidal rule at a fixed step (20 us by default). Every number
+comes from a parameter file (+chola_params=FILE) that the model bench (benches/model.py) measures at a corner on the
+same netlists as every other bench, after the same trim; the model stops on a missing or unknown key.
+Against the transistors at the same corner and code (model bench, CI run of 4ae5379): fc 29.98 / 29.12 / 31.01 Hz
+against 29.99 / 29.17 / 31.03 Hz at tt / ss_cold / ff_hot, 0.01 / 0.16 / 0.07% apart (row model_fc, at most 3%);
+magnitude error against scaled H from 0.3 to 2 fc 0.11 / 0.59 / 0.73 dB (transistors 0.08 / 0.69 / 0.70); gain at
+30 Hz within 0.05 / 0.09 / 0.01 dB of scaled H's. The planted fault taps_old_load (the taps sized for gm_load's
+old value) moves the model's gain 5.91 to 6.01 dB off scaled H's at the three corners (faults of that CI run), and the row model_gain catches it: the model reads the circuit.
+Not modelled: noise, the servo's and the bias's settling (after PD or a change of I_REF the model is settled at
+once), mismatch other than the sample the parameters were measured on, and VDD or temperature other than the
+corner's.
+
+## Known limits and open items
+
+As signoff/pending lists them, each with its run:
+- gm / Re(Y_out) at ss_cold: 20 at the 8 nA scale, where VCM leaves the mirror's output cascode in triode (1051 and
+  1031 at tt and ff_hot, against 1000), after three recorded attempts (docs/failures.md 34).
+- The state nodes' capacitance spread over corner and temperature: 0.72 to 1.21%, against the coefficients' 0.5%,
+  after three recorded attempts (docs/failures.md 30).
+- At one crossing of the ranges (ff, resistors and capacitors high, 1.8 V, 27 C) y's pole is 570.8 Hz against the
+  600 Hz budget (make crossings at d7c75f7, docs/crossings.md); 610 to 628 Hz at the specification's corners.
+- CI time: 39.3 minutes for the CI run of 4ae5379 (with the cores shared), against the 30 the specification aims at.
+- The stretch rows: THD -45.29 dB at ss_cold against -46; power 161.8 nW against 120.
+Other limits: a mismatch sample can reach 2.2 dB of shape error (ss_cold), while the shape row is judged at tt alone;
+above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon; the real-number
+model leaves out noise and the servo's settling (its section above).

@@ -385,3 +385,23 @@ under signoff the corner's temperature holds.
 Seen: signoff run signoff/gm_in.toml, the gm row's lag 0.94 to 0.97 deg (schematic 0.74 to 0.78). Cause: the y
 nets ran ~190 um beside other tracks (57 fF); 20 fF on y costs 0.06 deg at 30 Hz. Fix: the lead capacitors and
 the y devices placed beside M3; y at 32 and 38 fF, lag 0.84 to 0.87 deg.
+
+## The real-number model
+
+**36. The model bench's first block circuit spent minutes on each sweep.**
+Seen: benches/model.py at tt, hand run: the .dc of the cells' input on copies of all 15 cells took 166 s for 21
+points, and a 64-point .dc of I_REF did not finish in minutes. Cause: ngspice's .dc solved every point with dynamic
+gmin stepping (its log says so at each point), whatever the step (0.1 mV steps too) or itl2 (200 was slower): plain
+Newton from the last point does not meet the tolerances on these nA circuits; the cost then grows with the circuit.
+A slow transient ramp instead was not quasi-static: the copies' loops recovered for tens of ms after the input's
+start at -0.5 V, and the law came out non-monotonic. Fix: one copy (gm_a1p) carries the law, a cell fed on its inn
+takes -F(-v) (the same pfets, V_TUNE and V_ov in every cell), the servo's table is 6 operating points of I_REF, and
+the output path's 9 + 4 points: the block part takes ~80 s at tt.
+
+**37. The model's n cells had the p cells' law with its sign turned, not its input.**
+Seen: the first full model bench at tt: the model's output ran to the end of the buffer's table; the model's own
+equations, solved in the frequency domain, gave fc 11.8 Hz against 29.99 on transistors. Cause: the law of a cell
+fed on its inn was built as -F(v) (an interpolation evaluated at -v of a grid already reversed), so every n cell
+carried the wrong sign and the ladder was no longer lossless. Fix: model.laws builds F_n(v) = -F_p(-v), with a test
+on a one-sided limiting law (tests/test_model.py, TestLaws); the bench then read fc 29.985 Hz against 29.988
+(0.010%).
