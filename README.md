@@ -147,6 +147,7 @@ Runs too long for CI, as make targets; their results are recorded with the run t
 | cells/ | one subcircuit a file: gm_* (generated), filter (generated), servo, biasgen, outbuf, vtbuf, testmux, chola_core |
 | layout/ | Magic Tcl scripts of the drawn blocks, gm_in and servo, placing the kit's device generators; signoff/gm_in.toml and signoff/servo.toml (kind analog) sign them off, and chola.toml simulates their extracted netlists in place |
 | rtl/chola_seq.sv | the test-mode sequencer |
+| model/ | chola.sv, the real-number model of the whole IP (its equations in its header), and chola_fc_tb.sv, the pulse bench that the model bench (benches/model.py) runs it with |
 | flow/ | the sequencer's stock OpenROAD flow on sky130_fd_sc_hd: config.mk, the SDC, run.sh (the bench flow) |
 | benches/ | the whole-chip benches (one ngspice run each: trim at 27 C, 1.8 V, then the corner); benches/blocks/ the blocks' own decks; benches/logic/ the sequencer's bench around the model and its reset test (Icarus, benches/logic.sh) |
 | tools/chola/ | bench harness, measurement code, ladder derivation, ngspice driver, curve files (curves.py); tools/ also the cell generator, the flow's report reader, the datasheet's table and the plots; tests/ their tests |
