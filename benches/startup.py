@@ -5,7 +5,7 @@ set ramp with VDD, TEST stays low.
 Two transients at every corner, each in a process of its own (each one ngspice run, one thread) beside the
 trim search, so that the bench fits its 10 minutes at ff_hot (R18):
   ramp   from every node at 0 V: the supply ramps to VDD in 1 ms with PD high; PD is released at 2 ms; the
-         run ends at 130 ms
+         run ends at 110 ms (a window longer than the row's 100 ms: a case not settled reads above it)
   pd     from the operating point, a powered and settled chip: PD raised at 1 ms and held for 100 ms (R15);
          iref_pd_v, the IREF pin voltage, is read over its last 10 ms (R6: below 0.2 V, never floating); PD
          released at 101 ms; the run ends at 211 ms
@@ -32,7 +32,7 @@ import numpy as np
 from chola import curves, measure
 from chola.bench import BITS, REPLICA_X, Chip, Corner, note, say, sources
 
-RAMP, RELEASE, RAMP_END = 1e-3, 2e-3, 0.13
+RAMP, RELEASE, RAMP_END = 1e-3, 2e-3, 0.11
 PD_ON, PD_OFF, PD_END = 1e-3, 0.101, 0.211      # each window longer than the row's 100 ms, so a case that
                                                 # has not settled reads above it
 SLOW_RAMP, SLOW_END = 10e-3, 0.13
