@@ -14,10 +14,10 @@ sample drawn:
    gm_in's from b, each node's own conductance from Re Y_ii (gm_d and gm_load, which feed their own node, take
    the other cells' mean ratio; the sum that Re Y_ii holds is kept whole).
 2. The blocks beside each other, biased by their own bias generator and servo at the same code (as in
-   cell_gm): a copy of gm_a1p, its output held at VCM by a 0 V source, and the output buffer, the monitor
+   cell_gm): a copy of gm_a1p, its output held at a copy of VCM by a 0 V source, and the output buffer, the monitor
    buffer and the mux into the bench's load.
-     .dc of the copy's input, -0.5 to 0.5 V   the cells' large-signal law F (unit slope at 0; -F(-v) for the
-                                               cells fed on their inn), see LAW_CELL
+     .dc of the copy's input, -0.5 to 0.5 V   the cells' large-signal law F (unit slope at 0; F(u/2) - F(-u/2)
+                                               for gm_in, which the sensor drives differentially), see LAW_CELL
      op at I_REF 0.5 to 16 nA                  gm_u (the replica's current over V_REF), V_TUNE and VCM against
                                                gm_t = I_T / V_REF, I_T = I_REF x 5 (32 + code) / 720
      .dc and ops of the buffers' inputs        OUT against V(y) (SEL low), and against VDD - V_TUNE (SEL high)
@@ -47,8 +47,11 @@ LAW_V = np.linspace(-0.5, 0.5, 101)      # the model's grid of the laws
 SERVO_IREF = np.array([0.5, 1, 2, 4, 8, 16]) * 1e-9
 # The cells' law: one copy of gm_a1p, its input on inp. Every cell has the same input pfets (W 0.42 um), V_TUNE
 # and V_ov; the series length sets gm, not the law's shape (architecture: "coefficients are set by series
-# length"). A cell wired with its input on inn (sign -1 in WIRING: the n cells, gm_d, gm_load and gm_in, whose
-# inputs are swapped) sees -v across its pair, so its law is -F(-v).
+# length"). Each side of a cell is its own triode device and booster, and the side whose gate rises loses current
+# (down to I_B), so a cell fed on its inn (the n cells, gm_d, gm_load: sign -1 in WIRING) has the same F as one fed
+# on its inp; gm_in, whose two sides see +u/2 and -u/2 of the sensor's u, has F(u/2) - F(-u/2) (model.laws;
+# docs/failures.md 38). The copy's output is held at a copy of VCM (Evcm), so that its current does not flow
+# into the bias generator's VCM, which the copy's inn and the sweep are referred to.
 LAW_CELL = "gm_a1p"
 VTUNE_POINTS = np.array([0.02, 0.05, 0.1, 0.2])        # V_TUNE at which the monitor path's OUT is read (V)
 
@@ -103,7 +106,8 @@ def blocks(corner, netlist, code, op, clock):
              *[f"Vt{b} t{b} 0 {{vdd * {code >> b & 1}}}" for b in range(5)],
              "Xservo vrefp vrefn t0 t1 t2 t3 t4 pd vb vcas vc vtmon vdd 0 servo",
              "Vg sig vcm dc 0 ac 1",
-             f"Xcell sig vcm o_cell vc vb vc vcas pd vdd 0 {LAW_CELL}", "Vo o_cell vcm dc 0",
+             f"Xcell sig vcm o_cell vc vb vc vcas pd vdd 0 {LAW_CELL}", "Evcm vcm_copy 0 vcm 0 1",
+             "Vo o_cell vcm_copy dc 0",
              f"Vyin yin 0 dc {op['ydc']:.6f}", f"Vvt vtin 0 dc {op['vtmon']:.6f}", "Vtest test 0 0", "Vsel sel 0 0",
              "Xobuf yin ybuf vb pd vdd 0 outbuf", "Xvtbuf vtin vtb vb test vdd 0 vtbuf",
              "Xmux ybuf vtb sel out vdd 0 testmux", "Cload out 0 10p", "Rload out 0 1G"]
@@ -124,8 +128,8 @@ def blocks(corner, netlist, code, op, clock):
     i = ng.vec("vo#branch").real
     raw = (i - np.interp(0.0, LAW_DC, i)) / slope
     np.savetxt(corner.folder / "law.csv", np.column_stack([LAW_DC, raw]), delimiter=",", header="v,f", comments="")
-    law_p, law_n = model.laws(LAW_DC, raw, LAW_V)
-    law = {name: law_p if sign > 0 else law_n for name, (_, _, sign) in WIRING.items()}
+    law_one, law_diff = model.laws(LAW_DC, raw, LAW_V)
+    law = {name: law_diff if src == 0 else law_one for name, (src, _, _) in WIRING.items()}
     clock(f"the law of {LAW_CELL} (.dc of {LAW_DC.size} points)")
 
     # the servo and the bias against I_REF, at the code

@@ -125,16 +125,17 @@ if __name__ == "__main__":
 
 
 class TestLaws(unittest.TestCase):
-    def test_n_law_is_the_p_law_turned(self):
+    def test_one_side_and_differential_laws(self):
         v = np.linspace(-0.5, 0.5, 21)
         f = np.where(v < 0, v, 0.14 * np.tanh(v / 0.14))           # linear below 0, limited above (as measured)
         grid = np.linspace(-0.5, 0.5, 101)
-        law_p, law_n = model.laws(v, f, grid)
-        np.testing.assert_allclose(law_n, -law_p[::-1], atol=1e-12)
-        self.assertAlmostEqual(law_p[75], 0.14 * np.tanh(0.25 / 0.14), delta=2e-3)   # p limits above 0
-        self.assertAlmostEqual(law_n[25], -0.14 * np.tanh(0.25 / 0.14), delta=2e-3)  # n limits below 0
-        self.assertAlmostEqual(law_n[75], 0.25, delta=1e-9)                          # and is linear above
-        for law in (law_p, law_n):
+        law_one, law_diff = model.laws(v, f, grid)
+        self.assertAlmostEqual(law_one[75], 0.14 * np.tanh(0.25 / 0.14), delta=2e-3)  # limits above 0, either pin
+        self.assertAlmostEqual(law_one[25], -0.25, delta=1e-9)                        # and is linear below
+        # gm_in's sides see +u/2 and -u/2: at u = 0.5, F(0.25) - F(-0.25) = 0.14 tanh(0.25 / 0.14) + 0.25
+        self.assertAlmostEqual(law_diff[100], 0.14 * np.tanh(0.25 / 0.14) + 0.25, delta=2e-3)
+        np.testing.assert_allclose(law_diff, -law_diff[::-1], atol=1e-12)          # odd: no even harmonics
+        for law in (law_one, law_diff):
             self.assertAlmostEqual((law[51] - law[49]) / (grid[51] - grid[49]), 1.0, delta=0.02)
 
     def test_asymmetric_points_refused(self):

@@ -77,16 +77,18 @@ def write_params(path, p, header=()):
 
 def laws(v, f, grid):
     """The cells' laws on the model's grid from one cell's measured law f at the points v (its input on inp,
-    unit slope at 0): (F_p, F_n) with F_p = f through the points (measure.pchip, slope continuous) and
-    F_n(v) = -F_p(-v), the law of a cell fed on its inn (its pair sees -v; the model's sign -1 undoes the
-    minus of the current)."""
+    unit slope at 0): (F_one, F_diff). F_one = f through the points (measure.pchip, slope continuous): the law
+    of every cell with one input on a node, on either pin (each side of a cell is its own triode device and
+    booster, and the side whose gate rises loses current, so in the model's i = s k r gm_u F a cell fed on its
+    inn has the same F). F_diff(u) = F_one(u / 2) - F_one(-u / 2): the law of gm_in, whose two sides see
+    +u/2 and -u/2 of the sensor's differential u."""
     from chola import measure
     v, f, grid = (np.asarray(a, dtype=float) for a in (v, f, grid))
     if not (np.allclose(v, -v[::-1]) and np.allclose(grid, -grid[::-1])):
         raise ValueError("laws: the points and the grid must be symmetric about 0")
-    law_p = measure.pchip(v, f, grid)
-    law_n = -measure.pchip(v, f, -grid[::-1])[::-1]
-    return law_p, law_n
+    law_one = measure.pchip(v, f, grid)
+    law_diff = measure.pchip(v, f, grid / 2) - measure.pchip(v, f, -grid / 2)
+    return law_one, law_diff
 
 
 def read_params(path):

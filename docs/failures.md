@@ -379,6 +379,28 @@ was run as a bench (make crossings). Cause: it carried a `.temp 27` for hand run
 outpath_tb.sp the same line. Fix: taken out of both; ngspice's default is 27 C, so a hand run is unchanged, and
 under signoff the corner's temperature holds.
 
+**38. The model's cells distorted far more than the transistors' (the model bench's large-signal law).**
+Seen: THD at OUT on the model at tt, 100 mV peak at fc (model/chola_drive_tb.sv, scratch run), with the parameters
+of hand runs of the model bench on 55c1dc3: -25.7 dB at tt and -26.0 dB at ss_cold, against -52.7 and -45.3 dB on
+transistors (thd bench, CI run of d7c75f7). Cause, two faults in how benches/model.py made the cells' law: (a) the
+copy of gm_a1p had its output held at VCM by a 0 V source, so its current (up to 1.8 nA) flowed into the bias
+generator's VCM node, to which the copy's inn and the swept input are referred: in a scratch copy of that deck at
+tt, which gives law.csv back within 1e-4, VCM moved from 0.395 V to 0.692 V over the sweep, and the law came out
+limited at 0.136 V and 4.6% low at +0.1 V; held at a copy of VCM, it limits at 0.212 V and is 2.6% low at +0.1 V.
+(b) The cells fed on their inn were given -F(-v), the law of a pair that sees only inp - inn, so they limited when
+their input fell; each side of a VLPT cell is its own triode device and booster, and the side whose gate rises
+loses current (down to I_B), so a cell fed on its inn limits when that input rises, as one fed on its inp does. A
+scratch .dc of a copy of each of the 15 cells, wired as in cells/filter.spice and held at a copy of VCM, gave every
+single-input cell gm_a1p's law within 0.002 from -0.5 to +0.2 V (in the model's i = s k r gm_u F), and gm_in, fed
+differentially as the sensor drives it, an odd law (+-0.0999 at +-0.1 V): F(u/2) - F(-u/2). Fix: the copy's output
+held at a copy of VCM (Evcm in benches/model.py); model.laws gives every single-input cell F and gm_in
+F(u/2) - F(-u/2). With the fixed bench (hand runs of the model bench, 2026-12-24) the model reads -38.8 dB at tt and
+-37.0 dB at ss_cold, and its states' second harmonics lie within 3 to 6 dB of the transistors' (docs/records.md,
+THD against amplitude); the fc of the model moved +0.11% at tt (fc_err_pct 0.010 to 0.104%: the law's slope at 0
+is now 0.9987 of the copy's gm at 1 Hz, against 0.9964), its gain at 30 Hz 0.009 dB nearer the transistors'. Left:
+one law for every cell (in the scratch .dc the cells limit at 0.21 to 0.26 V, gm_a1p lowest), and what the model
+does not carry (the nodes' nonlinear capacitance and conductance).
+
 ## Layout
 
 **26. The first floorplans of gm_in cost phase through long booster-output wires.**
