@@ -10,9 +10,12 @@
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
 #   make crossings   each block's shortest bench once at the crossings of the ranges (docs/crossings.md)
 #   make trim-curve  fc at each of the 32 trim codes on transistors, once at tt (docs/records.md)
+#   make records     on the model, with fresh parameters from the model bench at each corner: THD against
+#                    amplitude, the long noise spectrum at tt, the trim curve (mk/records.mk, docs/records.md)
 # The datasheet's curves (docs/img/, tools/plots.py, which needs matplotlib; CI runs neither):
 #   make curve-runs  the hand runs they are drawn from, one bench at a time, into build/curves
 #   make plots       draws docs/img/*.png from build/curves and the trim curve's run
+#   make record-plots draws the model records' curves (docs/img/) from build/records
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
@@ -27,6 +30,7 @@ all: build chip
 include mk/cosim.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/records.mk
 
 build: check-cells cosim layout
 

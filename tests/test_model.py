@@ -106,6 +106,49 @@ class TestModelFails(unittest.TestCase):
             model.pulse_response(self.path, self.tmp.name, CODE, IREF, F, stop=0.01, step_ns=STEP_NS)
 
 
+class TestDrive(unittest.TestCase):
+    """The drive bench (model/chola_drive_tb.sv): fed the pulse bench's own pulse as samples, the model's OUT is
+    the pulse bench's to print precision (the same pins, sign and timing); a sine arrives as amp sin(2 pi f t); a
+    record shorter than the run stops it."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = tempfile.TemporaryDirectory()
+        cls.path = Path(cls.tmp.name) / "p.params"
+        model.write_params(cls.path, model.ideal_params())
+        cls.vvp = model.compile_tb("model/chola_drive_tb.sv", cls.tmp.name, STEP_NS)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.tmp.cleanup()
+
+    def drive(self, stop, **kw):
+        return model.drive(self.path, self.tmp.name, CODE, IREF, stop, step_ns=STEP_NS, vvp=self.vvp, **kw)
+
+    def test_samples_give_the_pulse_bench_output(self):
+        h = STEP_NS * 1e-9
+        _, (t, u, out) = model.pulse_response(self.path, Path(self.tmp.name) / "pulse", CODE, IREF, F, amp=0.02,
+                                              width=2e-4, stop=0.02, step_ns=STEP_NS)
+        k = np.arange(t.size)
+        pulse = np.where(((k + 0.5) * h >= 1e-3) & ((k + 0.5) * h < 1.2e-3), 0.02, 0.0)
+        t2, u2, out2, y2 = self.drive(0.02, samples=pulse)
+        np.testing.assert_allclose(t2, t, rtol=0, atol=1e-12)
+        np.testing.assert_allclose(u2, u, rtol=0, atol=1e-12)
+        self.assertGreater(np.ptp(out), 3e-4)                        # the pulse moved OUT
+        np.testing.assert_allclose(out2, out, rtol=0, atol=1e-11)
+        np.testing.assert_allclose(y2 - y2[0], out2 - out2[0], rtol=0, atol=1e-6)   # ideal buffer: OUT = y - 0.2
+
+    def test_sine(self):
+        t, u, _, _ = self.drive(0.005, amp=0.1, freq=30.0)
+        np.testing.assert_allclose(u, 0.1 * np.sin(2 * np.pi * 30.0 * t), rtol=0, atol=1e-9)
+
+    def test_short_record_or_no_input_fails(self):
+        with self.assertRaises(RuntimeError):
+            self.drive(0.02, samples=np.zeros(100))                   # 200 steps asked, 100 samples
+        with self.assertRaises(ValueError):
+            self.drive(0.03)
+
+
 class TestWriteParams(unittest.TestCase):
     def test_refuses_a_wrong_shape_or_nan(self):
         p = model.ideal_params()

@@ -16,6 +16,12 @@ anything is drawn. The PNGs (OUT_DIR/NAME.png), each from the files named:
     noise_tt           noise tt: noise.csv (f_hz, onoise_v_rthz, in_v_rthz)
     startup_tt         startup tt: startup.csv and startup_pd.csv (t_s, vdd_v, vtune_v, out_v, pd_v)
     fc_vs_code_tt      trim_curve tt: trim_curve.csv (code, fc_hz)
+The model's records (make records, tools/model_records.py), drawn only when named by --only (make record-plots):
+    thd_vs_amplitude   thd_model tt, ss_cold, ff_hot: thd.csv (amp_v, thd_db) and thd_tr.csv (the transistors'
+                       point at 100 mV: amp_v, thd_db)
+    noise_spectrum_tt  noise_model tt: spectrum.csv and bands.csv (f_hz, out_v_rthz, tr_onoise_v_rthz,
+                       expected_v_rthz)
+    fc_vs_code_model   trim_model tt, ss_cold, ff_hot: trim_curve.csv (code, fc_hz); trim_curve tt: trim_curve.csv
 """
 
 import sys
@@ -29,7 +35,9 @@ from chola import curves, measure  # noqa: E402
 CORNERS = {"tt": "tt, 27 C, 1.8 V", "ss_cold": "ss_cold, 0 C, 1.62 V", "ff_hot": "ff_hot, 70 C, 1.98 V"}
 SCALES = (1, 2, 4, 8)
 SIZE, DPI = (6.4, 3.6), 100
-# What each curve reads: (bench, run names, file, columns, axis column that must rise or None)
+# The model records' curves, drawn only when asked for by name (--only; make record-plots)
+MODEL_CURVES = ("thd_vs_amplitude", "noise_spectrum_tt", "fc_vs_code_model")
+# What each curve reads: (bench, run names, file, columns, axis column that must rise or None[, fewest rows])
 NEEDS = {
     "response_tt": [("ac", ("tt",), "response.csv", ("f_hz", "mag", "mag_scaled_h"), "f_hz")],
     "response_corners": [("ac", tuple(CORNERS), "response.csv", ("f_hz", "mag", "mag_scaled_h"), "f_hz")],
@@ -39,6 +47,12 @@ NEEDS = {
     "startup_tt": [("startup", ("tt",), name, ("t_s", "vdd_v", "vtune_v", "out_v", "pd_v"), None)
                    for name in ("startup.csv", "startup_pd.csv")],
     "fc_vs_code_tt": [("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
+    "thd_vs_amplitude": [("thd_model", tuple(CORNERS), "thd.csv", ("amp_v", "thd_db"), "amp_v", 5),
+                         ("thd_model", tuple(CORNERS), "thd_tr.csv", ("amp_v", "thd_db"), None, 1)],
+    "noise_spectrum_tt": [("noise_model", ("tt",), name, ("f_hz", "out_v_rthz", "tr_onoise_v_rthz", "expected_v_rthz"),
+                           "f_hz") for name in ("spectrum.csv", "bands.csv")],
+    "fc_vs_code_model": [("trim_model", tuple(CORNERS), "trim_curve.csv", ("code", "fc_hz"), "code"),
+                         ("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
 }
 
 
@@ -47,9 +61,9 @@ def load(folders, names):
     data = {}
     try:
         for name in names:
-            for bench, runs, filename, columns, axis in NEEDS[name]:
+            for bench, runs, filename, columns, axis, *fewest in NEEDS[name]:
                 for run, path in curves.corner_runs(folders, bench, filename, runs).items():
-                    data[bench, run, filename] = curves.read_csv(path, columns, axis=axis)
+                    data[bench, run, filename] = curves.read_csv(path, columns, axis=axis, min_rows=(fewest or [10])[0])
     except ValueError as error:
         raise SystemExit(f"plots: {error}") from None
     return data
@@ -147,6 +161,52 @@ def draw(plt, name, data, out):
         step.plot(code[:-1] + 0.5, 100 / (32 + code[:-1]), "k--", lw=1, label="I_T law: 1 / (32 + c)")
         step.set(xlabel="step from code c to c + 1", ylabel="fc step (%)")
         step.legend(loc="upper right", fontsize="x-small")
+    elif name == "thd_vs_amplitude":
+        fig, ax = figure(plt)
+        for k, (corner, label) in enumerate(CORNERS.items()):
+            m = data["thd_model", corner, "thd.csv"]
+            ax.semilogx(1e3 * m["amp_v"], m["thd_db"], "o-", ms=4, color=f"C{k}", label=f"model, {label}")
+        for k, (corner, marker) in enumerate(zip(CORNERS, "sD^")):
+            tr = data["thd_model", corner, "thd_tr.csv"]
+            ax.semilogx(1e3 * tr["amp_v"], tr["thd_db"], marker, ms=9 - 2 * k, mfc="none", mew=1.5, color=f"C{k}",
+                        label=f"transistors, {corner} (thd bench)")
+        ax.axhline(-40, color="k", ls="--", lw=1)
+        ax.axhline(-46, color="k", ls=":", lw=1)
+        ax.text(10.5, -39.5, "limit -40 dB", fontsize="x-small", va="bottom")
+        ax.text(10.5, -45.5, "stretch -46 dB", fontsize="x-small", va="bottom")
+        ax.set(xlabel="input amplitude, peak INP - INN (mV), at fc", ylabel="THD at OUT (dB)")
+        ax.set_xticks([10, 20, 50, 100, 200, 400], ["10", "20", "50", "100", "200", "400"])
+        ax.minorticks_off()
+        ax.legend(loc="lower right", fontsize="x-small", ncol=2)
+    elif name == "noise_spectrum_tt":
+        s, b = data["noise_model", "tt", "spectrum.csv"], data["noise_model", "tt", "bands.csv"]
+        fig, (ax, ratio) = figure(plt, 1, 2, gridspec_kw={"width_ratios": (3, 2)})
+        ax.loglog(s["f_hz"], 1e6 * s["out_v_rthz"], color="0.75", lw=0.6, label="model at OUT, each bin")
+        ax.loglog(b["f_hz"], 1e6 * b["out_v_rthz"], "o", ms=4, color="C0", label="model, tenth-decade bands")
+        ax.loglog(s["f_hz"], 1e6 * s["tr_onoise_v_rthz"], color="C1", label="transistors, .noise at OUT")
+        ax.loglog(s["f_hz"], 1e6 * s["expected_v_rthz"], "k--", lw=0.8, label="input record's density x |H_model|")
+        ax.set(xlabel="frequency (Hz)", ylabel="noise density at OUT (uV/rtHz)")
+        ax.legend(loc="lower center", fontsize="x-small")
+        ratio.semilogx(b["f_hz"], 20 * np.log10(b["out_v_rthz"] / b["tr_onoise_v_rthz"]), "o-", ms=4,
+                       label="model / transistors")
+        ratio.semilogx(b["f_hz"], 20 * np.log10(b["out_v_rthz"] / b["expected_v_rthz"]), "s--", ms=3,
+                       label="model / input x |H_model|")
+        ratio.axhline(0, color="k", lw=1)
+        ratio.set(xlabel="frequency (Hz), bands", ylabel="density ratio (dB)", ylim=(-3, 3))
+        ratio.legend(loc="upper left", fontsize="x-small")
+    elif name == "fc_vs_code_model":
+        fig, (ax, diff) = figure(plt, 1, 2, gridspec_kw={"width_ratios": (3, 2)})
+        for k, (corner, label) in enumerate(CORNERS.items()):
+            t = data["trim_model", corner, "trim_curve.csv"]
+            ax.plot(t["code"], t["fc_hz"], "-", color=f"C{k}", label=f"model, {label}")
+        t, m = data["trim_curve", "tt", "trim_curve.csv"], data["trim_model", "tt", "trim_curve.csv"]
+        ax.plot(t["code"], t["fc_hz"], "o", ms=3, mfc="none", color="C0", label="transistors, tt, 27 C, 1.8 V")
+        ax.axhline(30.0, color="k", ls="--", lw=1)
+        ax.set(xlabel="trim code", ylabel="fc (Hz), I_REF 2 nA")
+        ax.legend(loc="upper left", fontsize="x-small")
+        diff.plot(m["code"], 100 * (m["fc_hz"] / t["fc_hz"] - 1), "o-", ms=3, color="C0")
+        diff.axhline(0, color="k", lw=1)
+        diff.set(xlabel="trim code", ylabel="fc model / fc transistors - 1 at tt (%)")
     else:
         raise SystemExit(f"plots: no curve {name}")
     for ax in fig.axes:
@@ -157,7 +217,7 @@ def draw(plt, name, data, out):
 
 def main(argv):
     args = list(argv)
-    only = list(NEEDS)
+    only = [name for name in NEEDS if name not in MODEL_CURVES]
     if "--only" in args:
         k = args.index("--only")
         if k + 1 >= len(args):

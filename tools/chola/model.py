@@ -118,7 +118,7 @@ def read_params(path):
 def compile_tb(tb, folder, step_ns=None):
     """Compile the model, the sequencer and the bench tb (a path under ROOT) into folder; the .vvp's path.
     step_ns: the model's step, where the bench takes one (its STEP_NS parameter)."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()          # run_vvp runs in folder: the .vvp's path must not be relative
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / (Path(tb).stem + ".vvp")
     step = [f"-P{Path(tb).stem}.STEP_NS={step_ns:g}"] if step_ns else []
@@ -156,6 +156,38 @@ def pulse_response(params, folder, code, iref, f, amp=0.02, width=2e-4, stop=0.2
         raise RuntimeError(f"{out}: expected 3 columns and at least 100 lines, got {data.shape}")
     t, u, v = data.T
     return measure.sampled_response(t, u, v, f), (t, u, v)
+
+
+def drive(params, folder, code, iref, stop, amp=None, freq=None, samples=None, step_ns=None, vvp=None):
+    """The model driven by a sine u = amp sin(2 pi freq t) from t = 0, or by samples (V, one a model step, the
+    k-th applied from (k + 1/2) steps), recorded to stop (s) (model/chola_drive_tb.sv). Returns the arrays
+    (t, u, out, y): time, INP - INN, OUT and V(y), one row a step. samples must cover the record. vvp: the
+    bench compiled before (compile_tb, at step_ns), else it is compiled into folder."""
+    folder = Path(folder).resolve()
+    if (samples is None) == (amp is None or freq is None):
+        raise ValueError("drive: give either amp and freq, or samples")
+    vvp = vvp or compile_tb("model/chola_drive_tb.sv", folder, step_ns)
+    out = folder / "model_drive.txt"
+    out.unlink(missing_ok=True)
+    args = [f"+chola_params={Path(params).resolve()}", f"+out={out}", f"+code={code}", f"+iref={iref:.9e}",
+            f"+stop={stop:.9e}"]
+    if samples is None:
+        args += [f"+amp={amp:.9e}", f"+freq={freq:.9e}"]
+    else:
+        samples = np.asarray(samples, dtype=float)
+        if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+            raise ValueError("drive: samples must be a 1-D array of finite values")
+        source = folder / "model_input.txt"
+        np.savetxt(source, samples, fmt="%.9e")
+        args.append(f"+input={source}")
+    run_vvp(vvp, args, folder)
+    if not out.is_file():
+        raise RuntimeError("the model's drive bench wrote no record")
+    data = np.loadtxt(out, ndmin=2)
+    step = (step_ns or 20000.0) * 1e-9
+    if data.shape[1] != 4 or data.shape[0] < int(stop / step):
+        raise RuntimeError(f"{out}: expected 4 columns and {int(stop / step)} lines, got {data.shape}")
+    return tuple(data.T)
 
 
 def linear_response(p, gm_u, f):
