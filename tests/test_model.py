@@ -137,6 +137,9 @@ class TestDrive(unittest.TestCase):
         self.assertGreater(np.ptp(out), 3e-4)                        # the pulse moved OUT
         np.testing.assert_allclose(out2, out, rtol=0, atol=1e-11)
         np.testing.assert_allclose(y2 - y2[0], out2 - out2[0], rtol=0, atol=1e-6)   # ideal buffer: OUT = y - 0.2
+        peaks = model.drive_peaks(self.tmp.name)                       # each node's lowest and highest deviation
+        self.assertEqual(peaks.shape, (7, 2))
+        np.testing.assert_allclose(peaks[6], [min(0, (y2 - 1.2).min()), (y2 - 1.2).max()], rtol=1e-5, atol=1e-12)
 
     def test_sine(self):
         t, u, _, _ = self.drive(0.005, amp=0.1, freq=30.0)
@@ -145,6 +148,8 @@ class TestDrive(unittest.TestCase):
     def test_short_record_or_no_input_fails(self):
         with self.assertRaises(RuntimeError):
             self.drive(0.02, samples=np.zeros(100))                   # 200 steps asked, 100 samples
+        with self.assertRaises(RuntimeError):
+            model.drive_peaks(self.tmp.name)                           # that run printed no peaks
         with self.assertRaises(ValueError):
             self.drive(0.03)
 

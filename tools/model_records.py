@@ -18,8 +18,10 @@ I_REF 2 nA and V_REF 200 mV as the transistor benches have them:
 thd    At each corner, with that corner's parameters and code, a sine of each of AMPLITUDES (peak, INP - INN)
        at the model's own fc, 12 periods from rest at a 20 us step; THD at OUT and at y over the last 4
        periods (measure.thd_db, harmonics 2 to 10), as the thd bench on transistors. The 4 periods before them
-       give THD again (settle_db: the largest difference, how far the record had settled). thd_model/CORNER/
-       thd.csv; thd_model/CORNER/thd_tr.csv the transistors' point at 100 mV.
+       give THD again (settle_db: the difference, how far the record had settled); y's range over the last 4
+       periods, the largest deviation of any state over the run (x_peak_v), and left_tables = 1 where a state
+       or y left the cells' law's +-0.5 V or y the output buffer's sweep: there the model runs outside what was
+       measured. thd_model/CORNER/thd.csv; thd_model/CORNER/thd_tr.csv the transistors' point at 100 mV.
 noise  At tt: the transistors' input-referred density (noise.csv's in_v_rthz, 3 to 300 Hz) as a record of
        Gaussian noise (chola.spectrum.shaped_noise, seed NOISE_SEED, 0 outside 3 to 300 Hz) of NOISE_SETTLE +
        NOISE_LENGTH s at a 50 us step, fed to the model; the output's averaged periodogram over the last
@@ -118,14 +120,32 @@ def timed(fn, *args):
 
 
 # ---- THD against amplitude ------------------------------------------------------------------------
+def left_tables(params, folder):
+    """1 if a node of the last drive run in folder left the range its parameters were measured over: a state
+    or y beyond the cells' law's grid (law_v: +-0.5 V about the operating point, where the model holds the law
+    at its end), or y beyond the output buffer's sweep (ybuf_in); else 0. (The model warns once when a value
+    leaves a table, but that warning is spent at t = 0, on the monitor buffer's table while PD is still unknown
+    and V_TUNE 0, so the drive bench's peaks are read instead.)"""
+    p = model.read_params(params)
+    peaks = model.drive_peaks(folder)
+    y = p["ydc_v"] + peaks[-1]
+    out = np.any(peaks < p["law_v"][0]) or np.any(peaks > p["law_v"][-1])
+    out = out or y[0] < p["ybuf_in"][0] or y[1] > p["ybuf_in"][-1]
+    return int(out)
+
+
 def thd_run(params, folder, code, fc, amp):
     t, _, out, y = model.drive(params, folder, code, IREF, THD_PERIODS / fc, amp=amp, freq=fc, step_ns=THD_STEP_NS)
     h = measure.harmonics(t, out, fc, THD_MEASURED, 3)
     earlier = t <= t[-1] - THD_MEASURED / fc + 1e-12
-    return {"thd_db": measure.thd_db(t, out, fc, THD_MEASURED), "thd_y_db": measure.thd_db(t, y, fc, THD_MEASURED),
+    last = t >= t[-1] - THD_MEASURED / fc
+    thd = measure.thd_db(t, out, fc, THD_MEASURED)
+    return {"thd_db": thd, "thd_y_db": measure.thd_db(t, y, fc, THD_MEASURED),
             "gain": abs(h[0]) / amp, "hd2_db": 20 * np.log10(abs(h[1]) / abs(h[0])),
             "hd3_db": 20 * np.log10(abs(h[2]) / abs(h[0])),
-            "thd_before_db": measure.thd_db(t[earlier], out[earlier], fc, THD_MEASURED)}
+            "settle_db": abs(measure.thd_db(t[earlier], out[earlier], fc, THD_MEASURED) - thd),
+            "y_min_v": float(y[last].min()), "y_max_v": float(y[last].max()), "left_tables": left_tables(params, folder),
+            "x_peak_v": float(np.max(abs(model.drive_peaks(folder)[:-1])))}
 
 
 def thd_tasks(out, pars):
@@ -159,6 +179,12 @@ def thd_report(out, pars, runs, keys, results):
             say(f"thd_{corner}_{1e3 * amp:g}mv_y_db", fig["thd_y_db"])
             say(f"thd_{corner}_{1e3 * amp:g}mv_hd2_hd3_db", f"{fig['hd2_db']:.2f}/{fig['hd3_db']:.2f}")
             say(f"thd_{corner}_{1e3 * amp:g}mv_gain", fig["gain"])
+            say(f"thd_{corner}_{1e3 * amp:g}mv_y_range_v", f"{fig['y_min_v']:.4f}/{fig['y_max_v']:.4f}")
+            say(f"thd_{corner}_{1e3 * amp:g}mv_x_peak_v", fig["x_peak_v"])
+            say(f"thd_{corner}_{1e3 * amp:g}mv_left_tables", fig["left_tables"])
+            say(f"thd_{corner}_{1e3 * amp:g}mv_settle_db", fig["settle_db"])
+        inside = got["left_tables"] == 0
+        say(f"thd_{corner}_inside_tables_up_to_mv", f"{1e3 * amps[inside].max():g}" if inside.any() else "none")
         at = int(np.argmin(abs(amps - THD_TR_AMPLITUDE)))
         say(f"thd_{corner}_tr_100mv_db", tr[corner]["thd_db"])
         say(f"thd_{corner}_tr_100mv_y_db", tr[corner]["thd_y_db"])
@@ -166,7 +192,8 @@ def thd_report(out, pars, runs, keys, results):
         for limit in THD_LIMITS:
             cross = spectrum.thd_limit_amplitude(amps, got["thd_db"], limit)
             say(f"thd_{corner}_amp_at_{-limit:g}db_mv", "above the sweep" if cross is None else f"{1e3 * cross:.1f}")
-        say(f"thd_{corner}_settle_db", float(np.max(abs(got["thd_db"] - got["thd_before_db"]))))
+        if inside.any():
+            say(f"thd_{corner}_settle_db_inside_tables", float(np.max(got["settle_db"][inside])))
         say(f"thd_{corner}_seconds", float(seconds.sum()))
 
 
@@ -179,6 +206,7 @@ def noise_run(params, folder, code, density):
     t, u_rec, out, _ = model.drive(params, folder, code, IREF, (n - 0.75) / fs, samples=u, step_ns=NOISE_STEP_NS)
     if t.size != n or np.max(abs(u_rec - u)) > 1e-8 * max(1.0, np.max(abs(u))):
         raise RuntimeError(f"the noise bench read {t.size} of {n} samples, or not the samples given")
+    warned = left_tables(params, folder)
     keep = t >= NOISE_SETTLE
     seg = int(round(NOISE_SEGMENT * fs))
     f, p_out, count = spectrum.periodogram(out[keep], fs, seg)
@@ -186,7 +214,7 @@ def noise_run(params, folder, code, density):
     h, _ = model.pulse_response(params, Path(folder) / "pulse", code, IREF, F_AC, stop=TRIM_STOP,
                                 step_ns=NOISE_STEP_NS)
     return {"f": f, "p_out": p_out, "p_in": p_in, "count": count, "h": h, "n": n, "fs": fs,
-            "rms_in": float(np.std(u[keep]))}
+            "rms_in": float(np.std(u[keep])), "peak_in": float(np.max(abs(u[keep]))), "left_tables": warned}
 
 
 def noise_report(out, pars, runs, result, seconds):
@@ -231,6 +259,8 @@ def noise_report(out, pars, runs, result, seconds):
     say("noise_segments", result["count"])
     say("noise_input_rms_mv", 1e3 * result["rms_in"])
     say("noise_input_rms_target_mv", 1e3 * measure.noise_rms(tr["f_hz"], tr["in_v_rthz"], *NOISE_BAND))
+    say("noise_input_peak_mv", 1e3 * result["peak_in"])
+    say("noise_left_tables", result["left_tables"])
     say("noise_input_band_db_max", float(np.max(abs(vs_in))))
     say("noise_out_rms_model_mv", 1e3 * rms_m)
     say("noise_out_rms_tr_mv", 1e3 * rms_tr)

@@ -17,8 +17,8 @@ anything is drawn. The PNGs (OUT_DIR/NAME.png), each from the files named:
     startup_tt         startup tt: startup.csv and startup_pd.csv (t_s, vdd_v, vtune_v, out_v, pd_v)
     fc_vs_code_tt      trim_curve tt: trim_curve.csv (code, fc_hz)
 The model's records (make records, tools/model_records.py), drawn only when named by --only (make record-plots):
-    thd_vs_amplitude   thd_model tt, ss_cold, ff_hot: thd.csv (amp_v, thd_db) and thd_tr.csv (the transistors'
-                       point at 100 mV: amp_v, thd_db)
+    thd_vs_amplitude   thd_model tt, ss_cold, ff_hot: thd.csv (amp_v, thd_db, left_tables) and thd_tr.csv (the
+                       transistors' point at 100 mV: amp_v, thd_db)
     noise_spectrum_tt  noise_model tt: spectrum.csv and bands.csv (f_hz, out_v_rthz, tr_onoise_v_rthz,
                        expected_v_rthz)
     fc_vs_code_model   trim_model tt, ss_cold, ff_hot: trim_curve.csv (code, fc_hz); trim_curve tt: trim_curve.csv
@@ -47,7 +47,7 @@ NEEDS = {
     "startup_tt": [("startup", ("tt",), name, ("t_s", "vdd_v", "vtune_v", "out_v", "pd_v"), None)
                    for name in ("startup.csv", "startup_pd.csv")],
     "fc_vs_code_tt": [("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
-    "thd_vs_amplitude": [("thd_model", tuple(CORNERS), "thd.csv", ("amp_v", "thd_db"), "amp_v", 5),
+    "thd_vs_amplitude": [("thd_model", tuple(CORNERS), "thd.csv", ("amp_v", "thd_db", "left_tables"), "amp_v", 5),
                          ("thd_model", tuple(CORNERS), "thd_tr.csv", ("amp_v", "thd_db"), None, 1)],
     "noise_spectrum_tt": [("noise_model", ("tt",), name, ("f_hz", "out_v_rthz", "tr_onoise_v_rthz", "expected_v_rthz"),
                            "f_hz") for name in ("spectrum.csv", "bands.csv")],
@@ -165,7 +165,11 @@ def draw(plt, name, data, out):
         fig, ax = figure(plt)
         for k, (corner, label) in enumerate(CORNERS.items()):
             m = data["thd_model", corner, "thd.csv"]
-            ax.semilogx(1e3 * m["amp_v"], m["thd_db"], "o-", ms=4, color=f"C{k}", label=f"model, {label}")
+            inside = m["left_tables"] == 0
+            ax.semilogx(1e3 * m["amp_v"], m["thd_db"], "-", color=f"C{k}", lw=1)
+            ax.semilogx(1e3 * m["amp_v"][inside], m["thd_db"][inside], "o", ms=4, color=f"C{k}", label=f"model, {label}")
+            ax.semilogx(1e3 * m["amp_v"][~inside], m["thd_db"][~inside], "o", ms=4, mfc="white", color=f"C{k}")
+        ax.plot([], [], "o", ms=4, mfc="white", color="0.4", label="model, a node beyond its tables")
         for k, (corner, marker) in enumerate(zip(CORNERS, "sD^")):
             tr = data["thd_model", corner, "thd_tr.csv"]
             ax.semilogx(1e3 * tr["amp_v"], tr["thd_db"], marker, ms=9 - 2 * k, mfc="none", mew=1.5, color=f"C{k}",

@@ -162,13 +162,15 @@ def drive(params, folder, code, iref, stop, amp=None, freq=None, samples=None, s
     """The model driven by a sine u = amp sin(2 pi freq t) from t = 0, or by samples (V, one a model step, the
     k-th applied from (k + 1/2) steps), recorded to stop (s) (model/chola_drive_tb.sv). Returns the arrays
     (t, u, out, y): time, INP - INN, OUT and V(y), one row a step. samples must cover the record. vvp: the
-    bench compiled before (compile_tb, at step_ns), else it is compiled into folder."""
+    bench compiled before (compile_tb, at step_ns), else it is compiled into folder. The model's printout is
+    left in folder/model_drive.log (where a value left a table's range, the model says so there once)."""
     folder = Path(folder).resolve()
     if (samples is None) == (amp is None or freq is None):
         raise ValueError("drive: give either amp and freq, or samples")
     vvp = vvp or compile_tb("model/chola_drive_tb.sv", folder, step_ns)
     out = folder / "model_drive.txt"
     out.unlink(missing_ok=True)
+    (folder / "model_drive.log").unlink(missing_ok=True)
     args = [f"+chola_params={Path(params).resolve()}", f"+out={out}", f"+code={code}", f"+iref={iref:.9e}",
             f"+stop={stop:.9e}"]
     if samples is None:
@@ -180,7 +182,7 @@ def drive(params, folder, code, iref, stop, amp=None, freq=None, samples=None, s
         source = folder / "model_input.txt"
         np.savetxt(source, samples, fmt="%.9e")
         args.append(f"+input={source}")
-    run_vvp(vvp, args, folder)
+    (folder / "model_drive.log").write_text(run_vvp(vvp, args, folder))   # the model's printout: its warnings
     if not out.is_file():
         raise RuntimeError("the model's drive bench wrote no record")
     data = np.loadtxt(out, ndmin=2)
@@ -188,6 +190,25 @@ def drive(params, folder, code, iref, stop, amp=None, freq=None, samples=None, s
     if data.shape[1] != 4 or data.shape[0] < int(stop / step):
         raise RuntimeError(f"{out}: expected 4 columns and {int(stop / step)} lines, got {data.shape}")
     return tuple(data.T)
+
+
+def drive_peaks(folder):
+    """The lowest and highest deviation (V) of each node x1 .. x6, y over the last drive run in folder, from the
+    bench's printout: a 7 x 2 array."""
+    log = Path(folder) / "model_drive.log"
+    if not log.is_file():
+        raise RuntimeError(f"{log} is missing: the drive bench did not finish")
+    text = log.read_text()
+    lines = [line for line in text.splitlines() if line.startswith("chola_drive_tb: peak v:")]
+    if len(lines) != 1:
+        raise RuntimeError(f"{folder}/model_drive.log: no peak line: the drive bench did not finish")
+    try:
+        peaks = np.array([float(w) for w in lines[0].split(":", 2)[2].split()])
+    except ValueError:
+        raise RuntimeError(f"{folder}/model_drive.log: the peak line is garbled") from None
+    if peaks.size != 2 * NODES or not np.all(np.isfinite(peaks)):
+        raise RuntimeError(f"{folder}/model_drive.log: {peaks.size} peaks, not {2 * NODES}")
+    return peaks.reshape(NODES, 2)
 
 
 def linear_response(p, gm_u, f):
