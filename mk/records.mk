@@ -43,8 +43,10 @@ define rec_cases
 	$(call rec_check,$(1))
 endef
 
-# $(call rec_model,RECORD): tools/model_records.py RECORD on the runs above; its printout into build/records/RECORD.txt.
+# $(call rec_model,RECORD): tools/model_records.py RECORD on the runs above, into an emptied build/records/model/
+# RECORD_model (all: the three); its printout into build/records/RECORD.txt.
 define rec_model
+	@rm -rf $(if $(filter all,$(1)),$(foreach r,thd noise trim,$(REC_MODEL)/$(r)_model),$(REC_MODEL)/$(1)_model)
 	@mkdir -p $(REC_MODEL); start=$$(date +%s); \
 	  { echo "== model_records $(1): commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' (with changes)'), $$(date -u '+%F %T') UTC"; \
 	    $(PYTHON) tools/model_records.py $(1) $(REC_MODEL) $(REC_RUNS) --jobs $(JOBS); echo "exit = $$?"; \

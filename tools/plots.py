@@ -176,12 +176,12 @@ def draw(plt, name, data, out):
                         label=f"transistors, {corner} (thd bench)")
         ax.axhline(-40, color="k", ls="--", lw=1)
         ax.axhline(-46, color="k", ls=":", lw=1)
-        ax.text(10.5, -39.5, "limit -40 dB", fontsize="x-small", va="bottom")
-        ax.text(10.5, -45.5, "stretch -46 dB", fontsize="x-small", va="bottom")
+        ax.text(390, -39.5, "limit -40 dB", fontsize="x-small", va="bottom", ha="right")
+        ax.text(390, -45.5, "stretch -46 dB", fontsize="x-small", va="bottom", ha="right")
         ax.set(xlabel="input amplitude, peak INP - INN (mV), at fc", ylabel="THD at OUT (dB)")
         ax.set_xticks([10, 20, 50, 100, 200, 400], ["10", "20", "50", "100", "200", "400"])
         ax.minorticks_off()
-        ax.legend(loc="lower right", fontsize="x-small", ncol=2)
+        ax.legend(loc="upper left", fontsize="x-small", ncol=2)
     elif name == "noise_spectrum_tt":
         s, b = data["noise_model", "tt", "spectrum.csv"], data["noise_model", "tt", "bands.csv"]
         fig, (ax, ratio) = figure(plt, 1, 2, gridspec_kw={"width_ratios": (3, 2)})
@@ -190,6 +190,8 @@ def draw(plt, name, data, out):
         ax.loglog(s["f_hz"], 1e6 * s["tr_onoise_v_rthz"], color="C1", label="transistors, .noise at OUT")
         ax.loglog(s["f_hz"], 1e6 * s["expected_v_rthz"], "k--", lw=0.8, label="input record's density x |H_model|")
         ax.set(xlabel="frequency (Hz)", ylabel="noise density at OUT (uV/rtHz)")
+        ax.set_yticks([20, 30, 50, 100, 150], ["20", "30", "50", "100", "150"])
+        ax.yaxis.set_minor_formatter(plt.NullFormatter())
         ax.legend(loc="lower center", fontsize="x-small")
         ratio.semilogx(b["f_hz"], 20 * np.log10(b["out_v_rthz"] / b["tr_onoise_v_rthz"]), "o-", ms=4,
                        label="model / transistors")

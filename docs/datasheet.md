@@ -125,6 +125,39 @@ fc at each trim code at tt, 27 C and 1.8 V (left), and each step against the ser
 Hz at code 0 to 44.24 Hz at code 31 (-33.6% to +32.0% about code 16), steps from 3.18% (code 0) to 1.68% (code 30).
 Run: `make trim-curve` (trim_curve bench) at tt on cb11a78, 2026-12-24 (docs/records.md, trim_curve.csv).
 
+The three curves below are the records on the real-number model (docs/records.md), drawn by `make record-plots`
+(tools/plots.py) from one run: `make records` at commit 29bf4dc of branch records, 2026-12-24, 05:40 to 06:13 UTC,
+the model's parameters measured by the model bench at each corner in that run (code 11, 15, 7). They describe the
+model, which is not the chip: where it departs from the transistors is said under each.
+
+![THD against amplitude on the model](img/thd_vs_amplitude.png)
+
+THD at OUT against the sine's peak amplitude on INP - INN at the model's fc, 12 periods from rest at a 20 us step,
+the last 4 measured, at tt, ss_cold and ff_hot; the squares, diamond and triangle are the transistors at 100 mV
+(thd bench, same run: -52.7 / -45.3 / -52.6 dB). The model reads -38.8 / -37.0 / -38.6 dB at 100 mV, 8 to 14 dB
+more than the transistors, and crosses the -40 dB limit at 87.5 / 71.1 / 85.9 mV. Open points (200 to 400 mV): a
+node left the range the model's tables were measured over (y runs beyond the cells' law and the output buffer's
+sweep), so those are not a prediction of the chip. Run: `make records` at 29bf4dc (thd_model/CORNER/thd.csv and
+thd_tr.csv).
+
+![output noise spectrum on the model at tt](img/noise_spectrum_tt.png)
+
+The noise bench's input-referred density at tt as a seeded input record (seed 1, 17 s at 20 kHz, the model's 50 us
+step; 0 outside 3 to 300 Hz) through the model at tt, and the model's output spectrum over the last 16 s (Hann
+segments of 2 s, half overlapping, 15 averaged: 0.5 Hz resolution) against the transistors' .noise at OUT; right,
+their ratio in tenth-decade bands, and the model's against its own |H| times the record's density. Output rms from
+3 to 300 Hz 0.857 mV on the model against 0.841 mV on transistors; bands within -0.5 to +1.3 dB. Run: `make records`
+at 29bf4dc, with the noise bench at tt in the same run (noise_model/tt/spectrum.csv and bands.csv).
+
+![fc against trim code on the model](img/fc_vs_code_model.png)
+
+fc at each of the 32 codes on the model at the three corners (each at its own temperature and supply), from its
+pulse response at a 50 us step, and the transistors' trim curve at tt, 27 C and 1.8 V (`make trim-curve` in the same
+run, which gave the curve of cb11a78 again); right, model over transistors at tt. The parameters are measured at the
+trimmed code and the law I_T = I_REF x 5 (32 + code) / 720 carries the other codes through the servo's table: the
+model follows that law within 0.4%, monotonic at every corner, and is +0.53% at code 0 to -0.79% at code 31 from the
+transistors, whose curve is steeper than the law. Run: `make records` at 29bf4dc (trim_model/CORNER/trim_curve.csv).
+
 ## Deviation from the specification's circuit
 
 The specification names a five-transistor OTA in the servo; the servo's OTA has seven: its nfet mirror is

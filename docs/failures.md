@@ -398,8 +398,13 @@ F(u/2) - F(-u/2). With the fixed bench (hand runs of the model bench, 2026-12-24
 -37.0 dB at ss_cold, and its states' second harmonics lie within 3 to 6 dB of the transistors' (docs/records.md,
 THD against amplitude); the fc of the model moved +0.11% at tt (fc_err_pct 0.010 to 0.104%: the law's slope at 0
 is now 0.9987 of the copy's gm at 1 Hz, against 0.9964), its gain at 30 Hz 0.009 dB nearer the transistors'. Left:
-one law for every cell (in the scratch .dc the cells limit at 0.21 to 0.26 V, gm_a1p lowest), and what the model
-does not carry (the nodes' nonlinear capacitance and conductance).
+one law for every cell (in the scratch .dc the cells limit at 0.21 to 0.26 V, gm_a1p lowest: I_B is I_REF / 10 in
+every cell, so the smaller cells reach it first), which from 200 mV lets y run away on the model, as gm_c2 and
+gm_c4 (9.5 gm_u together) outrun gm_load (8 gm_u) at the one limit; with the 15 cells' own laws in the parameter
+file a scratch run read -30.9 dB at 200 mV against -31.0 dB on transistors (scratch copy of the thd bench).
+Sweeping the 15 copies in the bench (the scratch .dc of the 15 at 41 points took 163 s at tt) is not done. And what
+the model does not carry (the nodes' nonlinear capacitance and conductance): at 100 mV it stays 8 to 14 dB above the
+transistors (docs/records.md, THD against amplitude).
 
 ## Layout
 
