@@ -218,7 +218,7 @@ model/chola.sv is a SystemVerilog real-number model of the whole IP for a chip's
 pins (INP, INN, VCM, OUT and V(VREFP), V(VREFN) as reals, IREF as a real current, TRIM, PD, TEST, CLK, RST_N as
 logic), with rtl/chola_seq.sv inside as on the chip. Its equations are in its header: gm_u from I_REF, V_REF and the
 code through the servo's measured table; each of the 15 cells as k x measured ratio x gm_u x its large-signal law
-(measured on a copy of gm_a1p: linear below 0, limited near +0.14 V of input above); the 7 x 7 capacitance matrix
+(measured on a copy of gm_a1p: linear below 0, limited near +0.21 V of input above, for every cell fed on one pin; gm_in, fed differentially, F(u/2) - F(-u/2)); the 7 x 7 capacitance matrix
 and the nodes' own conductances of x1..x6 and y as measured in place; the output buffer's and the monitor's measured
 transfer; PD and the mux. It is integrated by the trapezoidal rule at a fixed step (20 us by default). Every number
 comes from a parameter file (+chola_params=FILE) that the model bench (benches/model.py) measures at a corner on the
@@ -228,7 +228,9 @@ against 29.99 / 29.17 / 31.03 Hz at tt / ss_cold / ff_hot, 0.01 / 0.16 / 0.07% a
 magnitude error against scaled H from 0.3 to 2 fc 0.11 / 0.59 / 0.73 dB (transistors 0.08 / 0.69 / 0.70); gain at
 30 Hz within 0.05 / 0.09 / 0.01 dB of scaled H's. The planted fault taps_old_load (the taps sized for gm_load's
 old value) moves the model's gain 5.91 to 6.01 dB off scaled H's at the three corners (faults of that CI run), and the row model_gain catches it: the model reads the circuit.
-Not modelled: noise, the servo's and the bias's settling (after PD or a change of I_REF the model is settled at
+Its large-signal law is one cell's for all fifteen: at 100 mV its THD is 8 to 14 dB above the transistors', and from
+200 mV its output node runs beyond its tables (make records, docs/records.md), so its distortion figures are records,
+not the chip's. Not modelled: noise, the servo's and the bias's settling (after PD or a change of I_REF the model is settled at
 once), mismatch other than the sample the parameters were measured on, and VDD or temperature other than the
 corner's.
 
@@ -245,4 +247,4 @@ As signoff/pending lists them, each with its run:
 - The stretch rows: THD -45.29 dB at ss_cold against -46; power 161.8 nW against 120.
 Other limits: a mismatch sample can reach 2.2 dB of shape error (ss_cold), while the shape row is judged at tt alone;
 above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon; the real-number
-model leaves out noise and the servo's settling (its section above).
+model leaves out noise and the servo's settling, and overstates THD (8 to 14 dB at 100 mV; its section above).
