@@ -45,8 +45,7 @@ through 10 kOhm each on VREFP and VREFN.
 ## Results
 
 Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run
-of commit 4ae5379 on a clean clone, 2026-12-24 (04:03 to 04:43 UTC), which took 39.3 minutes on 8 cores while
-another job held about three of them (the specification aims at 30; see Commands), with the trim found at 27 C and
+of commit c94d3c7 on a clean clone, 2026-12-24 (06:10 to 06:45 UTC), which took 35.1 minutes on 8 cores (the specification aims at 30; see Commands), with the trim found at 27 C and
 1.8 V for each process corner and sample and then held. gm_in and the servo are simulated as extracted from their
 layouts (layout/, signed off by signoff/gm_in.toml and signoff/servo.toml, both SIGNOFF PASS in the same run); every
 other block is schematic (the netlists of cells/, with junction areas and estimated wire loads), which is what "on
@@ -73,12 +72,12 @@ of that run).
 | Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.70643 | mV | ff_hot | 0.54594 | 0.70643 | met on the schematic |
 | Supply power at the 30 Hz scale, bench references excluded | at most 250 | 161.85 | nW | tt | 161.85 | 161.85 | met on the schematic |
 | Supply power, stretch goal | at most 120 | 161.85 | nW | tt | 161.85 | 161.85 | missed on the schematic (stretch) |
-| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.1622 | % | ss_cold | 0.010934 | 0.1622 | met on the schematic |
+| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.11512 | % | ss_cold | 0.096277 | 0.11512 | met on the schematic |
 | Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99666 |  | tt | 0.99666 | 0.99666 | met on the schematic |
 | Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.1227 | dB | ss_cold | 0.042156 | 0.1227 | met on the schematic |
 | Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 50.941 | deg | ff_hot | 50.941 | 68.087 | met on the schematic |
 | Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 51.883 | deg | ff_hot | 51.883 | 57.268 | met on the schematic |
-| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 80.311 | ms | ff_hot | 75.46 | 80.311 | met on the schematic |
+| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 80.374 | ms | ff_hot | 75.538 | 80.374 | met on the schematic |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -91,7 +90,7 @@ of that run).
 | Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 1.2123 | % | ff_hot | 0.72027 | 1.2123 | missed on the schematic |
 | The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 609.94 | Hz | tt | 609.94 | 627.51 | met on the schematic |
 | IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5221e-05 | V | ss_cold | 6.3796e-05 | 7.5221e-05 | met on the schematic |
-| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.09371 | dB | ss_cold | 0.0057359 | 0.09371 | met on the schematic |
+| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.060118 | dB | ss_cold | 0.01684 | 0.060118 | met on the schematic |
 
 The response after trim at tt and the whole chip's response to a 4 ms pulse (docs/datasheet.md):
 
@@ -108,11 +107,11 @@ The drawn blocks, gm_in (294 x 42 um) and the servo with its replica (326 x 333 
     make          build everything from source, then run the whole chip with its sequencer at tt
     make test     the measurement code's own tests, then the sign-off: signoff run on each configuration in signoff/
 
-`make test` took 39.3 minutes in the CI run of 4ae5379 (clean clone, 8 cores, about three of them held by another
-job), against the 30 that CI aims at; that of c85afc5, before the model and the logic benches, took 29.7 minutes on
-a quiet machine. The sign-off's benches are bound by the cores: their runs add up to about 15,000 core-seconds, of
-which the ac bench's 69 runs (three corners, 0 and 70 C, 60 mismatch samples) take 6,600 and startup's three
-power-ups 1,600; the planted faults then take about 6.5 minutes, the longest being the model bench's at every corner.
+`make test` took 35.1 minutes in the CI run of c94d3c7 (clean clone, 8 cores), against the 30 that CI aims at; that
+of c85afc5, before the model and the logic benches, took 29.7 minutes. The sign-off's benches are bound by the cores:
+their runs add up to about 15,000 core-seconds (28 minutes of the run), of which the ac bench's 69 runs (three
+corners, 0 and 70 C, 60 mismatch samples) take about 6,600 and startup's three power-ups about 1,500; the planted
+faults then take about 6 minutes, the longest being the model bench's at every corner.
 
 `signoff` is a tool this project needs (installed on the machine; `signoff help` is its manual). It runs
 the benches of benches/ at the corners of signoff/chola.limits.toml (the locked rows) and judges every

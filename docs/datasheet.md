@@ -57,7 +57,7 @@ the CI run of d7c75f7 (impulse.csv of that run). Normalised correlation 0.997 (r
 
 ## Characteristics
 
-From the CI run of 4ae5379 on a clean clone (2026-12-24, 04:03 to 04:43 UTC), trim found at 27 C and 1.8 V and
+From the CI run of c94d3c7 on a clean clone (2026-12-24, 06:10 to 06:45 UTC), trim found at 27 C and 1.8 V and
 held; gm_in and the servo extracted. Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high),
 ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row also at 0 and 70 C on each process. Limits are the
 specification's (signoff/chola.limits.toml) or, marked own, the project's review budgets. "From" says what made
@@ -82,7 +82,7 @@ tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
 | supply power at 2 nA (nW) | 161.8 |  |  | 250 (tt; stretch 120) | extracted gm_in, servo; schematic rest |
 | servo phase margin, worst of 1 to 8 nA (deg) | 56.9 | 68.1 | 50.9 | 45 | extracted gm_in, servo; schematic rest |
 | cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 54.9 | 57.3 | 51.9 | 45 | extracted gm_in, servo; schematic rest |
-| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 79.3 | 75.5 | 80.3 | 100 | extracted gm_in, servo; schematic rest |
+| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 79.4 | 75.5 | 80.4 | 100 | extracted gm_in, servo; schematic rest |
 | the same after 100 ms of power-down (ms) | 54.7 | 58.8 | 48.7 | 100 | extracted gm_in, servo; schematic rest |
 | IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) | extracted gm_in, servo; schematic rest |
 | whole chip: correlation of the pulse response with scaled H | 0.997 |  |  | 0.95 (tt) | extracted gm_in, servo; schematic rest |
@@ -94,10 +94,10 @@ tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
 | state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 0.72 | 1.13 | 1.21 | 0.5 (own) | extracted gm_in, servo; schematic rest |
 | output node y's pole (Hz) | 610 | 620 | 628 | 600 (own) | extracted gm_in, servo; schematic rest |
 | fc of the transistors in the model bench, after trim (Hz) | 29.99 | 29.17 | 31.03 |  | extracted gm_in, servo; schematic rest |
-| fc of the real-number model, same corner and code (Hz) | 29.98 | 29.12 | 31.01 |  | model |
-| \|fc of the model - fc of the transistors\| (%) | 0.01 | 0.16 | 0.07 | 3 | model |
-| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.11 | 0.59 | 0.73 |  | model |
-| the model's gain error at 30 Hz against scaled H (dB) | 0.05 | 0.09 | 0.01 | 1 (own) | model |
+| fc of the real-number model, same corner and code (Hz) | 30.02 | 29.20 | 31.06 |  | model |
+| \|fc of the model - fc of the transistors\| (%) | 0.10 | 0.12 | 0.10 | 3 | model |
+| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.10 | 0.62 | 0.75 |  | model |
+| the model's gain error at 30 Hz against scaled H (dB) | 0.04 | 0.06 | 0.02 | 1 (own) | model |
 | sequencer's bench around the model: failed checks of all; unknown bits after reset | 0 of 525; 0 |  |  | 0; 0 | RTL, Icarus |
 | sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns) | 0; 0.690 / 0.245 |  |  | 0; at least 0 | layout, OpenROAD |
 <!-- end of table -->
@@ -223,11 +223,12 @@ and the nodes' own conductances of x1..x6 and y as measured in place; the output
 transfer; PD and the mux. It is integrated by the trapezoidal rule at a fixed step (20 us by default). Every number
 comes from a parameter file (+chola_params=FILE) that the model bench (benches/model.py) measures at a corner on the
 same netlists as every other bench, after the same trim; the model stops on a missing or unknown key.
-Against the transistors at the same corner and code (model bench, CI run of 4ae5379): fc 29.98 / 29.12 / 31.01 Hz
-against 29.99 / 29.17 / 31.03 Hz at tt / ss_cold / ff_hot, 0.01 / 0.16 / 0.07% apart (row model_fc, at most 3%);
-magnitude error against scaled H from 0.3 to 2 fc 0.11 / 0.59 / 0.73 dB (transistors 0.08 / 0.69 / 0.70); gain at
-30 Hz within 0.05 / 0.09 / 0.01 dB of scaled H's. The planted fault taps_old_load (the taps sized for gm_load's
-old value) moves the model's gain 5.91 to 6.01 dB off scaled H's at the three corners (faults of that CI run), and the row model_gain catches it: the model reads the circuit.
+Against the transistors at the same corner and code (model bench, CI run of c94d3c7): fc 30.02 / 29.20 / 31.06 Hz
+against 29.99 / 29.17 / 31.03 Hz at tt / ss_cold / ff_hot, 0.10 / 0.12 / 0.10% apart (row model_fc, at most 3%);
+magnitude error against scaled H from 0.3 to 2 fc 0.10 / 0.62 / 0.75 dB (transistors 0.08 / 0.69 / 0.70); gain at
+30 Hz within 0.04 / 0.06 / 0.02 dB of scaled H's. The planted fault taps_old_load (the taps sized for gm_load's
+old value) moves the model's gain 5.95 to 6.02 dB off scaled H's at the three corners (faults of that CI run), and
+the row model_gain catches it: the model reads the circuit.
 Its large-signal law is one cell's for all fifteen: at 100 mV its THD is 8 to 14 dB above the transistors', and from
 200 mV its output node runs beyond its tables (make records, docs/records.md), so its distortion figures are records,
 not the chip's. Not modelled: noise, the servo's and the bias's settling (after PD or a change of I_REF the model is settled at
@@ -243,7 +244,7 @@ As signoff/pending lists them, each with its run:
   after three recorded attempts (docs/failures.md 30).
 - At one crossing of the ranges (ff, resistors and capacitors high, 1.8 V, 27 C) y's pole is 570.8 Hz against the
   600 Hz budget (make crossings at d7c75f7, docs/crossings.md); 610 to 628 Hz at the specification's corners.
-- CI time: 39.3 minutes for the CI run of 4ae5379 (with the cores shared), against the 30 the specification aims at.
+- CI time: 35.1 minutes for the CI run of c94d3c7 on a clean clone, against the 30 the specification aims at.
 - The stretch rows: THD -45.29 dB at ss_cold against -46; power 161.8 nW against 120.
 Other limits: a mismatch sample can reach 2.2 dB of shape error (ss_cold), while the shape row is judged at tt alone;
 above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon; the real-number

@@ -27,7 +27,8 @@ after three recorded attempts each (signoff/pending); the trim's LSB is above th
 ## The review of the first whole circuit (R13 to R18)
 
 Figures from the CI run of d7c75f7 on a clean clone (gm_in and the servo extracted), unless the row names another
-run; the CI run of 4ae5379, whose figures the README's table has, gave the same figures for these rows.
+run; the CI run of c94d3c7, whose figures the README's table has, gave the same figures for these rows but the start-up's
+(its window now 110 ms: 79.4 / 75.5 / 80.4 ms).
 
 | id | finding | as built | covered by | shows |
 |---|---|---|---|---|
@@ -36,4 +37,4 @@ run; the CI run of 4ae5379, whose figures the README's table has, gave the same 
 | R15 | nodes floating in power-down; start-up shown only from 0 V with a 1 ms ramp | a level for every named node in PD (docs/failures.md 22); startup adds a settled chip held 100 ms in PD and released, in a second process; TRIM bits ramp with VDD; `make slow-ramp` runs a 10 ms ramp once at tt | startup (rows startup, iref_powerdown) | 79.3 / 75.5 / 80.3 ms from 0 V (tt / ss_cold / ff_hot), after the 100 ms power-down 54.7 / 58.8 / 48.7 ms, IREF pin 66 / 75 / 64 uV; 10 ms ramp 86.4 ms at tt (hand run on an earlier circuit, schematic servo) |
 | R16 | node capacitance moves with the loops; y's pole near 9 fc | nodes bench: the nodes' admittance matrix at 30 Hz at the corner, 0 C and 70 C; ac prints the phase error at fc and 2 fc and y's lag and pole; the MIMs sized from the shares at 30 Hz; the leads of the sides that drive y cut as far as their loops allow, LOAD 8; x6's writers' and the positive cells' output leads cut (docs/failures.md 29, 30, 34) | nodes (row node_match, 0.5%); ac (row y_pole, 600 Hz) | y's pole 610 / 620 / 628 Hz, met; node_match 0.72 / 1.13 / 1.21% (1.49 / 2.23 / 2.68% in the CI run of 1afce70), unmet after three recorded attempts |
 | R17 | default tolerances not shown to resolve the figures | a tolerance study | docs/tolerance.md, make tolerance | make tolerance at ae5ecec (2026-12-23), and startup, cell_loop and cell_gm at tt on the working tree after c5377f6: every movement is below 5e-3 of its row's margin and no verdict changes |
-| R18 | sign-off takes 81 to 111 min | chip starts from its operating point; one power-up a corner (startup), its power-down case in a second process; vntol 1e-5 and itl2 15 (docs/tolerance.md); the trim search asks two or three codes (measure.nearest_code, from the process's typical code) instead of six; cell_loop and nodes pin each operating point after its first .ac (Chip.pin_op); gm, gm*Rout and the lag in a short bench of their own (cell_gm), which the planted fault runs; every bench's limit 10 min | the CI run's wall time (README) | the CI run of c85afc5 on a clean clone: 29.7 minutes on 8 cores (32.7 for d7c75f7, 36.0 for 1afce70); that of 4ae5379, which adds the model bench at every corner, the logic bench and two planted faults, 39.3 minutes with about three of the cores held by another job: not yet shown under 30 minutes with the model (signoff/pending, ci_time) |
+| R18 | sign-off takes 81 to 111 min | chip starts from its operating point; one power-up a corner (startup), its power-down case in a second process; vntol 1e-5 and itl2 15 (docs/tolerance.md); the trim search asks two or three codes (measure.nearest_code, from the process's typical code) instead of six; cell_loop and nodes pin each operating point after its first .ac (Chip.pin_op); gm, gm*Rout and the lag in a short bench of their own (cell_gm), which the planted fault runs; every bench's limit 10 min | the CI run's wall time (README) | the CI run of c85afc5 on a clean clone: 29.7 minutes on 8 cores (32.7 for d7c75f7, 36.0 for 1afce70); that of c94d3c7, which adds the model bench at every corner, the logic bench and two planted faults, 35.1 minutes: not yet shown under 30 minutes with the model (signoff/pending, ci_time) |
