@@ -40,8 +40,12 @@ EDGE = 1e-5        # the PD pin's edges
 # Gear integration: a 30 ms scratch run of this power-up at tt took 3271 time points with it against 4969 with
 # the trapezoidal default. vntol 100 uV (0.2% of V_TUNE, 2% of OUT's 5 mV band): at ff_hot the bench took 505 s
 # against 635 s at 10 uV, settle_ms 81.02 against 81.09 ms, V_TUNE's and OUT's finals and iref_pd_v the same to
-# their printed digits (hand runs, 2026-12-23; docs/tolerance.md).
-OPTIONS = ".option method=gear vntol=1e-4"
+# their printed digits (hand runs, 2026-12-23; docs/tolerance.md). vntol 1 mV (below reltol x V on every node
+# above 1 V, V_TUNE's monitor among them; it loosens only the inner nodes near 0 V that pass fA, R18): at tt the
+# bench took 316 s against 397 s at 100 uV beside it, ramp_settle_ms 79.345 against 79.375, pd_settle_ms 54.66
+# against 54.75, at ff_hot 80.438 and 48.658 against 80.374 and 48.678 (CI run of c94d3c7); V_TUNE's and OUT's
+# finals and iref_pd_v the same to their printed digits (hand runs on c94d3c7, 2026-12-24; docs/tolerance.md).
+OPTIONS = ".option method=gear vntol=1e-3"
 RAMP_LINES = sources(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
 
 

@@ -112,6 +112,8 @@ of c85afc5, before the model and the logic benches, took 29.7 minutes. The sign-
 their runs add up to about 15,000 core-seconds (28 minutes of the run), of which the ac bench's 69 runs (three
 corners, 0 and 70 C, 60 mismatch samples) take about 6,600 and startup's three power-ups about 1,500; the planted
 faults then take about 6 minutes, the longest being the model bench's at every corner.
+Since that run the startup bench takes vntol 1 mV for its transients (docs/tolerance.md: its figures move by under
+0.1 ms, its run at tt from 397 to 316 s beside each other), as startup at tt had used 551 s of its 600 there.
 
 `signoff` is a tool this project needs (installed on the machine; `signoff help` is its manual). It runs
 the benches of benches/ at the corners of signoff/chola.limits.toml (the locked rows) and judges every

@@ -13,6 +13,11 @@ hand, on the circuit of that change (benches run as signoff runs them, with its 
 | ac, ss_cold | itl2 = 15 against the default 50 (vntol default in both) | trim code 15 both; fc 29.2626 Hz both; shape 0.882702 against 0.882696 dB; phase error at fc -9.37198 against -9.37194 deg; V_TUNE 54.8313 mV both. Run time 58 s against 91 s |
 | startup, tt | vntol 1e-5 against the default 1e-6 | settle_ms 77.7575 against 77.7622 (0.005 ms); V_TUNE's final value 47.0111 mV both; iref_pd_v 65.9106 uV both; after the 100 ms power-down 51.947 against 51.943 ms. The 330 ms transient took 323 s against 1631 s |
 | startup, ff_hot | vntol 1e-5 against the default 1e-6 | settle_ms 129.717 against 126.373 (3.3 ms, OUT still creeping at the window's end: docs/failures.md 23); V_TUNE's final value 44.2832 against 44.2843 mV; iref_pd_v 63.7962 against 63.7963 uV. 2412 s against 4273 s |
+| startup, tt | the bench's own vntol 1e-3 against 1e-4 (hand runs on c94d3c7 side by side, 2026-12-24) | ramp settle 79.345 against 79.375 ms, after the power-down 54.66 against 54.75 ms; V_TUNE's finals 46.68 mV and OUT's 1.311 / 1.3109 V both; iref_pd_v 65.91 uV both. 316 s against 397 s for the bench |
+| startup, ff_hot | the same, against the CI run of c94d3c7 | ramp settle 80.438 against 80.374 ms, after the power-down 48.658 against 48.678 ms; V_TUNE's final 43.84 mV, OUT's 1.4433 V and iref_pd_v 63.80 uV as printed there. 346 s for the bench (551 s at tt in that CI run, of its 600) |
+
+The bench's vntol 1e-3 is held to the same bound: every move is below 0.1 ms, and the finals and iref_pd_v do not
+move at their printed digits.
 
 Stated bound for adopting vntol = 1e-5 (the review asked for one): settle_ms within 5 ms, V_TUNE's final value
 within 0.1 mV and iref_pd_v within 1 uV at tt and ff_hot. Both corners are inside it; at tt by three orders of
