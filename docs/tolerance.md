@@ -16,7 +16,7 @@ hand, on the circuit of that change (benches run as signoff runs them, with its 
 | startup, tt | the bench's own vntol 1e-3 against 1e-4 (hand runs on c94d3c7 side by side, 2026-12-24) | ramp settle 79.345 against 79.375 ms, after the power-down 54.66 against 54.75 ms; V_TUNE's finals 46.68 mV and OUT's 1.311 / 1.3109 V both; iref_pd_v 65.91 uV both. 316 s against 397 s for the bench |
 | startup, ff_hot | the same, against the CI run of c94d3c7 | ramp settle 80.438 against 80.374 ms, after the power-down 48.658 against 48.678 ms; V_TUNE's final 43.84 mV, OUT's 1.4433 V and iref_pd_v 63.80 uV as printed there. 346 s for the bench (551 s at tt in that CI run, of its 600) |
 
-The bench's vntol 1e-3 is held to the same bound: every move is below 0.1 ms, and the finals and iref_pd_v do not
+The bench's vntol 1e-3 is held to the bound stated below: every move is below 0.1 ms, and the finals and iref_pd_v do not
 move at their printed digits.
 
 Stated bound for adopting vntol = 1e-5 (the review asked for one): settle_ms within 5 ms, V_TUNE's final value
