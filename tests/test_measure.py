@@ -98,6 +98,33 @@ class TestShapeAndGain(unittest.TestCase):
         self.assertAlmostEqual(fc, 31.5, delta=0.05)
         self.assertGreater(m.shape_err_db(self.f, h, fc), 0.5)
 
+    def test_scaled_h_ws(self):
+        # H(s/ws): doubling ws doubles every frequency, so scaled_h(f, 2 ws) is scaled_h(f / 2) exactly
+        np.testing.assert_allclose(m.scaled_h(self.f, 2 * m.WS), m.scaled_h(self.f / 2), rtol=1e-12)
+        self.assertEqual(m.scaled_h(30.0, m.WS), m.scaled_h(30.0))            # the default is ws
+        for n, centre in ((1, 15.0), (4, 60.0), (8, 120.0)):                  # the dyadic scales' centres
+            g = dec_grid(1, 2000)
+            self.assertAlmostEqual(m.fc_hz(g, m.scaled_h(g, m.WS * n / 2)), centre, delta=centre * 1e-3)
+        for ws in (0.0, -m.WS, float("nan"), float("inf"), [m.WS, m.WS], "fast"):
+            with self.assertRaises(ValueError):
+                m.scaled_h(self.f, ws)
+
+    def test_shape_ws(self):
+        f = dec_grid(1, 2000)
+        h = m.scaled_h(f, 2 * m.WS)                        # the 60 Hz scale, exactly
+        fc = m.fc_hz(f, h)
+        self.assertLess(m.shape_err_db(f, h, fc, 2 * m.WS), 1e-9)
+        self.assertGreater(m.shape_err_db(f, h, fc), 3.0)  # against the 30 Hz scale it is far off
+        # 0.5 dB at one sample inside 0.3 to 2 fc (25 Hz, at 60 Hz's scale) reads 0.5, in either sign
+        for d in (+0.5, -0.5):
+            g = h.copy()
+            g[np.argmin(abs(f - 25))] *= 10 ** (d / 20)
+            self.assertAlmostEqual(m.shape_err_db(f, g, fc, 2 * m.WS), 0.5, places=9)
+        with self.assertRaises(ValueError):
+            m.shape_err_db(f, h, fc, 0.0)
+        with self.assertRaises(ValueError):
+            m.shape_err_db(f, h, fc, float("nan"))
+
     def test_gain(self):
         h = m.scaled_h(self.f)
         self.assertLess(m.gain_err_db(self.f, h), 2e-3)   # dB interpolated between 100/decade
@@ -420,6 +447,68 @@ class TestGainAt(unittest.TestCase):
             m.gain_at(t, np.full(t.size, 0.6), vout, 30.0, 0.05, 0.29)   # no input
         with self.assertRaises(ValueError):
             m.gain_at(t, vin, vout, 30.0, 0.05, 0.5)            # window past the data
+
+
+class TestRejection(unittest.TestCase):
+    f = dec_grid(1, 1000)
+
+    def test_known_ratio(self):
+        sig = m.scaled_h(self.f)
+        # a disturbance 1/20 of the signal everywhere: -26.02 dB, whatever its phase
+        for phase in (0.0, 90.0, 180.0):
+            dist = sig / 20 * np.exp(1j * np.radians(phase))
+            self.assertAlmostEqual(m.rejection_db(self.f, sig, dist, 15.0, 60.0), -26.0206, places=4)
+        # swapped: the signal over the disturbance reads +26.02, not -26.02
+        self.assertAlmostEqual(m.rejection_db(self.f, sig / 20, sig, 15.0, 60.0), 26.0206, places=4)
+        # a flat disturbance of 0.01 against a flat gain of 2: -46.02 dB
+        flat = np.full(self.f.size, 2.0 + 0j)
+        self.assertAlmostEqual(m.rejection_db(self.f, flat, 0.01 * flat / 2, 15.0, 60.0), -46.0206, places=4)
+
+    def test_worst_either_order(self):
+        sig = np.full(self.f.size, 1.5 + 0.5j)
+        i1, i2 = np.argmin(abs(self.f - 20)), np.argmin(abs(self.f - 50))
+        for r1, r2 in ((-30.0, -24.0), (-24.0, -30.0)):
+            dist = sig * 10 ** (-40 / 20)
+            dist[i1] = sig[i1] * 10 ** (r1 / 20)
+            dist[i2] = sig[i2] * 10 ** (r2 / 20)
+            self.assertAlmostEqual(m.rejection_db(self.f, sig, dist, 15.0, 60.0), -24.0, places=9)
+        # outside f_lo to f_hi a worse sample is not counted
+        dist = sig * 10 ** (-40 / 20)
+        dist[np.argmin(abs(self.f - 10))] = sig[0]
+        dist[np.argmin(abs(self.f - 100))] = sig[0]
+        self.assertAlmostEqual(m.rejection_db(self.f, sig, dist, 15.0, 60.0), -40.0, places=9)
+
+    def test_raises(self):
+        sig = m.scaled_h(self.f)
+        dist = sig / 20
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f, sig, dist, 0.5, 60.0)           # below the data
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f, sig, dist, 15.0, 2000.0)        # above it
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f, sig, dist, 30.0, 30.5)          # fewer than 10 samples
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f, sig, dist, 60.0, 15.0)          # range reversed
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f, sig, dist[:-1], 15.0, 60.0)     # lengths differ
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f[::-1], sig, dist, 15.0, 60.0)    # falling axis
+        for bad in (np.nan, np.inf):
+            garbled = dist.copy()
+            garbled[160] = bad                                     # at 40 Hz, inside the range
+            with self.assertRaises(ValueError):
+                m.rejection_db(self.f, sig, garbled, 15.0, 60.0)
+            garbled = dist.copy()
+            garbled[200] = bad                                     # at 100 Hz, outside it: still refused
+            with self.assertRaises(ValueError):
+                m.rejection_db(self.f, sig, garbled, 15.0, 60.0)
+            with self.assertRaises(ValueError):
+                m.rejection_db(self.f, garbled, sig, 15.0, 60.0)
+        with self.assertRaises(ValueError):
+            m.rejection_db(self.f, np.zeros(self.f.size), dist, 15.0, 60.0)   # no signal
+        for lo in (float("nan"), "low", None):
+            with self.assertRaises(ValueError):
+                m.rejection_db(self.f, sig, dist, lo, 60.0)
 
 
 class TestPhaseAndPole(unittest.TestCase):

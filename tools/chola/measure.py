@@ -60,12 +60,25 @@ def _interp_log(f, y, f0, name):
 
 
 # ---- reference ---------------------------------------------------------------------------------
-def scaled_h(f):
-    """The reference H(s/ws) at s = j 2 pi f (complex, gain included)."""
+def _positive(name, x):
+    """x as a float; it must be one finite number above 0."""
+    try:
+        value = float(x) if np.ndim(x) == 0 else None
+    except (TypeError, ValueError):
+        value = None
+    if value is None or not (np.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be one positive finite number, got {x!r}")
+    return value
+
+
+def scaled_h(f, ws=WS):
+    """The reference H(s/ws) at s = j 2 pi f (complex, gain included). The default ws puts its centre at
+    30 Hz; ws n / 2 gives the dyadic scale of I_REF = n nA (15, 30, 60, 120 Hz for n = 1, 2, 4, 8)."""
+    ws = _positive("scaled_h: ws", ws)
     f = np.asarray(f, dtype=float)
     if not np.all(np.isfinite(f)) or np.any(f < 0):
         raise ValueError("scaled_h: frequencies must be finite and >= 0")
-    s = 2j * np.pi * f / WS
+    s = 2j * np.pi * f / ws
     return np.polyval(NUM, s) / np.polyval(DEN, s)
 
 
@@ -102,11 +115,12 @@ def fc_hz(f, h, per_decade=100):
     return float(10 ** ((cross(lo, lo + 1) + cross(hi - 1, hi)) / 2))
 
 
-def shape_err_db(f, h, fc):
-    """Largest |20log|h| - 20log|scaled_h|| over the samples from 0.3 fc to 2 fc (no re-centring).
+def shape_err_db(f, h, fc, ws=WS):
+    """Largest |20log|h| - 20log|scaled_h(f, ws)|| over the samples from 0.3 fc to 2 fc (no re-centring).
 
     The data must reach both ends of that range and hold at least 20 samples inside it.
     """
+    ws = _positive("shape_err_db: ws", ws)
     f = _axis("f", f, 3, positive=True)
     h = _response("h", h, f.size)
     if not (np.isfinite(fc) and fc > 0):
@@ -117,8 +131,27 @@ def shape_err_db(f, h, fc):
     inside = (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
     if inside.sum() < 20:
         raise ValueError(f"shape_err_db: only {inside.sum()} samples from {lo:g} to {hi:g} Hz")
-    err = _db(h[inside]) - _db(scaled_h(f[inside]))
+    err = _db(h[inside]) - _db(scaled_h(f[inside], ws))
     return float(np.max(np.abs(err)))
+
+
+def rejection_db(f, h_sig, h_dist, f_lo, f_hi):
+    """Largest 20log10|h_dist / h_sig| over the samples from f_lo to f_hi: a disturbance's gain to the output
+    (supply, common mode) over the signal's, i.e. the disturbance referred to the input, at its worst in the
+    band. Both responses are complex, on the grid f. The data must reach f_lo and f_hi and hold at least 10
+    samples between them."""
+    f = _axis("f", f, 3, positive=True)
+    h_sig = _response("h_sig", h_sig, f.size)
+    h_dist = _response("h_dist", h_dist, f.size)
+    f_lo, f_hi = _positive("rejection_db: f_lo", f_lo), _positive("rejection_db: f_hi", f_hi)
+    if not f_lo < f_hi:
+        raise ValueError(f"rejection_db: need f_lo < f_hi, got {f_lo:g} and {f_hi:g} Hz")
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise ValueError(f"rejection_db: data {f[0]:g} to {f[-1]:g} Hz does not cover {f_lo:g} to {f_hi:g} Hz")
+    inside = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    if inside.sum() < 10:
+        raise ValueError(f"rejection_db: only {inside.sum()} samples from {f_lo:g} to {f_hi:g} Hz")
+    return float(np.max(_db(h_dist[inside]) - _db(h_sig[inside])))
 
 
 def gain_err_db(f, h, f0=30.0):
