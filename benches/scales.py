@@ -1,6 +1,9 @@
 """scales: the four dyadic scales. The trim is found at I_REF = 2 nA (27 C, 1.8 V) and held; I_REF is then
-1, 2, 4 and 8 nA at the corner. Prints fc at each (fc1_hz .. fc8_hz), V_TUNE at each (VDD minus the
-replica's drain), their least and greatest, and from one transient in which I_REF steps 1 -> 2 -> 4 -> 8 nA,
+1, 2, 4 and 8 nA at the corner. Prints fc at each (fc1_hz .. fc8_hz); the shape at each (shape1_db ..
+shape8_db): the largest |magnitude - H scaled to that scale| from 0.3 to 2 times that scale's measured fc, H scaled
+to scale n being H(s/(ws n/2)) (ws = 149.98 rad/s at 2 nA: centres 15, 30, 60 and 120 Hz), as the shape row holds
+the 30 Hz scale (measure.shape_err_db, no re-centring); V_TUNE at each (VDD minus the replica's drain), their least
+and greatest, and from one transient in which I_REF steps 1 -> 2 -> 4 -> 8 nA,
 the time V_TUNE takes to settle within 1% after each step (vtune_settle2_ms ..). The responses of the four .ac
 runs go to scales.csv in the run's folder (f_hz, mag_1na .. mag_8na: |V(OUT)/V(INP-INN)|; tools/plots.py draws it).
 """
@@ -23,7 +26,10 @@ def main():
     for n in SCALES:
         chip.ng.cmd(f"alter iref dc={n}e-9")
         f, h = chip.ac()
-        say(f"fc{n}_hz", measure.fc_hz(f, h))
+        fc = measure.fc_hz(f, h)
+        say(f"fc{n}_hz", fc)
+        # the .ac's 1 Hz to 1 kHz covers 0.3 fc1 (~4.5 Hz) to 2 fc8 (~240 Hz); shape_err_db refuses less
+        say(f"shape{n}_db", measure.shape_err_db(f, h, fc, measure.WS * n / 2))
         grids.append(f)
         mags.append((f"mag_{n}na", abs(h)))
         vtunes.append(chip.vtune_mv()[0])
