@@ -12,6 +12,11 @@ trim search, so that the bench fits its 10 minutes at ff_hot (R18):
 and, with the argument --slow-ramp (`make slow-ramp`: a record outside CI, run once at tt), a second
 transient from 0 V with a 10 ms supply ramp, PD released at 11 ms (R15: a slow ramp, once).
 
+With --iref NA (in nA; default 2, the 30 Hz scale) every transient runs with I_REF at NA nA from its start (the
+bench entry startup1: the 15 Hz scale); the trim search stays at 2 nA, 27 C and 1.8 V, as in every bench.
+
+    benches/startup.py [--iref NA] [--slow-ramp]
+
 Each case's settling time: from the start of the ramp (power-up) or from the release (power-down), until
 V_TUNE stays within 1% of its final value and OUT within 5 mV of its own, the finals being the last values
 of that case's window. settle_ms is the worst case; each case is printed apart (ramp_settle_ms,
@@ -22,9 +27,9 @@ startup.csv (ramp), startup_pd.csv (pd) and, with --slow-ramp, startup_slow.csv;
 out_v, pd_v (the PD pin) and iref_v (the IREF pin).
 """
 
+import argparse
 import multiprocessing
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +51,23 @@ EDGE = 1e-5        # the PD pin's edges
 # against 54.75, at ff_hot 80.438 and 48.658 against 80.374 and 48.678 (CI run of c94d3c7); V_TUNE's and OUT's
 # finals and iref_pd_v the same to their printed digits (hand runs on c94d3c7, 2026-12-24; docs/tolerance.md).
 OPTIONS = ".option method=gear vntol=1e-3"
-RAMP_LINES = sources(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
+RAMP_LINES = dict(supply="dc {vdd} pwl(0 0 1m {vdd})", pd="dc 0 pwl(0 0 1m 0)", trim="dc 0 pwl(0 0 1m 0)")
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="power-up and power-down release, the trim code held")
+    parser.add_argument("--iref", type=float, default=2.0, metavar="NA",
+                        help="I_REF during the transients, nA (the trim is found at 2 nA)")
+    parser.add_argument("--slow-ramp", action="store_true", help="add the 10 ms supply ramp (a record, once at tt)")
+    args = parser.parse_args()
+    if not 0 < args.iref <= 100:
+        parser.error(f"--iref {args.iref:g}: I_REF must be above 0 and at most 100 nA")
+    return args
+
+
+def iref_source(iref_na):
+    """The I_REF source's value for the transients."""
+    return f"dc {iref_na:g}e-9"
 
 
 def pwl(points):
@@ -92,30 +113,32 @@ def settle_of(w, t0, t1, start):
     return settle(w["t_s"], w["vtune_v"], w["out_v"], t0, t1, start)
 
 
-def pd_case(code):
+def pd_case(code, iref_na):
     """The power-down case, in a process of its own (its ngspice log in the run folder's pd/): the chip at
-    its operating point with the code held, PD high from PD_ON to PD_OFF. Returns run's dict."""
+    its operating point with the code held and I_REF at iref_na nA, PD high from PD_ON to PD_OFF. Returns
+    run's dict."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pd"
     folder.mkdir(exist_ok=True)
     os.environ["SIGNOFF_DIR"] = str(folder)
     corner = Corner()
-    chip = Chip(corner, "startup: CHOLA settled, then power-down", [OPTIONS] + sources(pd="dc 0 pwl(0 0 1m 0)"))
+    chip = Chip(corner, "startup: CHOLA settled, then power-down",
+                [OPTIONS] + sources(iref=iref_source(iref_na), pd="dc 0 pwl(0 0 1m 0)"))
     chip.set_code(code)
     vdd = corner.vdd
     chip.ng.cmd(f"alter @vpd[pwl] = {pwl([(0, 0), (PD_ON, 0), (PD_ON + EDGE, vdd), (PD_OFF, vdd), (PD_OFF + EDGE, 0)])}")
     return run(chip, PD_END, uic=False)
 
 
-def ramp_case(code):
-    """The power-up from 0 V at a code, in a process of its own (its ngspice log in the run folder's ramp/), begun
-    before the trim search ends: the code is the search's start, the process corner's typical one
-    (Corner.trim_start). Returns run's dict; where the search finds another code, main runs the case again
-    itself at that code."""
+def ramp_case(code, iref_na):
+    """The power-up from 0 V at a code and I_REF at iref_na nA, in a process of its own (its ngspice log in the
+    run folder's ramp/), begun before the trim search ends: the code is the search's start, the process corner's
+    typical one (Corner.trim_start). Returns run's dict; where the search finds another code, main runs the case
+    again itself at that code."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ramp"
     folder.mkdir(exist_ok=True)
     os.environ["SIGNOFF_DIR"] = str(folder)
     corner = Corner()
-    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + RAMP_LINES)
+    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + sources(iref=iref_source(iref_na), **RAMP_LINES))
     chip.at(corner.temp, corner.vdd)
     chip.set_code(code)
     power_up(chip, corner.vdd, RAMP, RELEASE)
@@ -123,18 +146,22 @@ def ramp_case(code):
 
 
 def main():
+    args = arguments()
     corner = Corner()
-    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + RAMP_LINES)
+    # the trim search's own chip: I_REF at 2 nA until the search ends (sources' default)
+    chip = Chip(corner, "startup: CHOLA from 0 V", [OPTIONS] + sources(**RAMP_LINES))
     guess = corner.trim_start
     # The power-up from 0 V, the longest transient, starts at once in its own process at the code the search
     # starts from, and runs while the search and the power-down case run (R18): the whole bench then takes the
     # power-up's time, not the search's added to it. Where the search finds another code it is run again here.
     with multiprocessing.get_context("spawn").Pool(2) as pool:
-        ramp_run = pool.apply_async(ramp_case, (guess,))
+        ramp_run = pool.apply_async(ramp_case, (guess, args.iref))
         code, _ = chip.trim()
         chip.restore()
+        chip.alter(f"alter iref dc={args.iref:g}e-9")
         say("trim_code", code)
-        pd_run = pool.apply_async(pd_case, (code,))
+        say("iref_na", args.iref)
+        pd_run = pool.apply_async(pd_case, (code, args.iref))
         if code == guess:
             waves = {"ramp": ramp_run.get()}
         else:
@@ -147,7 +174,7 @@ def main():
     held = (tp > PD_OFF - 0.01) & (tp < PD_OFF)
     iref_pd = float(np.max(np.abs(waves["pd"]["iref_v"][held])))
 
-    if "--slow-ramp" in sys.argv[1:]:
+    if args.slow_ramp:
         power_up(chip, corner.vdd, SLOW_RAMP, SLOW_RAMP + RAMP)
         waves["slow"] = run(chip, SLOW_END)
         cases["slow"] = settle_of(waves["slow"], 0, SLOW_END, 0)
