@@ -3,7 +3,8 @@
 A bench is one ngspice run (one mismatch sample keeps its draw across alter and reset): the trim code is
 found at 27 C and 1.8 V by a search over TRIM (measure.nearest_code), the corner's temperature and supply are restored, and
 then the bench measures. Sources and loads follow the plan (architecture.md, "Benches"):
-  sensor   differential, 20 kOhm and 100 pF a side, referred to VCM (INN is INP mirrored about VCM)
+  sensor   differential, 20 kOhm and 100 pF a side, referred to VCM (INN is INP mirrored about VCM) through a
+           common-mode source Vscm (0 V, AC 0 unless a bench drives it: the rejection bench's common mode)
   I_REF    a current source into IREF with 1 TOhm across it
   V_REF    VREFP = VCM + 100 mV and VREFN = VCM - 100 mV, each through 10 kOhm
   OUT      10 pF and 1 GOhm; digital pins (PD, TEST, SEL, TRIM) through 1 kOhm; supply through 1 Ohm
@@ -52,16 +53,18 @@ class Corner:
 
 
 def sources(iref="dc 2e-9", sensor="dc 0 ac 0.5", test="0", sel="0", pd="0", supply="{vdd}",
-            vrefp="0.1", vrefn="-0.1", trim="0"):
+            vrefp="0.1", vrefn="-0.1", trim="0", common="dc 0 ac 0"):
     """The bench around chola_core, as deck lines. Each argument is a source's value (sensor: the INP half;
-    trim: each TRIM bit's, which set_code alters)."""
+    trim: each TRIM bit's, which set_code alters; common: the sensor's common mode about the VCM pin, in series
+    between the pin and the sensor's two halves, their resistors and capacitors)."""
     return [
         f"Vsup vsup 0 {supply}", "Rsup vsup VDD 1",
         f"Iref 0 IREF {iref}", "Rshunt IREF 0 1T",
         f"Vrp vrp_s VCM {vrefp}", "Rrp vrp_s VREFP 10k",
         f"Vrn vrn_s VCM {vrefn}", "Rrn vrn_s VREFN 10k",
-        f"Vsp sp VCM {sensor}", "Esn sn VCM sp VCM -1",
-        "Rsp sp INP 20k", "Csp INP VCM 100p", "Rsn sn INN 20k", "Csn INN VCM 100p",
+        f"Vscm scm VCM {common}",
+        f"Vsp sp scm {sensor}", "Esn sn scm sp scm -1",
+        "Rsp sp INP 20k", "Csp INP scm 100p", "Rsn sn INN 20k", "Csn INN scm 100p",
         f"Vpd pd_s 0 {pd}", "Rpd pd_s PD 1k",
         f"Vtest test_s 0 {test}", "Rtest test_s TEST 1k",
         f"Vsel sel_s 0 {sel}", "Rsel sel_s SEL 1k",
