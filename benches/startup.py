@@ -19,7 +19,10 @@ bench entry startup1: the 15 Hz scale); the trim search stays at 2 nA, 27 C and 
 
 Each case's settling time: from the start of the ramp (power-up) or from the release (power-down), until
 V_TUNE stays within 1% of its final value and OUT within 5 mV of its own, the finals being the last values
-of that case's window. settle_ms is the worst case; each case is printed apart (ramp_settle_ms,
+of that case's window; each final must also lie within that band of the chip's operating point at the same
+conditions and code (the power-down case's first point: op_vtune_mv, op_out_v), else the case has not settled
+and reads as its whole window (at 1 nA OUT's power-up ended 380 mV from it while moving under 5 mV in the
+window's last 19 ms, and read as settled at 91 ms: docs/failures.md 39). settle_ms is the worst case; each case is printed apart (ramp_settle_ms,
 pd_settle_ms, slow_settle_ms), with V_TUNE's and OUT's times and the finals.
 
 Each case's waveforms, as the transient saved them, go to the run's folder (tools/plots.py draws them):
@@ -74,17 +77,24 @@ def pwl(points):
     return "[ " + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + " ]"
 
 
-def settle(t, vtune, out, t0, t1, start):
+def settle(t, vtune, out, t0, t1, start, op):
     """(settle time from `start`, V_TUNE's, OUT's, final V_TUNE, final OUT) over the window t0..t1.
-    A case that has not settled by the window's end reads as the whole window, and says so."""
+    A case that has not settled by the window's end reads as the whole window, and says so. So does a signal
+    whose final lies outside its band about the chip's operating point at the same conditions and code
+    (op: V_TUNE and OUT there): a slow tail that moves less than the band in the window's last stretch would
+    otherwise read as settled on a value the chip has not reached."""
     w = (t >= t0) & (t <= t1)
     final_vt, final_out = vtune[w][-1], out[w][-1]
     times = []
-    for v, tol, final in ((vtune[w], 0.01 * abs(final_vt), final_vt), (out[w], 5e-3, final_out)):
+    for name, v, tol, final, target in (("V_TUNE", vtune[w], 0.01 * abs(final_vt), final_vt, op[0]),
+                                        ("OUT", out[w], 5e-3, final_out, op[1])):
         try:
+            if abs(final - target) > tol:
+                raise ValueError(f"{name} ends at {final:.6g} V, {1e3 * abs(final - target):.3g} mV from its "
+                                 f"operating point {target:.6g} V")
             times.append(measure.settle_time(t[w], v, tol, final) - start)
-        except ValueError:
-            note(f"not settled within the window {t0 * 1e3:g} to {t1 * 1e3:g} ms")
+        except ValueError as why:
+            note(f"not settled within the window {t0 * 1e3:g} to {t1 * 1e3:g} ms: {why}")
             times.append(t1 - start)
     return max(times), times[0], times[1], final_vt, final_out
 
@@ -108,9 +118,9 @@ def run(chip, end, uic=True):
             "out_v": chip.ng.vec("v(out)").real, "pd_v": chip.ng.vec("v(pd)").real, "iref_v": chip.ng.vec("v(iref)").real}
 
 
-def settle_of(w, t0, t1, start):
+def settle_of(w, t0, t1, start, op):
     """settle() of one case's transient w (run's dict)."""
-    return settle(w["t_s"], w["vtune_v"], w["out_v"], t0, t1, start)
+    return settle(w["t_s"], w["vtune_v"], w["out_v"], t0, t1, start, op)
 
 
 def pd_case(code, iref_na):
@@ -169,7 +179,11 @@ def main():
             power_up(chip, corner.vdd, RAMP, RELEASE)
             waves = {"ramp": run(chip, RAMP_END)}
         waves["pd"] = pd_run.get()
-    cases = {"ramp": settle_of(waves["ramp"], 0, RAMP_END, 0), "pd": settle_of(waves["pd"], PD_OFF, PD_END, PD_OFF)}
+    # The power-down case starts from the operating point at the same conditions and code, PD low until PD_ON:
+    # its first point is where every case must end
+    op = (waves["pd"]["vtune_v"][0], waves["pd"]["out_v"][0])
+    cases = {"ramp": settle_of(waves["ramp"], 0, RAMP_END, 0, op),
+             "pd": settle_of(waves["pd"], PD_OFF, PD_END, PD_OFF, op)}
     tp = waves["pd"]["t_s"]
     held = (tp > PD_OFF - 0.01) & (tp < PD_OFF)
     iref_pd = float(np.max(np.abs(waves["pd"]["iref_v"][held])))
@@ -177,7 +191,7 @@ def main():
     if args.slow_ramp:
         power_up(chip, corner.vdd, SLOW_RAMP, SLOW_RAMP + RAMP)
         waves["slow"] = run(chip, SLOW_END)
-        cases["slow"] = settle_of(waves["slow"], 0, SLOW_END, 0)
+        cases["slow"] = settle_of(waves["slow"], 0, SLOW_END, 0, op)
     else:
         note("the 10 ms supply ramp is a record outside CI (make slow-ramp)")
 
@@ -187,6 +201,8 @@ def main():
         say(f"{name}_out_settle_ms", 1e3 * t_out)
         say(f"{name}_vtune_final_mv", 1e3 * final_vt)
         say(f"{name}_out_final_v", final_out)
+    say("op_vtune_mv", 1e3 * op[0])
+    say("op_out_v", op[1])
     say("settle_ms", 1e3 * max(case[0] for case in cases.values()))
     say("vtune_final_mv", 1e3 * cases["ramp"][3])
     say("iref_pd_v", iref_pd)
