@@ -6,8 +6,10 @@
 Xbias IREF PD vb vcas VDD VSS biasgen
 * the common-mode references (R22): vcml is the ladder's own, the VCM pin's is a second copy that the sensor
 * and V_REF return to; a common-mode current into the pin moves the pin, not the cells' reference
-Xvcml vcml vc vb vcas PD VDD VSS vcmgen
-Xvcmp VCM vc vb vcas PD VDD VSS vcmgen
+Xvcml vcml vc vb vcas PD rdy VDD VSS vcmgen
+Xvcmp VCM vc vb vcas PD rdy VDD VSS vcmgen
+* vc's start-up help and the references' ready flag (docs/failures.md 39)
+Xvcb vc vb PD rdy VDD VSS vcboost
 Xservo VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD vb vcas vc vtmon VDD VSS servo
 * vdc (M3's gate) is V_C: M3 is sized so M2 keeps ~140 mV of V_SD at every V_TUNE (docs/review.md, R4)
 Xfilt INP INN y vcml vc vb vc vcas PD VDD VSS filter

@@ -17,8 +17,10 @@
 * cells' gates), a pole at k_c gm_u / C ~ 40 Hz at 2 nA; the booster inside is the cells' (its margin: cell_loop).
 * Supply: vcm follows VDD through the stack's V_SG (DC) and its MIM to VDD (AC), as the state MIMs do (R21).
 * pd high: vb and vcas are 0 and vc sits at VDD (servo), MP parks y at VSS: no current; vcm holds on its MIM.
+* At the release the sink waits for rdy (cells/vcboost.spice, high once vc is down): before it, M2 is off, the
+* stack cannot source, and the 6 u sink alone pulled vcm from 0.66 V to 0 in ~35 ms at 1 nA (docs/failures.md 39).
 * Supply current at 2 nA, tt: 7 u = 1.4 nA.
-.subckt vcmgen vcm vc vb vcas pd vdd vss
+.subckt vcmgen vcm vc vb vcas pd rdy vdd vss
 XM1_0 M1_1 vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input stack of 2 gm_u: the cells' 0.42 um width and unit (one mobility law, R10); gate on its own output
 XM1_1 M1_2 vcm M1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1_2 M1_3 vcm M1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,6 +48,7 @@ XS2 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XS3 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS4 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS5 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC vcm vcas s vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; cascode: the cells' M8 density at 6 u
+XSC vcm vcas sc vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; cascode: the cells' M8 density at 6 u
+XSW sc rdy s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the sink waits for rdy (cells/vcboost.spice): at a release vcm holds until vc lets the stack source
 XC vcm vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 ; 10 pF to VDD: vcm's loop pole and its VDD tracking at AC (R21); bottom plate on VDD
 .ends vcmgen
