@@ -21,8 +21,8 @@ def write(root, bench, run, **values):
 def fake_run(root, skip=None):
     for i, c in enumerate(CORNERS):
         write(root, "ac", c, trim_code=11 + i, fc_hz=30.0 + i, shape_err_db=0.1, y_pole_hz=600 + i)
-        write(root, "ac", f"{c}_temp_0", fc_hz=29.0 + i)
-        write(root, "ac", f"{c}_temp_70", fc_hz=31.0 + i)
+        write(root, "ac", f"{c}_temp_0", fc_hz=29.0 + i, y_pole_hz=550 + i)
+        write(root, "ac", f"{c}_temp_70", fc_hz=31.0 + i, y_pole_hz=650 + i)
         for n, (fc, code, shape, ph) in enumerate(((29.5, 9, 0.3, -1.0), (30.5, 13, 0.9, 2.0), (30.1, 11, 0.5, -3.0)), 1):
             write(root, "ac", f"{c}_sample_{n}", fc_hz=fc, trim_code=code, shape_err_db=shape, phase_err_fc_deg=ph)
         for bench, names in (("thd", {"thd_db": -50}), ("noise", {"in_noise_mv": 0.6}), ("servo_loop", {"pm_deg": 55}),
@@ -33,8 +33,15 @@ def fake_run(root, skip=None):
                                         "gain_err30_model_db": 0.05})):
             if (bench, c) != skip:
                 write(root, bench, c, **names)
-    write(root, "scales", "tt", fc1_hz=15, fc2_hz=30, fc4_hz=60, fc8_hz=120, vtune_min_mv=25, vtune_max_mv=175)
-    write(root, "power", "tt", power_nw=161.8)
+        write(root, "scales", c, fc1_hz=15 + i, fc2_hz=30, fc4_hz=60, fc8_hz=120, shape1_db=0.5, shape2_db=0.2,
+              shape4_db=0.3, shape8_db=0.9 + i, vtune_min_mv=25, vtune_max_mv=175 + i)
+        for n in (1, 4, 8):
+            write(root, f"thd{n}", c, thd_db=-40 - n)
+        write(root, "startup1", c, ramp_settle_ms=90 + i, pd_settle_ms=60 + i)
+        write(root, "rejection", c, psr_db=-21, psr1_db=-20.5, psr8_db=-30, psr_vss_db=-10, cmrr_db=-45, cmrr1_db=-41,
+              cmrr8_db=-50 - i)
+    write(root, "power", "tt", power_nw=161.8, i_filt_na=70, i_vcml_na=1.5, i_vcmp_na=1.5, i_servo_na=5, i_vcb_na=0.4,
+          i_bias_na=0.4, i_obuf_na=5.3, i_vtbuf_na=0.001, i_mux_na=0.002)
     write(root, "flow", "tt", route_violations=0, slack_slow_ns=0.69, slack_fast_ns=0.245)
     write(root, "logic", "tt", failures=0, checks=525, reset_unknowns=0)
 
@@ -52,6 +59,14 @@ class TestDatasheetTable(unittest.TestCase):
         self.assertIn("0; 0.690 / 0.245", text)
         self.assertIn("| fc of the real-number model, same corner and code (Hz) | 30.30 | 31.30 | 32.30 |  | model |", text)
         self.assertIn("| 0 of 525; 0 |", text)
+        self.assertIn("| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.00, 30.00, 60.00, 120.00 | 16.00, 30.00, 60.00, 120.00 |", text)
+        self.assertIn("0.50, 0.20, 0.30, 2.90 | 1 (own) |", text)
+        self.assertIn("| THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB) | -41.0, -50.0, -44.0, -48.0 |", text)
+        self.assertIn("| -20.5, -21.0, -30.0 |", text)
+        self.assertIn("-41.0, -45.0, -52.0 | -40 (own) |", text)
+        self.assertIn("| the same two at the 1 nA scale: power-up; after power-down (ms) | 90.0; 60.0 | 91.0; 61.0 | 92.0; 62.0 |", text)
+        self.assertIn("| output node y's pole at 0 C / the corner / 70 C (Hz) | 550 / 600 / 650 | 551 / 601 / 651 |", text)
+        self.assertIn("| 70.00, 1.50, 1.50, 5.00, 0.40, 0.40, 5.30, 0.00, 0.00 |", text)
         self.assertIn("| trim code found | 11 | 12 | 13 |  | extracted gm_in, servo; schematic rest |", text)
 
     def test_missing_fails(self):

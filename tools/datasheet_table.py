@@ -57,6 +57,11 @@ def fmt(x, digits):
 TRANSISTORS, MODEL, RTL, FLOW = "extracted gm_in, servo; schematic rest", "model", "RTL, Icarus", "layout, OpenROAD"
 
 
+# The power bench's ammeters (one a chola_core instance with a VDD pin), in the datasheet's words
+POWER_BLOCKS = {"filt": "ladder", "vcml": "vcml reference", "vcmp": "VCM pin reference", "servo": "servo",
+                "vcb": "vc start-up", "bias": "bias", "obuf": "output buffer", "vtbuf": "test buffer", "mux": "mux"}
+
+
 def table(run):
     rows = []
     source = TRANSISTORS
@@ -88,17 +93,36 @@ def table(run):
         s = run.samples("ac", c, "phase_err_fc_deg")
         cells.append(f"{min(s):.1f} to {max(s):.1f}")
     rows.append(["phase of OUT against scaled H at fc, mismatch samples (deg)", *cells, "", source])
-    rows.append(["scales at I_REF 1, 2, 4, 8 nA (Hz)",
-                 ", ".join(fmt(run.get("scales", "tt", f"fc{n}_hz"), 2) for n in (1, 2, 4, 8)), "", "", "each within 8% (tt)", source])
-    rows.append(["V_TUNE over the four scales (mV)", f"{run.get('scales', 'tt', 'vtune_min_mv'):.1f} to "
-                 f"{run.get('scales', 'tt', 'vtune_max_mv'):.1f}", "", "", "20 to 200 (tt)", source])
+    def scales(label, names, digits, limit, bench=lambda n: "scales"):
+        cells = [", ".join(fmt(run.get(bench(n), c, name), digits) for n, name in names) for c in CORNERS]
+        rows.append([label, *cells, limit, source])
+
+    scales("scales at I_REF 1, 2, 4, 8 nA (Hz)", [(n, f"fc{n}_hz") for n in (1, 2, 4, 8)], 2,
+           "each within 8% (tt; own: every corner)")
+    scales("largest departure from H scaled to each scale, 0.3 to 2 of its fc, 1, 2, 4, 8 nA (dB)",
+           [(n, f"shape{n}_db") for n in (1, 2, 4, 8)], 2, "1 (own)")
+    scales("V_TUNE over the four scales, least and most (mV)", [(0, "vtune_min_mv"), (0, "vtune_max_mv")], 1,
+           "20 to 200 (tt)")
     per_corner("THD, 100 mV peak differential at fc (dB)", "thd", "thd_db", 2, "-40 (stretch -46)")
+    scales("THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB)", [(n, "thd_db") for n in (1, 2, 4, 8)], 1,
+           "-40 (own at 1, 4, 8 nA)", bench=lambda n: "thd" if n == 2 else f"thd{n}")
+    scales("supply to OUT against the VCM pin over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB)",
+           [(n, f"psr{'' if n == 2 else n}_db") for n in (1, 2, 8)], 1, "-20 (own)", bench=lambda n: "rejection")
+    per_corner("the same, OUT against VSS, 2 nA (dB)", "rejection", "psr_vss_db", 1, "")
+    scales("common mode to OUT over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB)",
+           [(n, f"cmrr{'' if n == 2 else n}_db") for n in (1, 2, 8)], 1, "-40 (own)", bench=lambda n: "rejection")
     per_corner("input-referred noise, 3 to 300 Hz (mV rms)", "noise", "in_noise_mv", 2, "2")
     per_corner("supply power at 2 nA (nW)", "power", "power_nw", 1, "250 (tt; stretch 120)", corners=("tt",))
+    blocks = [(name, run.get("power", "tt", f"i_{name}_na")) for name in POWER_BLOCKS]
+    rows.append(["supply current by block at 2 nA (nA): " + ", ".join(POWER_BLOCKS.values()),
+                 ", ".join(fmt(i, 2) for _, i in blocks), "", "", "", source])
     per_corner("servo phase margin, worst of 1 to 8 nA (deg)", "servo_loop", "pm_deg", 1, "45")
     per_corner("cells' loop phase margin in place, worst of 1 to 8 nA (deg)", "cell_loop", "pm_deg", 1, "45")
     per_corner("start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms)", "startup", "ramp_settle_ms", 1, "100")
     per_corner("the same after 100 ms of power-down (ms)", "startup", "pd_settle_ms", 1, "100")
+    per_corner("the same two at the 1 nA scale: power-up; after power-down (ms)", "startup1", "ramp_settle_ms", 1, "100 (own)")
+    rows[-1][1:4] = [f"{run.get('startup1', c, 'ramp_settle_ms'):.1f}; {run.get('startup1', c, 'pd_settle_ms'):.1f}"
+                     for c in CORNERS]
     per_corner("IREF pin in power-down (uV)", "startup", "iref_pd_v", 0, "200 000 (own, R6)", scale=1e6)
     per_corner("whole chip: correlation of the pulse response with scaled H", "chip", "wavelet_corr", 3, "0.95 (tt)", corners=("tt",))
     per_corner("whole chip: gain error at 30 Hz (dB)", "chip", "gain_err_db", 3, "1")
@@ -107,7 +131,8 @@ def table(run):
     per_corner("cells' gm against the servo's replica (%)", "cell_gm", "gm_err_pct", 2, "0.5 (own)")
     per_corner("least gm / Re(Y_out), 1 to 8 nA", "cell_gm", "gm_rout", 0, "1000 (own)")
     per_corner("state nodes' capacitance against their mean, corner, 0 and 70 C (%)", "nodes", "c_err_pct", 2, "0.5 (own)")
-    per_corner("output node y's pole (Hz)", "ac", "y_pole_hz", 0, "600 (own)")
+    cells = [" / ".join(fmt(run.get("ac", r, "y_pole_hz"), 0) for r in (f"{c}_temp_0", c, f"{c}_temp_70")) for c in CORNERS]
+    rows.append(["output node y's pole at 0 C / the corner / 70 C (Hz)", *cells, "600 (own)", source])
     per_corner("fc of the transistors in the model bench, after trim (Hz)", "model", "fc_tr_hz", 2, "")
     source = MODEL
     per_corner("fc of the real-number model, same corner and code (Hz)", "model", "fc_model_hz", 2, "")

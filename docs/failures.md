@@ -432,3 +432,55 @@ fed on its inn was built as -F(v) (an interpolation evaluated at -v of a grid al
 carried the wrong sign and the ladder was no longer lossless. Fix: model.laws builds F_n(v) = -F_p(-v), with a test
 on a one-sided limiting law (tests/test_model.py, TestLaws); the bench then read fc 29.985 Hz against 29.988
 (0.010%).
+
+## Every scale at every corner (review of the signed-off circuit, R19 to R25)
+
+**39. At the 1 nA scale the release took over 100 ms, and the start-up bench read a slow tail as settled.**
+Seen: the startup bench with I_REF at 1 nA (bench startup1; the review of fcdde58: power-down case 103.8 ms at tt).
+On 6e1eceb (the new references of 45, state MIMs on VDD), tt: power-down case 110 ms, not settled; a scratch
+transient with the inner nodes saved showed vc parked at VDD at the release, sliding down at the servo's OTA tail
+current (0.71 V in ~45 ms, ~53 pF: the 62 M2 and M3 gates and the servo's 6 pF), no cell, vcmgen or replica
+working until M2 conducts, and meanwhile vcmgen's 6 u sink pulling vcml from 0.66 V to 0 in ~35 ms; the states
+were then kicked 0.3 to 0.5 V and rang at 15 Hz to the window's end. The bench's own test passed a power-up whose
+OUT ended 380 mV from the operating point, moving under 5 mV in the window's last 19 ms, as settled at 91 ms.
+Cause: every release time constant was a charge moved by a current that scales with I_REF (vc by the OTA's tail,
+vcm by its sink, the states by I_B); and settle() compared each case only with its own last point.
+Fix, three recorded attempts:
+1. cells/vcboost.spice: a detector (a pfet of M2's length at twice its width against a unit u) and a x32 copy of
+   u - I(detector) pulling vc down until M2 is ~25 mV from conducting; vcmgen's sink waits for its flag rdy
+   (a second detector), so vcm holds while its stack cannot source. startup1 at tt (signoff sim on the
+   uncommitted tree): power-down case 96.6 ms (V_TUNE 49.9 ms), power-up not settled by 110 ms (V_TUNE).
+2. The copy x128 (bfe1a88): vc reaches its level ~8 ms after the release instead of ~20. startup1 at tt:
+   power-down case 96.6 ms (V_TUNE 40.0 ms), power-up not settled by 110 ms (V_TUNE 99.9 ms, OUT 195 mV off).
+   startup at 2 nA: 88.3 / 49.9 ms at tt, 96.6 / 58.3 ms at ss_cold, 72.4 / 30.7 ms at ff_hot (power-up /
+   power-down, against 79.3 / 54.7, 75.5 / 58.8 and 80.4 / 48.7 ms of the CI run of c94d3c7): the power-down case
+   no longer scales as 1 / I_REF; the power-up got slower, as below.
+3. A cold supply ramp (PD high) lifts vcml, the VCM pin and the states to ~1.77 V through their MIMs on VDD (R21)
+   and the cells' gates; vcml then came down only at the 6 u sink and the states behind it. Tried on a scratch
+   copy of bfe1a88: a transmission gate per state tying it to vcml while a flag go is low (in power-down, and
+   until vcml is at its level), and in vcmgen a third M4 unit from its own diode whose copies against u gave go
+   and a x128 pull-down of vcm while it stays under 5/6 of its current. startup1 at tt, scratch: vcml came down
+   at ~27 mV/ms with the states tied (~4 nA on 150 pF), go rose at 0.713 V, 68 mV above vcml's level, and the
+   freed states rang 0.48 to 0.92 V to the window's end (not settled by 110 ms); in the power-down case the third
+   unit, fed from its own diode and not from the stack, pumped vcm up 0.2 V when the booster woke. Not kept.
+The start-up at 1 nA stays open (row startup_15, signoff/pending) with its best figure, the power-down case's
+96.6 ms and the power-up's 110 ms (not settled). What it needs is a landing within a few mV of vcml's level for
+~150 pF moved by ~1.1 V at a current that does not scale with I_REF. The bench now also requires each case's
+final to lie within its band of the chip's operating point at the same conditions and code (the power-down case's
+first point), else the case reads as its whole window (benches/startup.py).
+
+**45. The common-mode reference's law collapsed the 120 Hz scale at 1.62 V, 0 C and cut the 15 Hz scale's range.**
+Seen: the review of fcdde58 (R19, R20): scales at ss_cold, fc at 8 nA 99.3 Hz (window 110.4 to 129.6), VCM 0.10 to
+0.14 V and every output cascode in triode (gm_rout 20); THD at 1 nA -37.8 dB at tt. Cause: VCM was VDD - V_SG of a
+long pfet fed from I_REF / 2, so V_ov grew as sqrt(I_REF) (~0.21 V at 1 nA, ~0.53 V at 8 nA) against a limit
+current I_B = I_REF / 10: at 1 nA the cells cut off near 0.14 V of input; at 8 nA, 1.62 V and 0 C, VCM fell to the
+rail. Supply ripple and the sensor's common mode moved that node, the cells' own reference, too (R21, R22).
+Fix (6e1eceb): cells/vcmgen.spice, a VLPT "diode" (a 2 gm_u stack of the cells' unit, gate on its own output, its
+drain held at VDD - V_TUNE by the cells' booster, fed by a 6 u sink): V_ov = V_S + V_TUNE / 2, V_S = 7 u / (2 gm_u)
+~0.233 V / t, so each cell's quiescent current is a fixed multiple of I_REF and its linear range the same at every
+scale. Two copies: vcml for the ladder, the other for the VCM pin. Figures on 6e1eceb (signoff sim, one bench at a
+corner): scales at ss_cold 14.19 / 29.27 / 59.62 / 121.14 Hz (V_TUNE 27.9 to 226.6 mV); thd1 at tt -48.4 dB; power
+at tt 146.1 nW (was 161.8). Left: fc grew faster than I_REF (tt 14.35 / 29.72 / 60.63 / 123.27 Hz) and the shape
+rows missed at ff_hot (1.52 and 1.96 dB at 4 and 8 nA), 46 to 50; thd8 at ss_cold -35.5 dB.
+A trial on a scratch copy with V_S raised to ~0.3 V (eight sink units) made the scales' spread worse (tt 14.48 /
+30.36 / 62.33 / 126.8 Hz) and the power 183.2 nW: the replica's lower side nearing saturation is not the cause.
