@@ -19,7 +19,7 @@ SCALES = (1, 2, 4, 8)
 def broken_servo(netlist):
     """servo_lb: the run's servo with the replica's gates on vcr and the break between vc and vcr."""
     head, *body = subckt(netlist, "servo").splitlines()
-    lines, moved = [re.sub(r"(?i)^\.subckt\s+servo\b", ".subckt servo_lb", head)], 0
+    lines, moved = [re.sub(r"(?i)^\.subckt\s+servo\b", ".subckt servo_lb", head) + " vcr"], 0
     for line in body:
         words = line.split()
         if words and words[-1].lower() == "servo_core":          # schematic: vco and vcr ports of servo_core
@@ -39,10 +39,16 @@ def broken_servo(netlist):
 
 
 def broken_core():
+    """chola_core with servo_lb, and the VCM pin's reference (vcmgen Xvcmp) on the load side of the break too:
+    its stack is a slave of vc, and the pin carries V_REF's common mode into the replica, a second way from vc
+    back to the OTA. Left on vc, that way bypassed the break and the loop read -6.6 at 0.01 Hz (6a77be7, tt)."""
     text = (ROOT / "cells" / "chola_core.spice").read_text()
-    text, found = re.subn(r"(?im)^(Xservo\s.*\s)servo\s*$", r"\1servo_lb", text)
+    text, found = re.subn(r"(?im)^(Xservo\s.*\s)servo\s*$", r"\1vcr servo_lb", text)
     if found != 1:
         raise SystemExit("chola_core: no single servo instance")
+    text, found = re.subn(r"(?im)^(Xvcmp\s+VCM\s+)vc(\s.*\svcmgen\s*)$", r"\1vcr\2", text)
+    if found != 1:
+        raise SystemExit("chola_core: no single VCM-pin vcmgen (Xvcmp) on vc")
     return text.splitlines()
 
 

@@ -27,10 +27,11 @@ measured on those transistors at each corner by the model bench.
                   |            |
                   +- gm_c4     +- gm_c2  -->  y  <-- gm_load (8 gm_u)     y = 0.944 x2 + 0.245 x4
                                               |
- IREF --> biasgen --> vb, vcas, VCM           +--> outbuf (pfet follower) ---+
+ IREF --> biasgen --> vb, vcas                 +--> outbuf (pfet follower) ---+
  VREFP, VREFN --> servo: replica gm_u at      |                              +--> testmux --> OUT
  V_REF = 200 mV, trimmed I_T, OTA --> V_C  --> every cell      vtune_mon --> vtbuf (nfet) --+   ^
- TRIM[4:0] --> servo                                                                          |
+ TRIM[4:0] --> servo          vcboost: pulls V_C down at a release, flags rdy                 |
+ vcmgen (VLPT diode, a slave of V_C) x 2: vcml, the cells' reference; VCM, the pin            |
  CLK, RST_N, TEST, PD --> chola_seq (rtl/chola_seq.sv) --> SEL -------------------------------+
 ```
 

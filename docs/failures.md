@@ -463,6 +463,10 @@ Fix, three recorded attempts:
    at ~27 mV/ms with the states tied (~4 nA on 150 pF), go rose at 0.713 V, 68 mV above vcml's level, and the
    freed states rang 0.48 to 0.92 V to the window's end (not settled by 110 ms); in the power-down case the third
    unit, fed from its own diode and not from the stack, pumped vcm up 0.2 V when the booster woke. Not kept.
+A slip on the way: bfe1a88's x16 copy XNB (16/4) leaked into vc at ff_hot, 70 C (XPM's off current at V_SG ~ 0,
+copied x16): any DC current into vc is an offset of the servo's OTA, and V_TUNE read 52.8 mV against 44.4 without
+vcboost, fc 36.8 Hz (ac bench at ff_hot). 9436040: XNK takes the first u of the copy and XNB is a stacked pair
+(44.7 mV; startup1 at tt: power-down case 93.1 ms, power-up not settled by 110 ms).
 The start-up at 1 nA stays open (row startup_15, signoff/pending) with its best figure, the power-down case's
 96.6 ms and the power-up's 110 ms (not settled). What it needs is a landing within a few mV of vcml's level for
 ~150 pF moved by ~1.1 V at a current that does not scale with I_REF. The bench now also requires each case's
