@@ -80,6 +80,8 @@ foreach {n w l} {m7 2 20  m8 2 4  m4 1 2  mp 0.42 16  m5 8.5 4  m6 8.5 10} {
 # side a's lead 250 fF (CF_QUIET); side b's, the side that drives out, 90 fF (tools/gen_cells.py QUIET_LEAD)
 dev gm_in_cfa sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
 dev gm_in_cfb sky130_fd_pr__cap_mim_m3_1 {w 6.558 l 6.558}
+# the supply's MIM (tools/gen_cells.py SUPPLY_TRIM): CKb from kb to vdd, 310 fF
+dev gm_in_ckb sky130_fd_pr__cap_mim_m3_1 {w 12.3 l 12.3}
 
 cellname create gm_in
 load gm_in
@@ -248,6 +250,7 @@ foreach {name cell w l ln rn g} $row {
         set xm [expr {([lindex $prev 1] + $pl)/2.0}]
         w1 [lindex $prev 1] $yn $pl $yn
         if {$ln eq "vss"} { w1 $xm $yn $xm -27.1 } elseif {$ln ni {ka kb pa pb}} { drop $ln $xm $yn }
+        if {$ln eq "kb"} { set kbx $xm }
     } else {
         if {$prev ne ""} { padout {*}$prev 1 }
         padout $ln $pl -1
@@ -273,6 +276,20 @@ foreach side {a b} xc {47.0 61.4} h {5.515 3.279} {
         dict lappend span $net $px
     }
 }
+
+# ---- the supply's MIM, over the nfet row -----------------------------------------------------------------
+# centred 1.1 um below the row so that its bottom plate's met3 keeps 1.25 um or more from the out track
+# (capm.2b) and its top plate 1.45 um (capm.11)
+set yw [expr {$yn - 1.1}]
+# CKb (top plate kb, bottom plate vdd): kb (met1 between M7b and M8b) up to met4, down below the block, across
+# and up into the top plate; the bottom plate's met4 strip up across the channel to the array's n-tap ring
+set xc 106.0; set h 6.15
+place gm_in_ckb $xc $yw
+set tx [expr {$xc - 2.0}]
+v1 $kbx $yn; v2 $kbx $yn; v3 $kbx $yn
+w4 $kbx $yn $kbx -30.5; w4 $kbx -30.5 $tx -30.5; w4 $tx -30.5 $tx [expr {$yw-$h+0.5}]
+set bx [expr {$xc + $h + 0.67}]
+w4 $bx [expr {$yw+$h-0.015}] $bx -4.15; v3 $bx -4.15; v2 $bx -4.15; v1 $bx -4.15
 
 # ---- channel tracks (met3), each from its leftmost to its rightmost drop ------------------------------
 dict for {net xs} $span {

@@ -77,6 +77,22 @@ OUT_WHY = "quiet side that drives the output: its lead sets Re(Y_out) at 30 Hz; 
 # so the same I_B left M2 another V_SD. Drawn as one 12/0.8 finger (layout/servo.tcl) it tracks them, and the cells
 # read -0.36 to +0.24% over the three corners (cell_gm, docs/failures.md 25, attempt 3).
 REP_SHORT = 0.00685
+# Supply ripple (R21: the states, vcml and every x follow VDD). Side a's booster output y_a is the mirror diode's
+# V_GS4 above VSS, while x_a sits V_TUNE below VDD, so its lead CF_a carries j w CF_a v_dd into y_a. The booster
+# takes that current off M3, so x_a moves by j w CF_a v_dd / gm2 and the triode stack's drain conductance
+# (~ beta V_S, against gm = beta V_TUNE) turns it into j w CF_a v_dd g_ds / gm2 through the mirror into out: a
+# capacitance of 1 to 8 pF to VSS on each state node at 1 nA, ~1 / I_REF (scratch probe, docs/failures.md 40).
+# CK_b (k_b, the I_B sink's cascode source, to VDD) takes the same current off side b's sink, so side b's booster
+# gives up as much, x_b moves as x_a does and the mirror cancels the two. k_b is off the booster's path (its pole
+# gm8 / C_K lowers the sink's output impedance only where y_b's own capacitance already rules). Side b's y rides on
+# out, with M4b's body effect: it moves (n - 1) v_dd against x_b, which its booster pays for through CF_b and
+# y_b's own ~60 fF; CK_b is larger by that. What is left, j w CF_a v_dd not passed through the loop, is about
+# what each state node's wiring to VSS already draws. A MIM from M2a's drain to VSS, or from x_b to VSS, did the
+# same and cost the loops 20 to 30 deg (docs/failures.md 41, 42).
+# gm_in (drawn, both inputs signal, the layout's own couplings) was nulled by hand in the scratch probe.
+BODY = 0.19            # n - 1 of M4 at tt: y_b moves 0.187 V per V of supply against x_b (scratch probe)
+C_Y_OWN = 60e-15       # F on y_b besides CF_b that its booster charges (M3's drain, M4's gate, MP and M8)
+SUPPLY_TRIM = {"gm_in": 60e-15}   # extra on CK_b, F, in place of BODY's rule
 # Length of MP, the booster output's power-down switch. Off, at 70 C on ff, its drain conductance (DIBL) at 0.42/4
 # was 0.11 pS, as much as the two cascodes on y together, and halved the booster's DC gain: gm / Re(Y_out) of
 # every cell fell below 1000 at 1 nA (docs/failures.md 34). 16 um in every cell and the replica: its off current
@@ -142,6 +158,7 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
              f".subckt {name} inp inn out vc vb vdc vcas pd vdd vss" + " xa" * monitor]
     if monitor:
         lines.insert(-1, "* xa, side a's drain, is a port: V_TUNE = VDD - V(xa); the test buffer's gate is its only load.")
+    leads = {}
     for side, gate, drive in (("a", "inp", "za"), ("b", "inn", "out")):
         # The lead is small only where the signal passes; elsewhere (dummy side, gm_in, replica) it is large.
         quiet = not ((signal == "p" and side == "a") or (signal == "n" and side == "b"))
@@ -181,6 +198,12 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         elif name in table:
             why = OUT_WHY
         lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))
+        leads[side] = lead
+    if signal:
+        # the supply's path through side a's lead, undone (BODY above); the replica carries no signal
+        extra = SUPPLY_TRIM.get(name, BODY * (leads["b"] + C_Y_OWN))
+        lines.append(mim("XCKb", "kb", "vdd", leads["a"] + extra,
+                         "supply: takes CF_a's ripple current off side b's sink, so x_b moves as x_a does"))
     lines.append("* low-voltage cascode mirror: side a's current is mirrored into out and subtracted")
     lines.append(fet("XM5a", "za", "vcas", "pa", "vss", "nfet", wm, 4, "mirror cascode, same density in every cell"))
     lines.append(fet("XM6a", "pa", "za", "vss", "vss", "nfet", wm, 10, f"mirror input, {wm:g} x 10 um: ~{i4 * 1e12:.0f} pA"))
