@@ -16,6 +16,7 @@ anything is drawn. The PNGs (OUT_DIR/NAME.png), each from the files named:
     noise_tt           noise tt: noise.csv (f_hz, onoise_v_rthz, in_v_rthz)
     startup_tt         startup tt: startup.csv and startup_pd.csv (t_s, vdd_v, vtune_v, out_v, pd_v)
     fc_vs_code_tt      trim_curve tt: trim_curve.csv (code, fc_hz)
+    rejection_tt       rejection tt: rejection.csv (f_hz, mag_sig, mag_psr, mag_psr_vss, mag_cm)
 The model's records (make records, tools/model_records.py), drawn only when named by --only (make record-plots):
     thd_vs_amplitude   thd_model tt, ss_cold, ff_hot: thd.csv (amp_v, thd_db, left_tables) and thd_tr.csv (the
                        transistors' point at 100 mV: amp_v, thd_db)
@@ -47,6 +48,8 @@ NEEDS = {
     "startup_tt": [("startup", ("tt",), name, ("t_s", "vdd_v", "vtune_v", "out_v", "pd_v"), None)
                    for name in ("startup.csv", "startup_pd.csv")],
     "fc_vs_code_tt": [("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
+    "rejection_tt": [("rejection", ("tt",), "rejection.csv", ("f_hz", "mag_sig", "mag_psr", "mag_psr_vss", "mag_cm"),
+                      "f_hz")],
     "thd_vs_amplitude": [("thd_model", tuple(CORNERS), "thd.csv", ("amp_v", "thd_db", "left_tables"), "amp_v", 5),
                          ("thd_model", tuple(CORNERS), "thd_tr.csv", ("amp_v", "thd_db"), None, 1)],
     "noise_spectrum_tt": [("noise_model", ("tt",), name, ("f_hz", "out_v_rthz", "tr_onoise_v_rthz", "expected_v_rthz"),
@@ -161,6 +164,20 @@ def draw(plt, name, data, out):
         step.plot(code[:-1] + 0.5, 100 / (32 + code[:-1]), "k--", lw=1, label="I_T law: 1 / (32 + c)")
         step.set(xlabel="step from code c to c + 1", ylabel="fc step (%)")
         step.legend(loc="upper right", fontsize="x-small")
+    elif name == "rejection_tt":
+        r = data["rejection", "tt", "rejection.csv"]
+        f = r["f_hz"]
+        fc = measure.fc_hz(f, r["mag_sig"])
+        fig, ax = figure(plt)
+        ax.semilogx(f, db(r["mag_psr"] / r["mag_sig"]), label="supply, OUT against VCM (psr)")
+        ax.semilogx(f, db(r["mag_psr_vss"] / r["mag_sig"]), ":", label="supply, OUT against VSS")
+        ax.semilogx(f, db(r["mag_cm"] / r["mag_sig"]), label="sensor common mode (cmrr)")
+        ax.axhline(-20, color="C0", ls="--", lw=1)
+        ax.axhline(-40, color="C2", ls="--", lw=1)
+        ax.axvspan(0.5 * fc, 2 * fc, color="0.9", zorder=0)
+        ax.set(xlabel="frequency (Hz); shaded: 0.5 to 2 fc", ylabel="gain over the signal's (dB)", ylim=(-70, 20))
+        ax.legend(loc="lower left", fontsize="small", title="tt, I_REF 2 nA, after trim; dashed: rows",
+                  title_fontsize="small")
     elif name == "thd_vs_amplitude":
         fig, ax = figure(plt)
         for k, (corner, label) in enumerate(CORNERS.items()):

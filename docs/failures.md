@@ -432,3 +432,61 @@ fed on its inn was built as -F(v) (an interpolation evaluated at -v of a grid al
 carried the wrong sign and the ladder was no longer lossless. Fix: model.laws builds F_n(v) = -F_p(-v), with a test
 on a one-sided limiting law (tests/test_model.py, TestLaws); the bench then read fc 29.985 Hz against 29.988
 (0.010%).
+
+## Supply and common-mode rejection
+
+**40. psr read -3.9 dB at tt against the row's -20 dB (0.0 dB at 1 nA, -14.1 dB at 8 nA).**
+Seen: rejection bench at tt, commit 6e1eceb: psr_db -3.93, psr_fc_db -5.89, psr1_db 0.03, psr8_db -14.06.
+Where it was not: on scratch copies of the chip at code 10 (the bench's trim) with one element made ideal at a
+time, a node made to follow VDD exactly at AC about its own DC: vcml, the VCM pin, both, or the output buffer
+(ybuf = y + its DC shift), alone or all three, left psr at 1 nA between +1.3 and -0.2 dB and at 8 nA at -15.5
+to -15.8 dB; the state wiring (CWx, 0.2 pF each) moved to VDD changed it by 0.2 dB. Moving the filter's own VSS
+and its two VSS-referred biases (vb, vcas) with VDD, with the three ideal, gave -18.1 dB at 1 nA and -32.3 at
+8 nA: the ladder cells' low rail is the path (the ladder cells alone -12.2 dB; gm_in or the output cells alone
+< 2 dB). Cause: each cell's output, with every state, y and vcml held on VDD's ripple, draws a current of phase
++85 to +89 deg, as a capacitance to VSS of 0.9 pF (gm_a1p) to 11 pF (gm_load) at 1 nA, the same current at 8
+times the frequency at 8 nA (scratch probe). Side a's booster output y_a is the mirror diode's V_GS above VSS
+while x_a is V_TUNE below VDD, so the lead CF_a from x_a to y_a carries j w CF_a v_dd; the booster takes it off
+M3, x_a moves by that over gm2 (5.5 mV per V at 15 Hz, gm_d, 1 nA) and the triode stack's drain conductance
+(~ beta V_S, against the cell's gm = beta V_TUNE, V_TUNE ~ I_REF) passes it through the mirror: g_ds / gm2 ~ 1 /
+I_REF times CF_a. Taking CF_a out of gm_d and gm_load (scratch, not a design) cut their currents from 760 and
+1032 pA to 68 and 96 pA at 15 Hz. M4b's body effect (y_b moves 0.187 V per V against x_b) is the next term.
+Fix (attempt 3, commit 8a4a7eb): CK_b, a MIM from side b's sink cascode source k_b to VDD, CF_a + 0.19 (CF_b +
+60 fF) (gm_in, drawn, 310 fF, nulled by hand in the probe), in every signal cell (tools/gen_cells.py, the reason
+beside it): side b's booster gives up the same current, x_b moves as x_a and the mirror cancels them. Rejection
+at tt, 8a4a7eb: psr_db -23.50 (met), psr_fc_db -35.45, psr1_db -10.42, psr8_db -26.60; cmrr as before (-30.66).
+cell_loop at tt reads 43.36 deg, as 6e1eceb's 43.37 (a copy of 6e1eceb run by hand): gm_a1n side a at 8 nA,
+which CK_b does not touch; the row cell_stability (45 deg) was already missed before this change.
+
+**41. Attempt 1: a MIM from M2a's drain to VSS cost the booster loops 20 deg.**
+Seen: CW_a (w_a to VSS, CF_a + 0.19 (CF_b + 60 fF)) with CX_b (x_b to VSS, CF_a) in every signal cell and in the
+drawn gm_in (330 fF each there), uncommitted tree: rejection at tt psr_db -24.89, psr1_db -14.35, psr8_db
+-21.29, but cell_loop at tt pm8_deg 26.5 (gm_a1n). Cause: w_a is the cascode's source inside the booster; its
+pole gm3 / C_W (~14 kHz at 8 nA) sits at the loops' crossings (6 to 70 kHz). Fix: the current taken off side b's
+sink instead (40), outside the loop.
+
+**42. Attempt 2: a MIM from x_b to VSS cost side b's loops 20 deg.**
+Seen: CK_b (40) with CX_b (x_b to VSS, CF_a, meant to cancel the part of CF_a's current that leaves x_a outside
+the loop), gm_in 310 and 280 fF, uncommitted tree: rejection at tt psr_db -24.24, psr1_db -12.72, psr8_db
+-21.46; cell_loop at tt 29.5 deg (gm_d side b, 8 nA; gm_a5n side b 30.5, gm_a1n side b 36.1). Cause: x's
+capacitance is the loop's plant pole (entry 1). Fix: CX_b left out; the states' wiring to VSS draws about the
+same, and the scratch probe read psr 2 dB better at 8 nA without it.
+
+**43. cmrr reads -30.7 dB at tt against the row's -40 dB (open, no attempt yet).**
+Seen: rejection at tt, 8a4a7eb: cmrr_db -30.66, cmrr1_db -24.03, cmrr8_db -44.73 (ss_cold -33.75, ff_hot -29.48);
+as at 6e1eceb (-30.50, -23.96, -44.66). Where it is: ideal vcml and VCM pin (scratch, as in 40) left it at -24.4
+(1 nA) and -39.2 dB (8 nA); with every state, y and vcml held, the common mode (1 V on Vscm) makes only gm_in's
+output move: 157 pA at 15 Hz and 305 pA at 30 Hz, phase +83 to +90 deg, against its 5.0 nA per V of signal at 1
+nA, and < 20 pA from every other cell (scratch probe, tree of 8a4a7eb). Suspected cause, not yet tested: the
+common mode moves both stacks' currents by gm v_cm; to pass them, M4a's gate moves by that over gm4 plus the
+mirror diode's 1 / gm6, M4b's by it over gm4 alone, and the boosters charge leads of 250 fF (side a) and 90 fF
+(side b) for it, so the two x move apart by j w C / gm2 and the stacks' g_ds (~1 / I_REF again) turns that into a
+differential current. Next: leads in gm_in that balance CF_a (1 / gm4 + 1 / gm6) against CF_b / gm4, within the
+loops' margins (gm_in is not broken in place by cell_loop), or a CK-like cancellation driven by the inputs.
+
+**44. psr at 1 nA (psr1) reads -10.4 dB at tt (open; the row is judged at 2 nA).**
+Seen: rejection at tt, 8a4a7eb: psr1_db -10.42 (ss_cold -11.09, ff_hot -11.99), worst at 2 fc (30 Hz), rising
+with frequency (scratch probe: -22.8 dB at 0.5 fc, -17.4 at fc, -10.3 at 2 fc). What is known: with vcml, the
+VCM pin and the output buffer ideal the probe still read -15.7 dB at 2 fc; the cells' residual currents after
+CK_b are 1 to 25 pA at 15 Hz and grow as f^2 in the n cells (phase towards 180 deg at 30 Hz), gm_load's 19 to 83
+pA at 15 to 30 Hz the largest; y has no MIM, so gm_load's, gm_c2's and gm_c4's residue lands on y unfiltered.
