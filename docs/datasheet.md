@@ -235,6 +235,35 @@ not the chip's. Not modelled: noise, the servo's and the bias's settling (after 
 once), mismatch other than the sample the parameters were measured on, and VDD or temperature other than the
 corner's.
 
+## Supply and common-mode rejection
+
+Hand runs of the rejection bench (`signoff sim signoff/chola.toml rejection --corner C --samples 0`) on commit
+8a4a7eb of branch psr, 2026-12-24, against 6e1eceb before it. Each figure is the worst ratio over 0.5 to 2 fc of
+the disturbance's gain to OUT over the signal's, after trim; psr reads OUT against the VCM pin, cmrr drives INP and
+INN alike about the VCM pin through the sensor's 20 kOhm and 100 pF a side.
+
+| quantity (dB) | tt, 6e1eceb | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| psr, 2 nA (row psr) | -3.9 | -23.5 | -23.7 | -28.9 | -20 |
+| psr at fc, 2 nA | -5.9 | -35.5 | -34.9 | -31.6 |  |
+| psr, 1 nA / 8 nA | 0.0 / -14.1 | -10.4 / -26.6 | -11.1 / -25.3 | -12.0 / -27.4 | not rows |
+| cmrr, 2 nA (row cmrr) | -30.5 | -30.7 | -33.8 | -29.5 | -40 |
+| cmrr, 1 nA / 8 nA | -24.0 / -44.7 | -24.0 / -44.7 | -26.0 / -47.1 | -22.9 / -43.4 | not rows |
+
+The supply's path was side a's lead capacitor in every cell, across the two rails' frames and multiplied by the
+stack's drain conductance over M2's gm; CK_b in each cell cancels it at the mirror (docs/failures.md 40 to 42).
+The common mode's path is gm_in alone (docs/failures.md 43). Other benches at tt on 8a4a7eb against 6e1eceb (hand
+runs, same command): power 146.11 nW (146.1); scales fc 14.344 / 29.718 / 60.632 / 123.27 Hz (14.348 / 29.721 /
+60.633 / 123.27), shape 1.324 / 0.245 / 0.331 / 0.772 dB (1.302 / 0.233 / 0.336 / 0.775; the 1 nA shape is
+above its 1 dB row at both); ac: gain error at 30 Hz 0.059 dB (0.046), phase error at fc -3.96 deg (-3.83), y's
+pole 669.3 Hz (673.7); THD -44.99 dB (-45.00); noise 0.730 mV (0.730); cell_loop 43.36 deg (43.37, below its
+45 deg row at both); servo_loop gives no figure at either (its Tian break reads T of the wrong sign at the lowest
+frequency).
+
+![supply and common-mode gain over the signal's, tt, 2 nA](img/rejection_tt.png)
+
+Drawn by tools/plots.py (`--only rejection_tt`) from the tt run on 8a4a7eb above.
+
 ## Known limits and open items
 
 As signoff/pending lists them, each with its run:
@@ -246,6 +275,8 @@ As signoff/pending lists them, each with its run:
   600 Hz budget (make crossings at d7c75f7, docs/crossings.md); 610 to 628 Hz at the specification's corners.
 - CI time: 35.1 minutes for the CI run of c94d3c7 on a clean clone, against the 30 the specification aims at.
 - The stretch rows: THD -45.29 dB at ss_cold against -46; power 161.8 nW against 120.
+- cmrr: -30.7 dB at tt against -40 (hand run of the rejection bench on 8a4a7eb, branch psr), from gm_in alone;
+  no attempt yet (docs/failures.md 43). psr at the 1 nA scale -10.4 dB at tt, not a row (docs/failures.md 44).
 Other limits: a mismatch sample can reach 2.2 dB of shape error (ss_cold), while the shape row is judged at tt alone;
 above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon; the real-number
 model leaves out noise and the servo's settling, and overstates THD (8 to 14 dB at 100 mV; its section above).
