@@ -481,8 +481,12 @@ nA, and < 20 pA from every other cell (scratch probe, tree of 8a4a7eb). Suspecte
 common mode moves both stacks' currents by gm v_cm; to pass them, M4a's gate moves by that over gm4 plus the
 mirror diode's 1 / gm6, M4b's by it over gm4 alone, and the boosters charge leads of 250 fF (side a) and 90 fF
 (side b) for it, so the two x move apart by j w C / gm2 and the stacks' g_ds (~1 / I_REF again) turns that into a
-differential current. Next: leads in gm_in that balance CF_a (1 / gm4 + 1 / gm6) against CF_b / gm4, within the
-loops' margins (gm_in is not broken in place by cell_loop), or a CK-like cancellation driven by the inputs.
+differential current. Scratch probe on the extracted gm_in of 8a4a7eb, not a design: CF_b 90 to 250 fF cut gm_in's
+common-mode current at 15 Hz from 157 to 116 pA; CF_a 250 to 90 fF to 61 pA, and the chip's cmrr at 2 nA from
+-30.7 to -34.2 dB (1 nA -24.0 to -28.4, 8 nA -44.7 to -44.8), with psr -24.0 to -20.6 dB as CK_b was not
+re-nulled for it. So the lead imbalance is about half the path (in dB), not all. Next: leads in gm_in that balance
+CF_a (1 / gm4 + 1 / gm6) against CF_b / gm4 within the loops' margins (gm_in is not broken in place by cell_loop),
+then find the rest (61 pA) the same way, one element at a time.
 
 **44. psr at 1 nA (psr1) reads -10.4 dB at tt (open; the row is judged at 2 nA).**
 Seen: rejection at tt, 8a4a7eb: psr1_db -10.42 (ss_cold -11.09, ff_hot -11.99), worst at 2 fc (30 Hz), rising
