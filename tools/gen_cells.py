@@ -43,10 +43,7 @@ CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: mor
 # the MIMs are sized; and once more after x6's writers' leads were cut (R16). The shares differ (0.7 pF on x1,
 # 4.2 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
 # off 27 C (row node_match, open: docs/failures.md 30).
-# With the loop capacitance cancelled (CC_GAIN below) the shares are small: OUT_LOAD is now, plus the residue left on
-# purpose (RESIDUE_FK, 0.28 pF at 2 nA), what is left at 2 nA, tt, 27 C (nodes bench, scratch copy per scale;
-# docs/failures.md 46, 47).
-OUT_LOAD = {"x1": 0.164e-12, "x2": 0.072e-12, "x3": 0.152e-12, "x4": 0.108e-12, "x5": 0.237e-12, "x6": 0.376e-12}
+OUT_LOAD = {"x1": 0.729e-12, "x2": 1.219e-12, "x3": 1.529e-12, "x4": 1.772e-12, "x5": 2.341e-12, "x6": 4.244e-12}
 # Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
 # gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
 # ~0.9 pF gm_c4's). These leads are cut as far as those loops keep their margin at 8 nA in place (tt: gm_c2 side b
@@ -86,39 +83,6 @@ REP_SHORT = 0.00685
 # (0.65 pA at ff_hot) passes M2 beside I_B and moves V_SG2, so a replica left at 4 um read every cell's gm 0.2%
 # high at ff_hot.
 L_MP = 16.0
-# Cancelling the writers' loop capacitance (docs/failures.md 46). Below its loop's crossover a cell's output (M4's
-# source) looks like C_loop = (CF + C_y)(1 + g_x / gm2): the booster's lead CF and y's own capacitance C_y, through the
-# loop gain that is left at the signal frequency. g_x = k gm_u (V_S / V_TUNE - 1/2) is the input stack's drain
-# conductance and gm2 ~ I_B / (n U_T), so g_x / gm2 goes as 1 / I_REF: the state nodes carried 3.3 pF more at 1 nA
-# than at 8 nA (nodes, scratch copy per scale, tt: mean 21.37 / 19.68 / 18.72 / 18.11 pF at 1 / 2 / 4 / 8 nA), and fc
-# rose faster than I_REF (fc8 / fc2 = 4.15). A MIM Cc from the output to w, the source of the cascode M3, puts
-# s Cc v_out into the booster's integrating node y without loading it (w is 1 / gm3), and gives the output
-# -(Cc)(1 + g_x / gm2) + Cc: the same law, the other sign. Cc = CF + C_y nulls it at every scale, corner and
-# temperature to the extent the two sides' CF and Cc match (both MIMs). The fit over the five nodes written by
-# these cells alone (scratch nodes runs at Cc = CF and CF + 15 fF, tt, 1 and 2 nA) wants Cc = 1.236 CF + 8.6 fF.
-CC_GAIN, CC_OFFSET = 1.236, 8.6e-15
-CANCEL = tuple(f"gm_a{i}{s}" for i in range(1, 6) for s in "pn") + ("gm_d",)
-# gm_in is drawn (layout/gm_in.tcl) without a Cc: its side b's loop capacitance on x6 (k 3.44, lead 90 fF) is taken
-# out by gm_d's Cc, made this much larger (the same law in k x CF: from the same scratch runs, x6's change from
-# 1 to 2 nA).
-X6_EXTRA = 87e-15
-# Left on purpose, a small residue (cc_farads). With the
-# loop capacitance nulled, the scales read fc1 / fc2 = 0.507, 0.506 and 0.511 at tt, ss_cold and ff_hot, and fc8 / fc2
-# 3.974, 3.984, 3.945 (scales, f4a9eff): the unit gm in place runs 0.36% above I_REF at 1 nA and 0.4% below it at
-# 8 nA (nodes, scratch copy per scale), and the 15 Hz scale sits ~1% above what gm / C alone gives. A residue that
-# goes as 1 / I_REF, 0.28 pF at 2 nA on every node alike, lowers fc1 ~1.4%, fc4 ~0.7% and fc8 ~1% against fc2:
-# every node's writers give up RESIDUE_FK of k x Cc between them (0.0025 pF of C(1 nA) - C(2 nA) per fF of k x Cc,
-# the same scratch runs), so the nodes stay matched.
-RESIDUE_FK = 112e-15
-NODE_OF = {f"gm_a{i}p": i for i in range(1, 6)} | {f"gm_a{i}n": i + 1 for i in range(1, 6)} | {"gm_d": 6}
-
-
-def cc_farads(name, lead):
-    """The cancelling MIM of a state writer: CC_GAIN CF + CC_OFFSET, less its node's share of RESIDUE_FK."""
-    node = NODE_OF[name]
-    ksum = sum(A[NODE_OF[c] - 1] if c.startswith("gm_a") and c.endswith("p") else
-               A[NODE_OF[c] - 2] if c.startswith("gm_a") else D for c in CANCEL if NODE_OF[c] == node)
-    return CC_GAIN * lead + CC_OFFSET + (X6_EXTRA if name == "gm_d" else 0.0) - RESIDUE_FK / ksum
 # A unit's gm goes as 1 / (L - dL): the series stacks of 15 to 20 um units read higher the shorter their units,
 # by dL 0.23 um at tt, 0.55 um at ss_cold and 0.06 um at ff_hot (fitted to the fifteen cells' gm errors of that
 # run, within 0.09%). Each stack's units are drawn DELTA_L x (1 - L / L_rep) longer, so that at dL = DELTA_L every
@@ -217,11 +181,6 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         elif name in table:
             why = OUT_WHY
         lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))
-        if side == "b" and name in CANCEL:
-            cc = cc_farads(name, lead)
-            lines.append(mim("XCCb", "wb", "out", cc,
-                             "cancels the loop capacitance (CF + C_y)(1 + g_x / gm2) at out: injects into y through M3"
-                             + (", and gm_in's on x6" if name == "gm_d" else "")))
     lines.append("* low-voltage cascode mirror: side a's current is mirrored into out and subtracted")
     lines.append(fet("XM5a", "za", "vcas", "pa", "vss", "nfet", wm, 4, "mirror cascode, same density in every cell"))
     lines.append(fet("XM6a", "pa", "za", "vss", "vss", "nfet", wm, 10, f"mirror input, {wm:g} x 10 um: ~{i4 * 1e12:.0f} pA"))

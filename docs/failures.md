@@ -432,3 +432,50 @@ fed on its inn was built as -F(v) (an interpolation evaluated at -v of a grid al
 carried the wrong sign and the ladder was no longer lossless. Fix: model.laws builds F_n(v) = -F_p(-v), with a test
 on a one-sided limiting law (tests/test_model.py, TestLaws); the bench then read fc 29.985 Hz against 29.988
 (0.010%).
+
+## The dyadic scales
+
+**46. The state nodes' capacitance falls with I_REF, so fc rises faster than the scale (fc8 / fc2 = 4.15 at tt).**
+Seen: scales at 6e1eceb, tt: fc 14.35 / 29.72 / 60.63 / 123.27 Hz at 1 / 2 / 4 / 8 nA (fc1 / fc2 0.483, fc8 / fc2
+4.15), shape 1.30 / 0.23 / 0.34 / 0.78 dB; ff_hot shape up to 1.96 dB. Measured (a scratch copy of the nodes bench that
+reads Y of the six state nodes at each scale's centre, 15 n Hz, with I_REF = n nA and the trim held; 6e1eceb, tt): the
+unit gm in place is 1.4565 / 2.9024 / 5.786 / 11.561 nA/V, within 0.4% of proportional to I_REF, but the nodes' mean
+capacitance is 21.37 / 19.68 / 18.72 / 18.11 pF, and x6's alone 22.85 / 19.42 / 17.51 / 16.43 pF; at ff_hot the same,
+19.38 / 17.77 / 16.89 / 16.34 pF. So the gm law is right and the capacitance is not constant.
+Cause: below its loop's crossover a cell's output (M4's source) is a capacitance C_loop = (CF + C_y)(1 + g_x / gm2),
+the booster's lead and y's own capacitance times the loop gain that is left at the signal frequency. g_x, the input
+stack's drain conductance, is k gm_u (V_S / V_TUNE - 1/2), and gm2 ~ I_B / (n U_T), so g_x / gm2 goes as 1 / I_REF
+(the brief's hypothesis, now measured). The bias law cannot make it scale-free (that would need V_S proportional to
+V_TUNE, ~2 V at 8 nA), nor I_B (the ratio stays).
+Attempt (f4a9eff, ec995e8; not kept): cancel it. A MIM Cc from the output to w, the source of the side's cascode M3,
+puts s Cc v_out into the booster's integrating node y without loading y (w is 1 / gm3); the output then reads
+(CF + C_y - Cc)(1 + g_x / gm2) + Cc - CF, so Cc = CF + C_y nulls the scale law at every scale, corner and temperature.
+(Cc from out to y does nothing: it loads y as much as it drives it.) Two scratch copies at tt, with every state writer
+except the drawn gm_in given Cc = CF and CF + 15 fF (gm_d 60 fF more), measured the residue per node from 1 to 2 nA
+(0.16 to 0.52 pF, then 0.11 to 0.28 pF; 0.0026 pF per fF of k x Cc) and fitted Cc = 1.236 CF + 8.6 fF, gm_d 87 fF more
+for gm_in's share of x6, MIMs resized to what is left. At f4a9eff the nodes read 19.996 / 19.980 / 19.948 pF at 1 / 2 /
+4 nA, every node within 0.1% of the mean (scratch per-scale nodes, tt), and with entry 47's residue (ec995e8) the
+scales read, scales bench: tt 15.11 / 30.22 / 60.44 / 121.56 Hz, shape 0.13 / 0.16 / 0.14 / 0.23 dB; ss_cold 14.75 /
+29.50 / 59.04 / 118.78 Hz, shape 0.53 / 0.45 / 0.42 / 0.29 dB; ff_hot 15.64 / 31.11 / 62.01 / 124.32 Hz, shape 0.75 /
+0.77 / 0.71 / 0.76 dB: every scale within 0.6% of n/2 x fc2 at all three corners. Power at tt 146.19 nW (power,
+f4a9eff); ac at tt (ec995e8): fc 30.22 Hz, shape 0.16 dB, y's pole 709.6 Hz (was ~610).
+Why it was not kept: it costs the cells' loops their margin and THD. cell_loop at tt (ec995e8): least PM 28.9 deg at
+8 nA (gm_a1p; gm_a1n 32.2, gm_a2p 29.1, gm_a5n and gm_d 37.9; 52.7 deg at 2 nA), against the row's 45 (51.9 deg worst
+over the corners in the CI run of c94d3c7). thd at tt -40.50 dB (6e1eceb, same bench, scratch copy: -45.00 dB), and
+at ss_cold -37.26 dB, over the row's -40. Cause: Cc hangs on w, whose only conductance is gm3 ~ I_B / (n U_T), and the
+state node it goes to is an AC ground at the loops' crossover: a pole at gm3 / (2 pi Cc), ~25 kHz at 8 nA for 150 fF,
+right where the loops cross (10 to 35 kHz at 8 nA). Any node of the booster that could take the current (w, or k
+under M8) is set by the same I_B and gives the same pole; within a ~5 deg budget Cc could be ~35 fF, a sixth of what
+the cancellation needs. What would keep it: an element in series with Cc that is ~0.3 GOhm (well below 1 / (w Cc) up
+to 2 fc8, well above 1 / gm3 at the loops' crossover), a pseudo-resistor sized for it, not tried. Reverted to
+6e1eceb's cells (the commit after ec995e8).
+
+**47. With the loop capacitance nulled (entry 46), the 15 Hz scale still sat ~1% high against the 30 Hz scale.**
+Seen: scales at f4a9eff: fc1 / fc2 = 0.507 (tt), 0.506 (ss_cold), 0.511 (ff_hot), fc8 / fc2 3.974 / 3.984 / 3.945;
+shape1 at ff_hot 1.18 dB (fc1 15.91 Hz, the 2 nA scale itself 3.8% high there: entry 48). Cause, in part: the unit
+gm in place is 0.36% above proportional at 1 nA and 0.4% below it at 4 and 8 nA (scratch per-scale nodes, tt); the
+rest of fc1's ~1% over gm / C is not traced (the nodes' losses at 1 nA, 2 to 8 pS against 1.46 nA/V, are a
+candidate). Attempt (ec995e8): leave a residue of loop capacitance on purpose, going as 1 / I_REF: every node's
+writers give up 112 fF of k x Cc between them (0.0025 pF of C(1 nA) - C(2 nA) per fF of k x Cc, entry 46's runs),
+0.28 pF at 2 nA on every node alike. Result: fc1 / fc2 0.500 / 0.500 / 0.503, fc8 / fc2 4.022 / 4.026 / 3.996 at tt,
+ss_cold, ff_hot (figures in entry 46). Reverted with entry 46.
