@@ -472,10 +472,31 @@ to 2 fc8, well above 1 / gm3 at the loops' crossover), a pseudo-resistor sized f
 
 **47. With the loop capacitance nulled (entry 46), the 15 Hz scale still sat ~1% high against the 30 Hz scale.**
 Seen: scales at f4a9eff: fc1 / fc2 = 0.507 (tt), 0.506 (ss_cold), 0.511 (ff_hot), fc8 / fc2 3.974 / 3.984 / 3.945;
-shape1 at ff_hot 1.18 dB (fc1 15.91 Hz, the 2 nA scale itself 3.8% high there: entry 48). Cause, in part: the unit
+shape1 at ff_hot 1.18 dB (fc1 15.91 Hz; the 2 nA scale itself is
+3.8% high there: from 27 to 70 C at ff the unit gm in place rises 1.8% and the nodes fall 0.4%, scratch nodes at
+ff_hot on f4a9eff, and the trim's step is 2.6%, codes 10 and 11 at 29.46 and 30.22 Hz in ac at tt on ec995e8). Cause, in part: the unit
 gm in place is 0.36% above proportional at 1 nA and 0.4% below it at 4 and 8 nA (scratch per-scale nodes, tt); the
 rest of fc1's ~1% over gm / C is not traced (the nodes' losses at 1 nA, 2 to 8 pS against 1.46 nA/V, are a
 candidate). Attempt (ec995e8): leave a residue of loop capacitance on purpose, going as 1 / I_REF: every node's
 writers give up 112 fF of k x Cc between them (0.0025 pF of C(1 nA) - C(2 nA) per fF of k x Cc, entry 46's runs),
 0.28 pF at 2 nA on every node alike. Result: fc1 / fc2 0.500 / 0.500 / 0.503, fc8 / fc2 4.022 / 4.026 / 3.996 at tt,
 ss_cold, ff_hot (figures in entry 46). Reverted with entry 46.
+
+**48. THD at the 120 Hz scale at ss_cold stays above -40 dB: the input stacks' headroom.**
+Seen: thd8 at ss_cold, -35.5 dB at 6e1eceb (-33.99 dB at ec995e8): y swings 0.228 to 0.505 V about vcml 0.369 V, x2
+0.241 to 0.485 V. Analysis: a cell's input stays in triode while its gate is below VDD - |V_T| - V_TUNE, whatever
+V_S is (the margin V_ov - V_TUNE = V_S - V_TUNE / 2 above vcml, and vcml = VDD - |V_T| - V_S - V_TUNE / 2); at 1.62 V,
+0 C, 8 nA, V_TUNE is 227 to 234 mV and that ceiling sits ~0.11 V above vcml, under the ~0.14 V peaks of y and x2.
+Measured by moving the ladder's reference alone (scratch copies of 6e1eceb, a source between vcml and the filter's
+reference, thd8 at ss_cold): vcml 30 mV higher -31.72 dB, 30 mV lower -38.95 dB (fc 123.85 Hz, code 14). So the top
+limits and the bottom (n mirrors, M4) has room; -40 dB wants vcml ~40 to 45 mV lower at 8 nA. Through V_S (vcmgen's
+sink) that lowers it at every scale: +17% of V_S raises the cells' current, and the supply power at 2 nA from 146.1
+to ~165 nW by estimate, not run (the filter draws 67.9 of the 81.2 nA at tt, power on f4a9eff; the 8-unit scratch
+trial of 6e1eceb read 183 nW at +33%), over the 161.8 nW held. A law that keeps V_ov - V_TUNE
+fixed (V_ov = V_S + V_TUNE, vcmgen's stack at a drain of VDD - 2 V_TUNE) would give it at 8 nA alone, but nothing in
+the chip carries 2 V_TUNE or a V_TUNE-proportional level shift; holding vcmgen's drain a fixed delta lower (a wider
+M2) gives V_S V_TUNE / (V_TUNE + delta) + delta / 2, which for +28 mV at 8 nA takes 30 mV from the 1 nA scale (V_S
+0.203 V, where the first law's 0.20 V read -37.8 dB at 1 nA). Left open: best -35.5 dB (6e1eceb). What would close
+it: LVT input stacks (|V_T| ~0.1 to 0.15 V lower raises the ceiling directly; every cell, the drawn replica and gm_in,
+and R10's one-mobility rule then on the LVT device), or a lower V_TUNE at 8 nA (shorter stacks, bounded
+by V_TUNE >= 20 mV at 1 nA, tt: 24 mV now).
