@@ -500,3 +500,17 @@ M2) gives V_S V_TUNE / (V_TUNE + delta) + delta / 2, which for +28 mV at 8 nA ta
 it: LVT input stacks (|V_T| ~0.1 to 0.15 V lower raises the ceiling directly; every cell, the drawn replica and gm_in,
 and R10's one-mobility rule then on the LVT device), or a lower V_TUNE at 8 nA (shorter stacks, bounded
 by V_TUNE >= 20 mV at 1 nA, tt: 24 mV now).
+
+**49. Entry 46's Cc behind a series pfet: the loops recover part of their margin, THD does not.**
+Tried (scratch copy of ec995e8): each Cc reaches w through a pfet 1.35 / 0.8 um with its gate on vc, so it has M3's
+V_SG and no DC current: a conductance I_B (W/L) / (15 U_T), ~1/9 of w's I_B / U_T at every scale, ~0.3 GOhm at 8 nA
+(~0.1 rad of phase at 2 fc on the injection), which hides Cc from w at the loops' crossover. cell_loop at tt: least
+PM 39.6 deg at 8 nA (gm_a1p side b; gm_a1n 43.0, gm_a2p 50.5, gm_d 113.7; 60.4 deg at 2 nA), against 28.9 without it
+and the row's 45. thd at ss_cold: -37.27 dB, as without it (-37.26). So THD is not the loops' margin. Split (scratch
+copies of ec995e8, thd at tt; 6e1eceb -45.00 dB, every writer with Cc -40.50 dB): Cc on the p cells' quiet sides
+alone -43.24 dB, on the n cells' signal sides and gm_d alone -40.58 dB. Where the side carries the signal, its stack's
+drain conductance g_x moves with the input and the loop capacitance (CF + C_y)(1 + g_x / gm2) with it; its product with
+the output's slope is a second harmonic, which in the ladder (neighbouring states ~90 deg apart) lies on the stacks'
+own; that it had been taking part of the stacks' distortion out is the likely reading, not shown. Not kept. Left open:
+the scale rows at 6e1eceb's figures. What is left to try: the cancellation on the quiet sides alone (p cells; x6's
+writers are all signal sides but gm_in), with each series pfet sized for 45 deg at 8 nA at ff_hot.
