@@ -35,6 +35,10 @@ I_B = 200e-12          # A per regulation branch at I_REF = 2 nA (vb mirrors I_R
 I4_UNIT = 630e-12      # A through M4 and the mirror of a gm_u cell at 2 nA, tt (I1 ~ 830 pA - I_B)
 CF_SIGNAL = 100e-15    # F, Y-to-X lead on the side that carries the signal: PM >= 45 deg at 8 nA, least lag at 30 Hz
 CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: more margin, no lag cost
+# The ladder's n cells' side a (vcml on its gate, the dummy on its x, driving the mirror, not a state): with the
+# bias law of cells/vcmgen.spice its drain conductance g_x ~ beta (V_S - V_TUNE / 2) no longer grows with I_REF,
+# and at 8 nA gm_a1n's side a read 42.0 deg at ff_hot at 250 fF, 52.3 at 400 fF (cell_loop, docs/failures.md 51).
+CF_QUIET_NA = 400e-15
 # What else each state node carries, beyond the input gates and wiring: the writing cells' outputs, which the
 # regulation loop of the side whose M4 drives the output makes a capacitance C_loop ~ gm4 / w_loop ~ CF g_x / gm2:
 # ~3.4 fF per fF of that side's lead and unit of k at tt, 30 Hz (R16; docs/failures.md 19, 30). OUT_LOAD is each
@@ -43,7 +47,7 @@ CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: mor
 # the MIMs are sized; and once more after x6's writers' leads were cut (R16). The shares differ (0.7 pF on x1,
 # 4.2 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
 # off 27 C (row node_match, open: docs/failures.md 30).
-OUT_LOAD = {"x1": 0.729e-12, "x2": 1.219e-12, "x3": 1.529e-12, "x4": 1.772e-12, "x5": 2.341e-12, "x6": 4.244e-12}
+OUT_LOAD = {"x1": 0.746e-12, "x2": 1.149e-12, "x3": 1.455e-12, "x4": 1.615e-12, "x5": 2.181e-12, "x6": 4.142e-12}
 # Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
 # gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
 # ~0.9 pF gm_c4's). These leads are cut as far as those loops keep their margin at 8 nA in place (tt: gm_c2 side b
@@ -55,14 +59,14 @@ OUT_LOAD = {"x1": 0.729e-12, "x2": 1.219e-12, "x3": 1.529e-12, "x4": 1.772e-12, 
 # leads are cut as far as that side's loop keeps ~50 deg at 8 nA at ff_hot (side by side: gm_a1p 49.3 deg at
 # 185 fF, 46.3 at 170; gm_a2p to gm_a5p and gm_in 52 to 62 deg), the small-k cells, whose x is slowest, least
 # (docs/failures.md 34).
-QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 185e-15, "gm_a2p": 150e-15, "gm_a3p": 130e-15,
-              "gm_a4p": 120e-15, "gm_a5p": 90e-15, "gm_in": 90e-15}
+QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 230e-15, "gm_a2p": 185e-15, "gm_a3p": 160e-15,
+              "gm_a4p": 140e-15, "gm_a5p": 105e-15, "gm_in": 90e-15}
 # The signal side b of x6's negative writers, gm_d and gm_a5n, drives x6 too: x6 carried the largest share (5.3 pF
 # after the R3 cuts, 7.2 before) and set node_match. These leads are cut towards their margin at 8 nA (side b
 # alone, scratch copy of cell_loop before MP went to 16 um: gm_d 48.6 deg at 60 fF at ff_hot, 31.8 deg at 50 fF at
 # tt; gm_a5n 48.9 deg at 65 fF at ff_hot) and kept 5 fF above it; cell_loop measures both in place at 8 nA
 # (docs/failures.md 30, attempt 3).
-SIGNAL_LEAD = {"gm_load": 70e-15, "gm_d": 65e-15, "gm_a5n": 70e-15}
+SIGNAL_LEAD = {"gm_load": 70e-15, "gm_d": 80e-15, "gm_a5n": 85e-15}
 X6_WRITERS = ("gm_d", "gm_a5n")
 Y_WRITERS = ("gm_c2", "gm_c4", "gm_load")
 OUT_WHY = "quiet side that drives the output: its lead sets Re(Y_out) at 30 Hz; cut as far as its loop allows (R3)"
@@ -191,6 +195,8 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         # QUIET_LEAD and SIGNAL_LEAD name side b's lead, the side whose M4 drives the cell's output
         table = (QUIET_LEAD if quiet else SIGNAL_LEAD) if side == "b" else {}
         lead = table.get(name, CF_QUIET if quiet else CF_SIGNAL)
+        if signal == "n" and side == "a" and name.startswith(("gm_a", "gm_d")):
+            lead = CF_QUIET_NA
         if name in table and name in Y_WRITERS:
             why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
         elif name in table and name in X6_WRITERS:

@@ -632,3 +632,28 @@ the output's slope is a second harmonic, which in the ladder (neighbouring state
 own; that it had been taking part of the stacks' distortion out is the likely reading, not shown. Not kept. Left open:
 the scale rows at 6e1eceb's figures. What is left to try: the cancellation on the quiet sides alone (p cells; x6's
 writers are all signal sides but gm_in), with each series pfet sized for 45 deg at 8 nA at ff_hot.
+
+## Loops and y's pole under the new references
+
+**52. servo_loop read the servo's loop as positive feedback (-6.6 at 0.01 Hz) and gave no margin.**
+Seen: servo_loop at tt on 6e1eceb to 6a77be7 stopped with "T is not ~ +|T| at the lowest frequency"; a scratch
+copy that printed T read |T| 6.6 to 8.0 at -180 deg at 0.01 Hz over the four scales. Cause: the bench breaks the
+loop between the OTA's output vc and the replica's gates, but since 6e1eceb the VCM pin's reference (vcmgen) is a
+slave of vc too, and the pin sets V_REF's common mode at the replica's inputs: a second way from vc back to the
+OTA that bypassed the break. Fix (benches/servo_loop.py): the pin's vcmgen hangs on the load side of the break
+with the replica (servo_lb gets a port vcr). servo_loop at tt then read 70.5 deg worst (1 nA, 92 Hz; 83.4, 87.8
+and 90.1 deg at 2, 4, 8 nA).
+
+**53. y's pole at 0 C: 519 Hz at ff_hot against the 600 Hz budget (R25).**
+Seen: ac at ff_hot, 9436040: y_pole_hz 518.7 at 0 C, 684.2 at 70 C (the review of fcdde58: 573 Hz at tt, 0 C and
+539 Hz at ff, 0 C). Cause: y's capacitance is mostly its writers' loop capacitance (CF + C_y)(1 + g_x / gm2)
+(46), k times each lead; it grows at 0 C, where beta rises and U_T falls. Three recorded attempts, each on a
+scratch copy of 9436040, ac at ff_hot:
+1. gm_c2's and gm_load's I_B doubled (M2 8/20, M3 24/0.8, M7 4/20, M8 4/4, same densities): 407.8 Hz at 0 C,
+   751.0 at 70 C, and the gain error at 0 C went to 1.33 dB. Not kept.
+2. LOAD 8 to 10 (gm_load and both taps): 529.0 Hz at 0 C, 701.8 at 70 C: the loop capacitance scales with LOAD.
+   Not kept.
+3. 46's cancelling MIM (Cc = 1.236 CF + 8.6 fF, side b's output to w) on y's three writers alone: 2506 Hz at
+   0 C and 2619 at 70 C, but those loops lost their margin (cell_loop at ff_hot: gm_c2 -310 deg, gm_load -614
+   deg, gm_c4 -3.3 deg); at Cc = 0.5 CF gm_c4 kept 36.5 deg at 8 nA. Not kept.
+y_pole stays open (signoff/pending) with its best figure, the one in the CI run.
