@@ -46,7 +46,8 @@ CF_QUIET_NA = 400e-15
 # and wiring were sized for, iterated once; again after the positive cells' quiet leads were cut, R3), from which
 # the MIMs are sized; and once more after x6's writers' leads were cut (R16). The shares differ (0.7 pF on x1,
 # 4.2 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
-# off 27 C (row node_match, open: docs/failures.md 30).
+# off 27 C (row node_match, open: docs/failures.md 30). Refitted after the leads below were raised for the new bias
+# law (docs/failures.md 51): each share less the node's shortfall from 20 pF in the nodes bench at tt, 2 nA.
 OUT_LOAD = {"x1": 0.746e-12, "x2": 1.149e-12, "x3": 1.455e-12, "x4": 1.615e-12, "x5": 2.181e-12, "x6": 4.142e-12}
 # Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
 # gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
@@ -58,14 +59,17 @@ OUT_LOAD = {"x1": 0.746e-12, "x2": 1.149e-12, "x3": 1.455e-12, "x4": 1.615e-12, 
 # the 250 fF of CF_QUIET made 2 to 3 times the negative cells' (gm / Re(Y_out) 476 to 602 at 1 nA, tt). These
 # leads are cut as far as that side's loop keeps ~50 deg at 8 nA at ff_hot (side by side: gm_a1p 49.3 deg at
 # 185 fF, 46.3 at 170; gm_a2p to gm_a5p and gm_in 52 to 62 deg), the small-k cells, whose x is slowest, least
-# (docs/failures.md 34).
+# (docs/failures.md 34). With the bias law of cells/vcmgen.spice, g_x ~ beta (V_S - V_TUNE / 2) no longer grows with
+# I_REF and the loops at 8 nA lost ~10 deg (gm_a1p side b 41.3 deg at 185 fF at ff_hot): raised ~20% (gm_a1p 47.7
+# deg at 230 fF, cell_loop at ff_hot; docs/failures.md 51).
 QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 230e-15, "gm_a2p": 185e-15, "gm_a3p": 160e-15,
               "gm_a4p": 140e-15, "gm_a5p": 105e-15, "gm_in": 90e-15}
 # The signal side b of x6's negative writers, gm_d and gm_a5n, drives x6 too: x6 carried the largest share (5.3 pF
 # after the R3 cuts, 7.2 before) and set node_match. These leads are cut towards their margin at 8 nA (side b
 # alone, scratch copy of cell_loop before MP went to 16 um: gm_d 48.6 deg at 60 fF at ff_hot, 31.8 deg at 50 fF at
 # tt; gm_a5n 48.9 deg at 65 fF at ff_hot) and kept 5 fF above it; cell_loop measures both in place at 8 nA
-# (docs/failures.md 30, attempt 3).
+# (docs/failures.md 30, attempt 3). Raised 15 fF each for the new bias law (gm_d 37.5 deg at 65 fF at ff_hot, 8 nA;
+# docs/failures.md 51).
 SIGNAL_LEAD = {"gm_load": 70e-15, "gm_d": 80e-15, "gm_a5n": 85e-15}
 X6_WRITERS = ("gm_d", "gm_a5n")
 Y_WRITERS = ("gm_c2", "gm_c4", "gm_load")

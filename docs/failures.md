@@ -635,6 +635,20 @@ writers are all signal sides but gm_in), with each series pfet sized for 45 deg 
 
 ## Loops and y's pole under the new references
 
+**51. The cells' loops lost ~10 deg at 8 nA under the new bias law: cell_loop 43.3 deg at tt, 37.5 at ff_hot.**
+Seen: cell_loop on 9436040 (row cell_stability, 45 deg): 43.3 deg at tt (gm_a1n side a, 8 nA), 37.5 at ff_hot
+(gm_d side b 37.5, gm_a5n side b 38.1, gm_a1p side b 41.3, gm_a1n side a 42.0, gm_a2p and gm_a3p side b 43.4 and
+43.9); the CI run of c94d3c7 read 51.9 deg at ff_hot. Cause: a booster loop's plant pole is x's conductance over
+its capacitance, g_x / C_x, with g_x = beta (V_ov - V_TUNE) the input stack's drain conductance. The old law's
+V_ov grew as sqrt(I_REF), so g_x grew with the loops' crossings; with V_ov = V_S + V_TUNE / 2 (45) g_x = beta
+(V_S - V_TUNE / 2) falls from 1 to 8 nA while the crossings rise with I_REF. Fix (e2fda39): the ladder's n cells'
+side a (vcml on its gate, the dummy on its x, driving the mirror) 250 to 400 fF (gm_a1n side a 42.0 to 52.3 deg,
+scratch copy, ff_hot), and the output sides' leads raised ~20%: gm_a1p 185 to 230 fF, gm_a2p 150 to 185, gm_a3p
+130 to 160, gm_a4p 120 to 140, gm_a5p 90 to 105, gm_d 65 to 80, gm_a5n 70 to 85. cell_loop at ff_hot: 46.2 deg
+(gm_a1n side b, 8 nA; gm_a1p side b 47.7, gm_a5n 58.7, gm_d 66.3). The leads add loop capacitance on the states:
+OUT_LOAD was refitted from the nodes bench at tt (each node's shortfall from 20 pF), and the quiet leads' loss
+Re(Y_out) grows as CF^2 (gm_rout, 34).
+
 **52. servo_loop read the servo's loop as positive feedback (-6.6 at 0.01 Hz) and gave no margin.**
 Seen: servo_loop at tt on 6e1eceb to 6a77be7 stopped with "T is not ~ +|T| at the lowest frequency"; a scratch
 copy that printed T read |T| 6.6 to 8.0 at -180 deg at 0.01 Hz over the four scales. Cause: the bench breaks the
