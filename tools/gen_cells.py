@@ -35,9 +35,10 @@ I_B = 200e-12          # A per regulation branch at I_REF = 2 nA (vb mirrors I_R
 I4_UNIT = 630e-12      # A through M4 and the mirror of a gm_u cell at 2 nA, tt (I1 ~ 830 pA - I_B)
 CF_SIGNAL = 100e-15    # F, Y-to-X lead on the side that carries the signal: PM >= 45 deg at 8 nA, least lag at 30 Hz
 CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: more margin, no lag cost
-# The ladder's n cells' side a (vcml on its gate, the dummy on its x, driving the mirror, not a state): with the
-# bias law of cells/vcmgen.spice its drain conductance g_x ~ beta (V_S - V_TUNE / 2) no longer grows with I_REF,
-# and at 8 nA gm_a1n's side a read 42.0 deg at ff_hot at 250 fF, 52.3 at 400 fF (cell_loop, docs/failures.md 51).
+# gm_a1n's side a (vcml on its gate, the dummy on its x, driving the mirror, not a state), the slowest x of the n
+# cells: with the bias law of cells/vcmgen.spice its drain conductance g_x ~ beta (V_S - V_TUNE / 2) no longer grows
+# with I_REF, and at 8 nA it read 42.0 deg at ff_hot at 250 fF, 52.3 at 400 fF (cell_loop, docs/failures.md 51).
+# The other n cells' side a keep 66 deg or more at 250 fF; a larger CF_a there cost the supply rejection (CK_b).
 CF_QUIET_NA = 400e-15
 # What else each state node carries, beyond the input gates and wiring: the writing cells' outputs, which the
 # regulation loop of the side whose M4 drives the output makes a capacitance C_loop ~ gm4 / w_loop ~ CF g_x / gm2:
@@ -199,7 +200,7 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         # QUIET_LEAD and SIGNAL_LEAD name side b's lead, the side whose M4 drives the cell's output
         table = (QUIET_LEAD if quiet else SIGNAL_LEAD) if side == "b" else {}
         lead = table.get(name, CF_QUIET if quiet else CF_SIGNAL)
-        if signal == "n" and side == "a" and name.startswith(("gm_a", "gm_d")):
+        if side == "a" and name == "gm_a1n":
             lead = CF_QUIET_NA
         if name in table and name in Y_WRITERS:
             why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
