@@ -48,6 +48,7 @@ XS2 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XS3 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS4 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS5 s vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH s vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a unit: V_S 7.5 u / (2 gm_u), vcm ~17 mV lower for the states' headroom at 1.62 V, 0 C (THD at 2 nA, ss_cold, -39.9 dB with six units; docs/failures.md 45)
 XSC vcm vcas sc vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; cascode: the cells' M8 density at 6 u
 XSW sc rdy s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the sink waits for rdy (cells/vcboost.spice): at a release vcm holds until vc lets the stack source
 XC vcm vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 ; 10 pF to VDD: vcm's loop pole and its VDD tracking at AC (R21); bottom plate on VDD
