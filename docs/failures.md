@@ -488,6 +488,9 @@ at tt 146.1 nW (was 161.8). Left: fc grew faster than I_REF (tt 14.35 / 29.72 / 
 rows missed at ff_hot (1.52 and 1.96 dB at 4 and 8 nA), 46 to 50; thd8 at ss_cold -35.5 dB.
 A trial on a scratch copy with V_S raised to ~0.3 V (eight sink units) made the scales' spread worse (tt 14.48 /
 30.36 / 62.33 / 126.8 Hz) and the power 183.2 nW: the replica's lower side nearing saturation is not the cause.
+With the leads of 51 the locked THD row missed at ss_cold: -39.93 dB at 2 nA (thd bench on 1ef981f; vcml 0.46 V, x2
+peaking at 0.582 V under the input stacks' ceiling VDD - |V_T| - V_TUNE, 48). 38a7101: half a sink unit more, V_S =
+7.5 u / (2 gm_u): -40.93 dB at ss_cold, power at tt 155.3 nW (thd and power benches).
 
 ## Supply and common-mode rejection
 
