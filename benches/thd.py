@@ -4,7 +4,8 @@
 The trim is found at I_REF = 2 nA (27 C, 1.8 V) as in every whole-chip bench; the corner is restored, I_REF is set
 to the scale's current (--iref NA, in nA; default 2, the 30 Hz scale), fc is measured there from an .ac, and the
 sine runs at that fc: 100 mV peak differential (--amplitude MV: another peak, in mV; every THD row reads the
-default) for PERIODS periods from the operating point, THD over the last MEASURED. The step is a period / 200 whatever the scale, so each scale's transient takes about as many points.
+default) for PERIODS periods from the operating point, THD over the last MEASURED. The step is a period / 200
+whatever the scale, so each scale's transient takes about as many points.
 
 Also prints each state's DC, lowest and highest voltage over the sine (R8: headroom at the corner).
 
