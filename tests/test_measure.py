@@ -181,6 +181,58 @@ class TestThd(unittest.TestCase):
             m.thd_db(t, v, 0.0, 2)
 
 
+class TestThdRange(unittest.TestCase):
+    amps = np.array([50.0, 100.0, 150.0, 200.0, 250.0])          # mV
+    thd = np.array([-55.0, -50.0, -45.0, -35.0, -30.0])          # dB: -40 halfway (in dB) from 150 to 200 mV
+
+    def test_known_answer(self):
+        # halfway in dB on log amplitude: sqrt(150 x 200) = 173.205 mV, not the linear 175 nor 150 or 200
+        self.assertAlmostEqual(m.thd_range(self.amps, self.thd), np.sqrt(150 * 200), delta=1e-9)
+        self.assertAlmostEqual(m.thd_range(self.amps, self.thd, -50.0), 100.0, delta=1e-9)   # -50 dB at 100 mV
+        self.assertAlmostEqual(m.thd_range(self.amps, self.thd, -33.0), 200 * 1.25 ** 0.4, delta=1e-9)
+        self.assertAlmostEqual(m.thd_range(self.amps / 1e3, self.thd), np.sqrt(0.15 * 0.2), delta=1e-12)  # unit kept
+
+    def test_either_order(self):
+        for order in (slice(None), slice(None, None, -1), [2, 0, 4, 1, 3]):
+            self.assertAlmostEqual(m.thd_range(self.amps[order], self.thd[order]), np.sqrt(150 * 200), delta=1e-9)
+
+    def test_first_crossing_when_thd_dips_again(self):
+        amps = np.array([50.0, 100.0, 150.0, 200.0])
+        thd = np.array([-50.0, -30.0, -45.0, -20.0])         # above at 100 mV, back under at 150: the range ends
+        expect = 10 ** (np.log10(50) + 0.5 * np.log10(2))    # halfway from 50 to 100 mV: 70.71 mV
+        self.assertAlmostEqual(m.thd_range(amps, thd), expect, delta=1e-9)
+        self.assertAlmostEqual(m.thd_range(amps[::-1], thd[::-1]), expect, delta=1e-9)
+
+    def test_never_crosses(self):
+        with self.assertRaisesRegex(m.NoCrossing, "beyond"):
+            m.thd_range(self.amps, self.thd - 20)            # under the limit throughout
+        with self.assertRaisesRegex(m.NoCrossing, "below"):
+            m.thd_range(self.amps, self.thd + 20)            # over it at the smallest amplitude
+        with self.assertRaises(m.NoCrossing):
+            m.thd_range(self.amps, -self.thd)                # a sign swapped: +55 dB is over at once
+
+    def test_garbled(self):
+        bad = self.thd.copy()
+        bad[2] = np.nan
+        for amps, thd, limit in ((self.amps, bad, -40.0),                           # nan
+                                 (self.amps, self.thd[:-1], -40.0),                 # lengths differ
+                                 (np.array([50.0, 100.0, 100.0, 200.0, 250.0]), self.thd, -40.0),  # twice
+                                 (self.amps - 100, self.thd, -40.0),                # not positive
+                                 (self.amps[:1], self.thd[:1], -40.0),              # one point
+                                 ([], [], -40.0),
+                                 (self.amps, self.thd, np.nan),
+                                 (self.amps, self.thd, "forty"),
+                                 (["a", "b"], [-50.0, -30.0], -40.0)):
+            with self.assertRaises(ValueError):
+                m.thd_range(amps, thd, limit)
+        try:
+            m.thd_range(self.amps, bad)
+        except m.NoCrossing:
+            self.fail("garbled data must not pass for data that do not cross")
+        except ValueError:
+            pass
+
+
 class TestTone(unittest.TestCase):
     def test_amplitude_and_phase(self):
         f0 = 30.0

@@ -258,6 +258,47 @@ def tone(t, v, f0, periods):
     return complex(harmonics(t, v, f0, periods, 1)[0])
 
 
+class NoCrossing(ValueError):
+    """The THD data do not cross the limit inside the amplitudes given: the range lies beyond them or below them.
+    A ValueError, so that a caller that does not look for it still stops."""
+
+
+def thd_range(amps, thd, limit=-40.0):
+    """The input range for a THD limit: the amplitude at which THD (dB) first rises through `limit` (dB) as the
+    amplitude grows, interpolated linearly in dB on log amplitude between the two amplitudes around it. Every
+    amplitude below the answer that was measured has THD at or below the limit; a larger one back at or below
+    it (THD that dips again) does not extend the range. The amplitudes, in any unit, may come in either order
+    (they are sorted with their THD) but must be positive and distinct; the answer is in their unit.
+    Raises NoCrossing where THD stays at or below the limit at every amplitude (the range lies beyond the
+    largest) or is above it already at the smallest (below the smallest), ValueError on garbled data."""
+    amps = _real("amps", amps, 2)
+    thd = _real("thd", thd, 2)
+    if thd.size != amps.size:
+        raise ValueError(f"thd_range: {amps.size} amplitudes, {thd.size} THD values")
+    try:
+        limit = float(limit) if np.ndim(limit) == 0 else None
+    except (TypeError, ValueError):
+        limit = None
+    if limit is None or not np.isfinite(limit):
+        raise ValueError("thd_range: the limit must be one finite number (dB)")
+    if np.any(amps <= 0):
+        raise ValueError("thd_range: the amplitudes must be positive")
+    order = np.argsort(amps, kind="stable")
+    amps, thd = amps[order], thd[order]
+    if np.any(np.diff(amps) == 0):
+        raise ValueError("thd_range: an amplitude is given twice")
+    over = np.nonzero(thd > limit)[0]
+    if over.size == 0:
+        raise NoCrossing(f"THD stays at or below {limit:g} dB up to {amps[-1]:g} (at most {thd.max():.2f} dB): "
+                         f"the range lies beyond the largest amplitude")
+    k = int(over[0])
+    if k == 0:
+        raise NoCrossing(f"THD is {thd[0]:.2f} dB, above {limit:g} dB, already at {amps[0]:g}: the range lies "
+                         f"below the smallest amplitude")
+    la, lb = np.log10(amps[k - 1]), np.log10(amps[k])
+    return float(10 ** (la + (limit - thd[k - 1]) * (lb - la) / (thd[k] - thd[k - 1])))
+
+
 def noise_rms(f, onoise, f_lo=3.0, f_hi=300.0):
     """sqrt(integral of onoise^2 df) from f_lo to f_hi; onoise in V/sqrt(Hz), result in V rms.
 
