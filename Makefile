@@ -10,6 +10,7 @@
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
 #   make crossings   each block's shortest bench once at the crossings of the ranges (docs/crossings.md)
 #   make trim-curve  fc at each of the 32 trim codes on transistors, once at tt (docs/records.md)
+#   make thd-range   the input range for THD -40 dB at each scale on transistors, at tt, ss_cold, ff_hot (docs/records.md)
 #   make records     on the model, with fresh parameters from the model bench at each corner: THD against
 #                    amplitude, the long noise spectrum at tt, the trim curve (mk/records.mk, docs/records.md)
 # The datasheet's curves (docs/img/, tools/plots.py, which needs matplotlib; CI runs neither):
@@ -23,7 +24,7 @@ CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
 .PHONY: all build cells check-cells test unit signoff chip flow logic clean slow-ramp tolerance crossings trim-curve \
-        curve-runs plots
+        thd-range curve-runs plots
 
 all: build chip
 
@@ -95,6 +96,28 @@ trim-curve: build
 	@start=$$(date +%s); $(SIGNOFF) sim signoff/records/trim_curve.toml trim_curve --corner tt -j 1 --out $(TRIM_DIR); \
 	  rc=$$?; echo "trim-curve: $$(( $$(date +%s) - start )) s"; \
 	  grep -h '^note: code ' $(TRIM_DIR)/spec/trim_curve/tt/command.log || true; exit $$rc
+
+# The input range for THD at most -40 dB at each scale on transistors: benches/thd_range.py through
+# signoff/records/thd_range.toml (chola.toml with that bench; CI runs signoff/*.toml only) at each corner of
+# THD_RANGE_CORNERS, THD_RANGE_JOBS at once (each one ngspice run on one thread), no mismatch sample. Each corner's
+# run folder is build/records/thd_range/CORNER (its thd_range.csv), its printout CORNER.txt beside it (commit, date,
+# seconds, exit status); the target fails if any corner did (docs/records.md, "THD input range on transistors").
+THD_RANGE_DIR     := build/records/thd_range
+THD_RANGE_CORNERS := tt ss_cold ff_hot
+THD_RANGE_JOBS    ?= 2
+
+thd-range: build
+	@mkdir -p $(THD_RANGE_DIR); status=0; \
+	  $(MAKE) --no-print-directory -j$(THD_RANGE_JOBS) $(foreach c,$(THD_RANGE_CORNERS),thd-range.$(c)) || status=1; \
+	  grep -H '^range\|^exit' $(foreach c,$(THD_RANGE_CORNERS),$(THD_RANGE_DIR)/$(c).txt) || true; exit $$status
+
+thd-range.%:
+	@out=$(THD_RANGE_DIR)/$*; rm -rf $$out; start=$$(date +%s); \
+	  echo "== thd_range $*: commit $$(git rev-parse --short HEAD), $$(date -u '+%F %T') UTC" > $$out.txt; \
+	  $(SIGNOFF) sim signoff/records/thd_range.toml thd_range --corner $* --samples 0 -j 1 --out $$out >> $$out.txt 2>&1; \
+	  rc=$$?; cat $$out/spec/thd_range/$*/command.log >> $$out.txt 2>/dev/null; \
+	  echo "seconds = $$(( $$(date +%s) - start ))" >> $$out.txt; echo "exit = $$rc" >> $$out.txt; \
+	  echo "thd-range $*: exit $$rc, $$(( $$(date +%s) - start )) s"; exit $$rc
 
 # The hand runs that the datasheet's curves are drawn from: BENCH.CORNER, each alone (-j 1), no mismatch
 # samples, each into build/curves/BENCH_CORNER with its printout beside it (BENCH_CORNER.txt: commit, date, seconds).
