@@ -22,6 +22,8 @@ The model's records (make records, tools/model_records.py), drawn only when name
     noise_spectrum_tt  noise_model tt: spectrum.csv and bands.csv (f_hz, out_v_rthz, tr_onoise_v_rthz,
                        expected_v_rthz)
     fc_vs_code_model   trim_model tt, ss_cold, ff_hot: trim_curve.csv (code, fc_hz); trim_curve tt: trim_curve.csv
+The transistors' THD range record (make thd-range), drawn only when named by --only:
+    thd_range          thd_range tt, ss_cold, ff_hot: thd_range.csv (iref_na, amp_mv, thd_db)
 """
 
 import sys
@@ -37,6 +39,8 @@ SCALES = (1, 2, 4, 8)
 SIZE, DPI = (6.4, 3.6), 100
 # The model records' curves, drawn only when asked for by name (--only; make record-plots)
 MODEL_CURVES = ("thd_vs_amplitude", "noise_spectrum_tt", "fc_vs_code_model")
+# The transistor records drawn only when asked for by name (--only), as the model's
+RECORD_CURVES = ("thd_range",)
 # What each curve reads: (bench, run names, file, columns, axis column that must rise or None[, fewest rows])
 NEEDS = {
     "response_tt": [("ac", ("tt",), "response.csv", ("f_hz", "mag", "mag_scaled_h"), "f_hz")],
@@ -53,6 +57,7 @@ NEEDS = {
                            "f_hz") for name in ("spectrum.csv", "bands.csv")],
     "fc_vs_code_model": [("trim_model", tuple(CORNERS), "trim_curve.csv", ("code", "fc_hz"), "code"),
                          ("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
+    "thd_range": [("thd_range", tuple(CORNERS), "thd_range.csv", ("iref_na", "amp_mv", "thd_db"), None, 8)],
 }
 
 
@@ -213,6 +218,21 @@ def draw(plt, name, data, out):
         diff.plot(m["code"], 100 * (m["fc_hz"] / t["fc_hz"] - 1), "o-", ms=3, color="C0")
         diff.axhline(0, color="k", lw=1)
         diff.set(xlabel="trim code", ylabel="fc model / fc transistors - 1 at tt (%)")
+    elif name == "thd_range":
+        fig, axes = figure(plt, 1, 3, sharey=True)
+        for ax, (corner, label) in zip(axes, CORNERS.items()):
+            r = data["thd_range", corner, "thd_range.csv"]
+            for k, n in enumerate(SCALES):
+                at = r["iref_na"] == n
+                order = np.argsort(r["amp_mv"][at])
+                ax.semilogx(r["amp_mv"][at][order], r["thd_db"][at][order], "o-", ms=3, color=f"C{k}",
+                            label=f"{n} nA, {15 * n} Hz")
+            ax.axhline(-40, color="k", ls="--", lw=1)
+            ax.set(title=label, xlabel="peak INP - INN (mV), at fc")
+            ax.set_xticks([50, 100, 200, 400], ["50", "100", "200", "400"])
+            ax.minorticks_off()
+        axes[0].set(ylabel="THD at OUT (dB)", ylim=(-65, -15))
+        axes[0].legend(loc="upper left", fontsize="x-small")
     else:
         raise SystemExit(f"plots: no curve {name}")
     for ax in fig.axes:
@@ -223,7 +243,7 @@ def draw(plt, name, data, out):
 
 def main(argv):
     args = list(argv)
-    only = [name for name in NEEDS if name not in MODEL_CURVES]
+    only = [name for name in NEEDS if name not in MODEL_CURVES + RECORD_CURVES]
     if "--only" in args:
         k = args.index("--only")
         if k + 1 >= len(args):
