@@ -15,11 +15,11 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | INP, INN | in | analog, about VCM | differential input (sensor: 20 kOhm and 100 pF a side in every bench) |
-| VCM | out | analog, VDD - V_SG | common-mode reference of a long pfet fed from I_REF (0.40 V at ss_cold to 0.84 V at ff_hot); parked at VSS in power-down |
+| VCM | out | analog, VDD - \|V_T\| - V_ov | common-mode reference: a VLPT diode, slave of V_C, with V_ov = V_S + V_TUNE / 2 (cells/vcmgen.spice), a copy of the cells' own reference vcml, which is no pin (the sensor's return current moves this pin, not the cells' reference); its level at each corner: the ac bench's vcm_v; held on its MIM in power-down |
 | OUT | out | analog, V(y) + V_SG (1.31 V at tt) | buffered filter output (TEST low), or V_TUNE's monitor in its test phase; parked at VSS in power-down; 10 pF and 1 GOhm load in the benches |
 | IREF | in | current, pin below 0.2 V | reference current, sourced into the pin: 2 nA for the 30 Hz scale; 1, 2, 4, 8 nA for 15 to 120 Hz |
 | VREFP, VREFN | in | analog | V_REF = V(VREFP) - V(VREFN) = 200 mV, applied as VCM + 100 mV and VCM - 100 mV |
-| PD | in | CMOS, 0 / VDD | power-down, high: I_REF diverted to VSS, V_C, VCM and OUT parked |
+| PD | in | CMOS, 0 / VDD | power-down, high: I_REF diverted to VSS, V_C parked at VDD and OUT at VSS; VCM, vcml and the states hold on their MIMs |
 | TRIM0..TRIM4 | in | CMOS, 0 / VDD, static | trim code, found once at 27 C and 1.8 V and then held |
 | CLK | in | CMOS, 0 / VDD | 1 kHz in test mode only; none needed with TEST low |
 | RST_N | in | CMOS, 0 / VDD | the sequencer's asynchronous reset, active low: SEL = y at once |
