@@ -77,11 +77,11 @@ dev gm_in_m3 $P {w 12 l 0.8 guard 0}
 foreach {n w l} {m7 2 20  m8 2 4  m4 1 2  mp 0.42 16  m5 8.5 4  m6 8.5 10} {
     dev gm_in_$n $N [list w $w l $l guard 0]
 }
-# side a's lead 250 fF (CF_QUIET); side b's, the side that drives out, 90 fF (tools/gen_cells.py QUIET_LEAD)
-dev gm_in_cfa sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
-dev gm_in_cfb sky130_fd_pr__cap_mim_m3_1 {w 6.558 l 6.558}
-# the supply's MIM (tools/gen_cells.py SUPPLY_TRIM): CKb from kb to vdd, 310 fF
-dev gm_in_ckb sky130_fd_pr__cap_mim_m3_1 {w 12.3 l 12.3}
+# side a's lead 130 fF (CF_IN_A); side b's, the side that drives out, 250 fF (tools/gen_cells.py QUIET_LEAD)
+dev gm_in_cfa sky130_fd_pr__cap_mim_m3_1 {w 7.912 l 7.912}
+dev gm_in_cfb sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
+# the supply's MIM (tools/gen_cells.py SUPPLY_TRIM): CKb from kb to vdd, 220 fF
+dev gm_in_ckb sky130_fd_pr__cap_mim_m3_1 {w 10.338 l 10.338}
 
 cellname create gm_in
 load gm_in
@@ -266,7 +266,7 @@ ring p 70.0 -27.4 $xend -15.9
 # ---- lead capacitors (MIM, top plate y, bottom plate x), between the M2/M3 well and the nfets, near M3 --
 # each MIM is centred on its cell's origin; h is half its side: the bottom plate's contact strip is 0.67 um
 # beyond the top plate's edge
-foreach side {a b} xc {47.0 61.4} h {5.515 3.279} {
+foreach side {a b} xc {47.0 61.4} h {3.956 5.515} {
     place gm_in_cf$side $xc $yn
     # top plate: met4 up from its upper edge to the y track; bottom plate: met4 up from its contact strip
     set tx [expr {$xc - 2.0}]; set bx [expr {$xc + $h + 0.67}]
@@ -283,7 +283,7 @@ foreach side {a b} xc {47.0 61.4} h {5.515 3.279} {
 set yw [expr {$yn - 1.1}]
 # CKb (top plate kb, bottom plate vdd): kb (met1 between M7b and M8b) up to met4, down below the block, across
 # and up into the top plate; the bottom plate's met4 strip up across the channel to the array's n-tap ring
-set xc 106.0; set h 6.15
+set xc 106.0; set h 5.169
 place gm_in_ckb $xc $yw
 set tx [expr {$xc - 2.0}]
 v1 $kbx $yn; v2 $kbx $yn; v3 $kbx $yn

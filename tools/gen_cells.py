@@ -40,6 +40,9 @@ CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: mor
 # with I_REF, and at 8 nA it read 42.0 deg at ff_hot at 250 fF, 52.3 at 400 fF (cell_loop, docs/failures.md 51).
 # The other n cells' side a keep 66 deg or more at 250 fF; a larger CF_a there cost the supply rejection (CK_b).
 CF_QUIET_NA = 400e-15
+# gm_in's side a (the mirror's side): cut so that the two sides' leads charge alike under the common mode (side
+# a's y moves by 1 / gm4 + 1 / gm6 per unit of stack current, side b's by 1 / gm4 alone; docs/failures.md 43, 54)
+CF_IN_A = 130e-15
 # What else each state node carries, beyond the input gates and wiring: the writing cells' outputs, which the
 # regulation loop of the side whose M4 drives the output makes a capacitance C_loop ~ gm4 / w_loop ~ CF g_x / gm2:
 # ~3.4 fF per fF of that side's lead and unit of k at tt, 30 Hz (R16; docs/failures.md 19, 30). OUT_LOAD is each
@@ -63,8 +66,9 @@ OUT_LOAD = {"x1": 0.746e-12, "x2": 1.149e-12, "x3": 1.455e-12, "x4": 1.615e-12, 
 # (docs/failures.md 34). With the bias law of cells/vcmgen.spice, g_x ~ beta (V_S - V_TUNE / 2) no longer grows with
 # I_REF and the loops at 8 nA lost ~10 deg (gm_a1p side b 41.3 deg at 185 fF at ff_hot): raised ~20% (gm_a1p 47.7
 # deg at 230 fF, cell_loop at ff_hot; docs/failures.md 51).
+# gm_in's side b is raised instead, to balance CF_IN_A for the common mode (docs/failures.md 54; its loop 91.8 deg).
 QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 230e-15, "gm_a2p": 185e-15, "gm_a3p": 160e-15,
-              "gm_a4p": 140e-15, "gm_a5p": 105e-15, "gm_in": 90e-15}
+              "gm_a4p": 140e-15, "gm_a5p": 105e-15, "gm_in": 250e-15}
 # The signal side b of x6's negative writers, gm_d and gm_a5n, drives x6 too: x6 carried the largest share (5.3 pF
 # after the R3 cuts, 7.2 before) and set node_match. These leads are cut towards their margin at 8 nA (side b
 # alone, scratch copy of cell_loop before MP went to 16 um: gm_d 48.6 deg at 60 fF at ff_hot, 31.8 deg at 50 fF at
@@ -101,7 +105,9 @@ REP_SHORT = 0.00685
 # gm_in (drawn, both inputs signal, the layout's own couplings) was nulled by hand in the scratch probe.
 BODY = 0.19            # n - 1 of M4 at tt: y_b moves 0.187 V per V of supply against x_b (scratch probe)
 C_Y_OWN = 60e-15       # F on y_b besides CF_b that its booster charges (M3's drain, M4's gate, MP and M8)
-SUPPLY_TRIM = {"gm_in": 60e-15}   # extra on CK_b, F, in place of BODY's rule
+# gm_in's: the hand null's 60 fF at CF_b 90 fF, plus BODY on the 160 fF more of CF_b that balances its leads
+# (docs/failures.md 54; psr -23.4 dB at tt with it, 55).
+SUPPLY_TRIM = {"gm_in": 90e-15}   # extra on CK_b, F, in place of BODY's rule
 # Length of MP, the booster output's power-down switch. Off, at 70 C on ff, its drain conductance (DIBL) at 0.42/4
 # was 0.11 pS, as much as the two cascodes on y together, and halved the booster's DC gain: gm / Re(Y_out) of
 # every cell fell below 1000 at 1 nA (docs/failures.md 34). 16 um in every cell and the replica: its off current
@@ -202,6 +208,8 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         lead = table.get(name, CF_QUIET if quiet else CF_SIGNAL)
         if side == "a" and name == "gm_a1n":
             lead = CF_QUIET_NA
+        if side == "a" and name == "gm_in":
+            lead = CF_IN_A
         if name in table and name in Y_WRITERS:
             why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
         elif name in table and name in X6_WRITERS:

@@ -250,9 +250,16 @@ INN alike about the VCM pin through the sensor's 20 kOhm and 100 pF a side.
 | cmrr, 2 nA (row cmrr) | -30.5 | -30.7 | -33.8 | -29.5 | -40 |
 | cmrr, 1 nA / 8 nA | -24.0 / -44.7 | -24.0 / -44.7 | -26.0 / -47.1 | -22.9 / -43.4 | not rows |
 
+After the cmrr work (branch cmrr, hand runs at tt only, same command, on the tree of its circuit commit: gm_in's
+leads balanced, 20 pF more on the VCM pin; docs/failures.md 55): cmrr -40.7 dB at 2 nA (row met, 0.7 dB of margin),
+-40.8 at fc, -35.8 at 1 nA, -48.0 at 8 nA; psr -23.4 dB at 2 nA, -11.7 at 1 nA, -22.4 at 8 nA; noise 0.692 mV;
+cell_loop 48.69 deg.
+The other corners were not run on it.
+
 The supply's path was side a's lead capacitor in every cell, across the two rails' frames and multiplied by the
 stack's drain conductance over M2's gm; CK_b in each cell cancels it at the mirror (docs/failures.md 40 to 42).
-The common mode's path is gm_in alone (docs/failures.md 43). Other benches at tt on 8a4a7eb against 6e1eceb (hand
+The common mode's paths are gm_in's lead imbalance and the VCM pin's motion under the sensor's own current
+(docs/failures.md 43, 54, 55). Other benches at tt on 8a4a7eb against 6e1eceb (hand
 runs, same command): power 146.11 nW (146.1); scales fc 14.344 / 29.718 / 60.632 / 123.27 Hz (14.348 / 29.721 /
 60.633 / 123.27), shape 1.324 / 0.245 / 0.331 / 0.772 dB (1.302 / 0.233 / 0.336 / 0.775; the 1 nA shape is
 above its 1 dB row at both); ac: gain error at 30 Hz 0.059 dB (0.046), phase error at fc -3.96 deg (-3.83), y's

@@ -671,3 +671,39 @@ scratch copy of 9436040, ac at ff_hot:
    0 C and 2619 at 70 C, but those loops lost their margin (cell_loop at ff_hot: gm_c2 -310 deg, gm_load -614
    deg, gm_c4 -3.3 deg); at Cc = 0.5 CF gm_c4 kept 36.5 deg at 8 nA. Not kept.
 y_pole stays open (signoff/pending) with its best figure, the one in the CI run.
+
+## Common-mode rejection (cmrr, after entry 43)
+
+The three attempts below started from 1ef981f (cmrr at tt -31.2 dB). Scratch probes named here ran on copies of
+the attempt's tree, not designs: gm_in's output current read through a 0 V source in series with it (x6), and
+gm_in's loops by Tian's break as benches/cell_loop.py does for the schematic cells (M4a's and M4b's gates in the
+extracted gm_in moved to a break node), at tt, 1, 2 and 8 nA.
+
+**54. Attempt 1: gm_in's leads balanced (CF_a 250 to 130 fF, CF_b 90 to 250 fF, CK_b 310 to 220 fF): -34.3 dB.**
+Changed: tools/gen_cells.py (CF_IN_A, QUIET_LEAD gm_in, SUPPLY_TRIM gm_in 90 fF), layout/gm_in.tcl (the three MIMs
+resized in place; DRC and LVS pass). The balance: side a's y moves by (1 / gm4 + 1 / gm6) per unit of stack current,
+side b's by 1 / gm4, and each booster pays for its lead and y's own ~60 fF through M2; entry 43's three scratch points
+fit side a's lead at ~2.3 times side b's per fF. CK_b kept CF_a + 90 fF (the hand null's 60 fF plus M4b's body term
+on 150 fF more of CF_b). Rejection at tt, uncommitted tree (1ef981f + these): cmrr_db -34.33, cmrr1_db -28.71,
+cmrr8_db -45.67, psr_db -24.02, psr1_db -10.71, psr8_db -23.08. gm_in's loops (scratch Tian, tt, 8 nA): side a 63.9
+deg, side b 91.8 (1ef981f: side a 89.1, side b 48.1; 98 deg or more at 1 and 2 nA on both). Missed by 5.7 dB.
+Measured then (scratch probe, this tree, 2 nA): gm_in's own common-mode current was 51.5 pA at 31.6 Hz (-87 deg),
+-45.8 dB of its gm, but OUT read -36.0 dB: the rest did not come through gm_in's output. gm_in's bias pins (vc, vb,
+vdc, vcas) on ideal copies: no change (-35.7 dB); the VCM pin's generator with its own vc, vb, vcas, or its own rdy:
+no change. The VCM pin held by an ideal copy of its DC: OUT -45.5 dB at 31.6 Hz, equal to gm_in's own current.
+Cause: the sensor's common-mode source returns to the VCM pin, so the current that drives INP's and INN's gate
+capacitance (~0.5 pF, from the pin's motion over its 10 pF) comes out of the pin, whose impedance at 30 Hz is its 10 pF; the pin moved 48 mV per V at
+31.6 Hz (-123 deg), and V_REF's two halves ride on it into the servo: vc moved 2.3 mV per V and vcml 6.5 mV per V,
+which every cell and the output follow. Entry 43's ideal-pin probe likely missed it because gm_in's own current was
+then 3 times larger. Not kept alone; kept with 55.
+
+**55. Attempt 2: 54, and 20 pF more on the VCM pin (a MIM to VDD): -40.7 dB, met.**
+Changed: cells/chola_core.spice, XCvcm (VCM to VDD, 99.85 um square, 20 pF), beside vcmgen's own 10 pF, bottom plate
+on VDD as that one's (R21). A scratch probe first (54's tree with XCvcm): the pin moved 32 mV per V at 31.6 Hz, OUT
+-40.9 dB at 31.6 Hz and -43.7 dB at 63 Hz (gm_in's own current -39.9 dB there, the two partly cancel). Rejection at
+tt, uncommitted tree of this commit: cmrr_db -40.73, cmrr_fc_db -40.82, cmrr1_db -35.84, cmrr8_db -48.01, psr_db
+-23.41, psr_fc_db -36.79, psr1_db -11.70, psr8_db -22.36. Noise at tt: in_noise_mv 0.692 (row at most 2).
+gm_in's loops as 54 (its netlist is 54's); cell_loop at tt 48.69 deg (gm_a1p, 8 nA; row cell_stability 45). Kept. The margin is 0.7 dB, at fc, and the pin's path and gm_in's own
+current are of the same size there. Not run: the other corners, start-up (the pin now charges 30 pF from the
+generator's sink; start-up time is a row), vcmgen's own loop with the larger load, power.
+What would add margin: a stiffer pin (its generator's gm, not more area), or V_REF not referred to the pin.
