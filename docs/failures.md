@@ -701,9 +701,16 @@ then 3 times larger. Not kept alone; kept with 55.
 Changed: cells/chola_core.spice, XCvcm (VCM to VDD, 99.85 um square, 20 pF), beside vcmgen's own 10 pF, bottom plate
 on VDD as that one's (R21). A scratch probe first (54's tree with XCvcm): the pin moved 32 mV per V at 31.6 Hz, OUT
 -40.9 dB at 31.6 Hz and -43.7 dB at 63 Hz (gm_in's own current -39.9 dB there, the two partly cancel). Rejection at
-tt, uncommitted tree of this commit: cmrr_db -40.73, cmrr_fc_db -40.82, cmrr1_db -35.84, cmrr8_db -48.01, psr_db
--23.41, psr_fc_db -36.79, psr1_db -11.70, psr8_db -22.36. Noise at tt: in_noise_mv 0.692 (row at most 2).
+tt, the tree of 94a15de: cmrr_db -40.73, cmrr_fc_db -40.82, cmrr1_db -35.84, cmrr8_db -48.01, psr_db
+-23.41, psr_fc_db -36.79, psr1_db -11.70, psr8_db -22.36. Noise at tt (94a15de): in_noise_mv 0.692 (row at most 2).
 gm_in's loops as 54 (its netlist is 54's); cell_loop at tt 48.69 deg (gm_a1p, 8 nA; row cell_stability 45). Kept. The margin is 0.7 dB, at fc, and the pin's path and gm_in's own
 current are of the same size there. Not run: the other corners, start-up (the pin now charges 30 pF from the
 generator's sink; start-up time is a row), vcmgen's own loop with the larger load, power.
 What would add margin: a stiffer pin (its generator's gm, not more area), or V_REF not referred to the pin.
+
+**56. Attempt 3: 55 with CF_a 100 fF and CK_b 190 fF: -40.8 dB, not kept.**
+Changed from 55 (94a15de): CF_IN_A 100 fF, CK_b CF_a + 90 fF (DRC and LVS pass), to close the lead balance further.
+Rejection at tt, uncommitted tree: cmrr_db -40.81, cmrr_fc_db -40.81, cmrr1_db -35.92, cmrr8_db -47.85, psr_db
+-23.44, psr1_db -11.69, psr8_db -22.36. gm_in's loops (scratch Tian, tt): side a 52.6 deg at 8 nA (55's 63.9),
+side b 91.4; 94 deg or more at 1 and 2 nA. Cause: after 55 the worst of the band is at fc, where the VCM pin's path
+rules; a closer lead balance moved cmrr 0.08 dB for 11 deg of side a's margin. Reverted to 55's leads.
