@@ -253,8 +253,8 @@ INN alike about the VCM pin through the sensor's 20 kOhm and 100 pF a side.
 After the cmrr work (branch cmrr, hand runs at tt only, same command, on the tree of its circuit commit: gm_in's
 leads balanced, 20 pF more on the VCM pin; docs/failures.md 55): cmrr -40.7 dB at 2 nA (row met, 0.7 dB of margin),
 -40.8 at fc, -35.8 at 1 nA, -48.0 at 8 nA; psr -23.4 dB at 2 nA, -11.7 at 1 nA, -22.4 at 8 nA; noise 0.692 mV;
-cell_loop 48.69 deg.
-The other corners were not run on it.
+cell_loop 48.69 deg. At ss_cold cmrr -41.1 dB, psr -22.9; at ff_hot cmrr -39.6 dB (over the row by 0.4 dB),
+psr -31.4.
 
 The supply's path was side a's lead capacitor in every cell, across the two rails' frames and multiplied by the
 stack's drain conductance over M2's gm; CK_b in each cell cancels it at the mirror (docs/failures.md 40 to 42).

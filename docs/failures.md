@@ -703,8 +703,10 @@ on VDD as that one's (R21). A scratch probe first (54's tree with XCvcm): the pi
 -40.9 dB at 31.6 Hz and -43.7 dB at 63 Hz (gm_in's own current -39.9 dB there, the two partly cancel). Rejection at
 tt, the tree of 94a15de: cmrr_db -40.73, cmrr_fc_db -40.82, cmrr1_db -35.84, cmrr8_db -48.01, psr_db
 -23.41, psr_fc_db -36.79, psr1_db -11.70, psr8_db -22.36. Noise at tt (94a15de): in_noise_mv 0.692 (row at most 2).
-gm_in's loops as 54 (its netlist is 54's); cell_loop at tt 48.69 deg (gm_a1p, 8 nA; row cell_stability 45). Kept. The margin is 0.7 dB, at fc, and the pin's path and gm_in's own
-current are of the same size there. Not run: the other corners, start-up (the pin now charges 30 pF from the
+gm_in's loops as 54 (its netlist is 54's); cell_loop at tt 48.69 deg (gm_a1p, 8 nA; row cell_stability 45).
+Kept. The margin is 0.7 dB, at fc, and the pin's path and gm_in's own current are of the same size there. At the other corners (rejection, 94a15de): ss_cold cmrr_db -41.14 (cmrr1
+-37.90, cmrr8 -49.09), psr_db -22.92; ff_hot cmrr_db -39.56, missed by 0.44 dB (cmrr_fc_db -39.59, cmrr1 -34.33,
+cmrr8 -46.66), psr_db -31.39 (psr1 -13.50, psr8 -24.44). Not run: start-up (the pin now charges 30 pF from the
 generator's sink; start-up time is a row), vcmgen's own loop with the larger load, power.
 What would add margin: a stiffer pin (its generator's gm, not more area), or V_REF not referred to the pin.
 
