@@ -21,7 +21,6 @@ CWvcas vcas VSS 0.4p ; vcas runs to all 31 cells
 CWvc vc VSS 0.4p ; V_C runs to all 31 cells
 CWvcml vcml VSS 0.3p ; vcml to the 16 reference inputs
 CWvcm VCM VSS 0.1p ; the pin's generator to the pad
-XCvcm VCM VDD sky130_fd_pr__cap_mim_m3_1 w=99.850 l=99.850 ; 20 pF beside the generator's 10: the sensor's common-mode current (its inputs' gate capacitance) moves the pin ~3x less, and V_REF's common mode with it (docs/failures.md 55)
 CWybuf ybuf VSS 0.05p ; buffer to mux
 CWvtb vtb VSS 0.05p ; test buffer to mux
 CWvtmon vtmon VSS 0.02p ; replica x to the test buffer

@@ -712,6 +712,11 @@ Kept. The margin is 0.7 dB, at fc, and the pin's path and gm_in's own current ar
 cmrr8 -46.66), psr_db -31.39 (psr1 -13.50, psr8 -24.44). Not run: start-up (the pin now charges 30 pF from the
 generator's sink; start-up time is a row), vcmgen's own loop with the larger load, power.
 What would add margin: a stiffer pin (its generator's gm, not more area), or V_REF not referred to the pin.
+Not kept after all: startup on the merge of 94a15de (97bdf62) read the power-up at ss_cold not settled by 110 ms
+(the locked row, 100 ms; 93.3 ms without XCvcm), 99.9 ms at ff_hot, and at tt the power-down case stopped the
+transient ("timestep too small" at 103.3 ms, at the release, on the common-mode source's branch). A cold ramp lifts
+the pin toward VDD through its MIMs and only the 6.5 u sink brings it down, now with 30 pF. XCvcm was taken out;
+54's leads stay (cmrr at tt -34.3 dB by 54's run).
 
 **56. Attempt 3: 55 with CF_a 100 fF and CK_b 190 fF: -40.8 dB, not kept.**
 Changed from 55 (94a15de): CF_IN_A 100 fF, CK_b CF_a + 90 fF (DRC and LVS pass), to close the lead balance further.
