@@ -27,8 +27,10 @@
 //           high): tables from DC sweeps of the output buffer, the monitor buffer and the mux into the
 //           bench's load (10 pF, 1 GOhm). VCM = vcm(I_REF), from the same sweep as the servo's tables.
 //   PD      high: I_REF is diverted, so gm_u = 0, the states are discharged, VCM and OUT are parked at
-//           VSS (cells/biasgen.spice, cells/outbuf.spice). The servo's and the bias's settling after a
-//           release (startup bench, ~80 ms) is not modelled: the states restart from 0 at once.
+//           VSS. The chip differs here since its references were redrawn (cells/vcmgen.spice,
+//           cells/vcboost.spice): it parks OUT (cells/outbuf.spice) and V_C, while VCM, vcml and the
+//           states hold on their MIMs. The servo's and the references' settling after a release
+//           (startup bench, ~50 to 95 ms at 2 nA) is not modelled: the states restart from 0 at once.
 // Integration: the trapezoidal (bilinear) rule at a fixed step STEP_NS on the charges q = C v,
 //   q[n+1] = q[n] + h/2 (i(v[n], u[n]) + i(v[n+1], u[n+1])),
 // its implicit v[n+1] found by three fixed-point passes from a forward-Euler guess (each pass shrinks the

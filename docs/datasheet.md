@@ -33,7 +33,7 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 | temperature | 0 to 70 C | |
 | I_REF | 1 to 8 nA | 2 nA puts fc at 30 Hz; fc scales with I_REF (the four scales) |
 | V_REF | 200 mV | gm_u = I_T / V_REF, I_T = I_REF x 5 (32 + code) / 720 |
-| input | up to 100 mV peak differential at fc for THD below -40 dB | larger inputs: THD against amplitude on the model (docs/records.md) |
+| input | for THD at most -40 dB at every corner: up to 129 / 110 / 90 / 65 mV peak differential at the fc of the 15 / 30 / 60 / 120 Hz scale (ss_cold's; tt 150 / 150 / 137 / 106, ff_hot 153 / 157 / 152 / 128) | make thd-range on ea2d94b, the transistors (docs/records.md, "THD input range on transistors"); THD against amplitude on the model there too |
 | source | 20 kOhm and 100 pF a side | the benches' sensor |
 | load on OUT | 10 pF and 1 GOhm | |
 | CLK | 1 kHz, only with TEST high | |
@@ -202,8 +202,11 @@ not trimmed again at any other supply or temperature: the servo carries those.
 
 ## Power-down and test mode
 
-PD high diverts I_REF to VSS (the IREF pin stays at 64 to 75 uV with I_REF flowing), parks V_C at VDD and VCM and
-OUT at VSS; the cells and buffers then carry only leakage. After PD falls the chip settles in 48.7 to 58.8 ms
+PD high diverts I_REF to VSS (the IREF pin stays below 0.1 mV with I_REF flowing; the table's row), parks V_C at
+VDD and OUT at VSS, and the cells, references and buffers then carry only leakage; VCM, vcml and the six states hold
+on their MIMs, so that a release finds them near their levels. At the release cells/vcboost.spice pulls V_C down
+(its detector's deficit x128, off ~25 mV before the cells' M2 conduct) and raises rdy, which lets the references'
+sinks pull (docs/failures.md 39). After PD falls the chip settles in 48.7 to 58.8 ms
 (V_TUNE within 1%, OUT within 5 mV; startup bench, table above). With TEST low the sequencer selects the filter at
 once, with no clock. With TEST high and CLK at 1 kHz it alternates: 16 clocks of the filter's output, then 16 of
 V_TUNE's monitor (VDD - V_TUNE through a source follower: OUT moves 0.98 times as much as V_TUNE, with the opposite

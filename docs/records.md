@@ -89,61 +89,51 @@ here). It prints range{n}_mv, thd{n}_{a}_db and fc{n}_hz, and writes thd_range.c
 at y, and each state's swing). gm_in and the servo are extracted from their layouts, as in CI; every other block is
 its schematic netlist. No mismatch sample (--samples 0).
 
-- Command: `make thd-range` in /work/wt-thdrange (branch thdrange), 2026-12-24, two corners at once
-  (THD_RANGE_JOBS = 2) on an 8-core machine shared with other sessions' runs: tt and ss_cold from 16:30:50 UTC at
-  commit c7ac487 (806 s and 594 s), ff_hot from 16:40:44 UTC at 9869223 (837 s; that commit adds tools/plots.py's
-  curve only, the bench and the circuit are c7ac487's). The circuit is that of 9436040 (vcboost's stacked pair), the
-  commit the branch started from. Each runs `signoff sim signoff/records/thd_range.toml thd_range --corner C
-  --samples 0 -j 1 --out build/records/thd_range/C`; the printouts are build/records/thd_range/C.txt (commit, date,
-  figures, seconds, exit status), the run folders build/records/thd_range/C/spec/thd_range/C/ (thd_range.csv).
-- Checks of the bench against the thd bench, same commit, tt: `signoff sim signoff/chola.toml thd8 --corner tt`
-  printed thd_db -39.2099 dB, the record's thd8_100_db to the digits printed; benches/thd.py --iref 8 --amplitude 150
-  (by hand, on the record's header and netlist) printed -35.2623 dB against the record's -35.2614.
+- Command: `make thd-range THD_RANGE_JOBS=3` on main at commit ea2d94b, 2026-12-24 from 16:57:28 UTC, the three
+  corners at once on an 8-core machine beside other benches' runs (tt 804 s, ss_cold 618 s, ff_hot 887 s). The
+  circuit is that of 2bc009d (V_S = 7.5 u / (2 gm_u)); the later merge of gm_in's balanced leads (1147587) is not
+  in it. Each runs `signoff sim signoff/records/thd_range.toml thd_range --corner C --samples 0 -j 1 --out
+  build/records/thd_range/C`; the printouts are build/records/thd_range/C.txt (commit, date, figures, seconds, exit
+  status), the run folders build/records/thd_range/C/spec/thd_range/C/ (thd_range.csv).
+- Checks of the bench against the thd bench, on 9436040's circuit (branch thdrange, c7ac487), tt: `signoff sim
+  signoff/chola.toml thd8 --corner tt` printed thd_db -39.2099 dB, the record's thd8_100_db to the digits printed;
+  benches/thd.py --iref 8 --amplitude 150 (by hand, on the record's header and netlist) printed -35.2623 dB against
+  the record's -35.2614. On ea2d94b the record's 100 mV points at ss_cold equal the thd1, thd, thd4 and thd8 benches'
+  figures on 38a7101 (same circuit) to the digits printed (-43.86, -40.93, -39.03, -36.58 dB).
 
 | I_REF (scale) | tt: range (mV) | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 nA (15 Hz) | 139.4 | 119.9 | 139.7 |
-| 2 nA (30 Hz) | 136.5 | 99.6 | 143.6 |
-| 4 nA (60 Hz) | 123.6 | 82.0 | 134.9 |
-| 8 nA (120 Hz) | 92.2 | 57.9 | 108.3 |
+| 1 nA (15 Hz) | 150.1 | 129.5 | 152.8 |
+| 2 nA (30 Hz) | 149.5 | 110.1 | 157.4 |
+| 4 nA (60 Hz) | 136.6 | 90.0 | 152.3 |
+| 8 nA (120 Hz) | 105.8 | 65.4 | 128.1 |
 
-THD at OUT (dB) at each amplitude run, and the scale's fc and the trim code (10 at tt, 14 at ss_cold, 7 at ff_hot):
+THD at OUT (dB) at each amplitude run (mV peak differential), and the scale's fc; trim codes 11 at tt, 15 at
+ss_cold, 8 at ff_hot:
 
-| corner, I_REF | fc (Hz) | 50 mV | 71 | 100 | 122 | 150 | 200 |
-|---|---|---|---|---|---|---|---|
-| tt, 1 nA | 14.356 | -59.43 | | -48.42 | -43.98 | -37.83 | -20.45 |
-| tt, 2 nA | 29.729 | -52.40 | | -44.99 | -42.25 | -38.12 | -22.12 |
-| tt, 4 nA | 60.642 | -49.30 | | -42.43 | -40.18 | -37.24 | -24.41 |
-| tt, 8 nA | 123.28 | -45.80 | -42.53 | -39.21 | | -35.26 | |
-| ss_cold, 1 nA | 14.187 | -49.40 | | -42.40 | -39.77 | -34.72 | |
-| ss_cold, 2 nA | 29.269 | -46.33 | -43.15 | -39.96 | | -34.85 | |
-| ss_cold, 4 nA | 59.621 | -44.49 | -41.32 | -38.17 | | -34.18 | |
-| ss_cold, 8 nA | 121.13 | -41.27 | -38.24 | -35.52 | | | |
-| ff_hot, 1 nA | 15.420 | -58.55 | | -47.57 | -43.45 | -38.20 | -26.00 |
-| ff_hot, 2 nA | 31.544 | -54.13 | | -46.11 | -43.14 | -39.16 | -28.40 |
-| ff_hot, 4 nA | 63.936 | -51.07 | | -43.91 | -41.48 | -38.44 | -29.81 |
-| ff_hot, 8 nA | 129.44 | -47.56 | | -40.83 | -38.76 | -36.49 | |
+| corner, I_REF | fc (Hz) | 50 mV | 71 | 100 | 122 | 150 | 173 | 200 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1 nA | 14.325 | -65.08 |  | -51.39 |  | -40.03 | -33.85 | -23.24 |
+| tt, 2 nA | 29.972 | -54.79 |  | -47.08 | -44.17 | -39.93 |  | -24.37 |
+| tt, 4 nA | 61.498 | -50.97 |  | -43.98 | -41.64 | -38.63 |  | -26.75 |
+| tt, 8 nA | 125.4 | -47.32 |  | -40.57 | -38.54 | -36.36 |  |  |
+| ss_cold, 1 nA | 14.169 | -50.84 |  | -43.86 | -41.29 | -36.81 |  |  |
+| ss_cold, 2 nA | 29.504 | -47.30 |  | -40.93 | -39.00 | -36.23 |  |  |
+| ss_cold, 4 nA | 60.409 | -45.36 | -42.19 | -39.03 |  | -35.18 |  |  |
+| ss_cold, 8 nA | 122.98 | -42.33 | -39.29 | -36.58 |  |  |  |  |
+| ff_hot, 1 nA | 15.306 | -63.43 |  | -50.99 |  | -40.66 | -35.68 | -29.16 |
+| ff_hot, 2 nA | 31.724 | -58.74 |  | -49.53 |  | -41.47 | -37.09 | -30.68 |
+| ff_hot, 4 nA | 64.761 | -53.99 |  | -46.40 |  | -40.36 | -37.05 | -31.61 |
+| ff_hot, 8 nA | 131.58 | -49.79 |  | -42.82 | -40.59 | -38.09 |  | -32.54 |
 
 What it shows:
 
-- The datasheet's input range for THD -40 dB, worst of the three corners, is ss_cold's at every scale: 120 / 100 /
-  82 / 58 mV peak differential at 15 / 30 / 60 / 120 Hz. ss_cold is 20 to 42 mV below tt, ff_hot at or above tt.
-- The range falls as the scale rises (more current, the same capacitors), and at ss_cold it falls faster: at tt
-  from 139 to 92 mV, at ss_cold from 120 to 58 mV.
-- At 100 mV, the amplitude of the THD rows, this circuit (9436040) is above -40 dB at tt at 8 nA (-39.21 dB, the row
-  thd_scale_120 missed; the thd8 bench says the same) and at ss_cold at 4 and 8 nA (-38.17, -35.52 dB); ss_cold at
-  2 nA meets the row by 0.04 dB (-39.96). The THD rows' earlier figures in README (c94d3c7) are not this circuit's.
-- THD bends upward on log amplitude (at tt, 1 nA: 37, 60 and 139 dB a decade from 50 to 100, 100 to 150 and 150
-  to 200 mV), so the chord across a ladder step reads the crossing short, and the figures are conservative by what
-  is left of that: the point at 122 mV moved tt's range at 1 nA from 138.0 mV (the ladder alone: a first run of the
-  bench, uncommitted, before the refinement was added, same circuit, 16:12 UTC) to 139.4 mV.
-- The scale's fc at the trimmed code is the scales bench's business: at this circuit 14.36 Hz at tt at 1 nA, below
-  that row's 15.237 Hz of the README's table.
-
-![THD against amplitude at each scale and corner, transistors, make thd-range at c7ac487 and 9869223](img/thd_range.png)
-
-The plot is tools/plots.py's thd_range curve from those three run folders (`python3 tools/plots.py docs/img
-build/records/thd_range --only thd_range`).
+- The datasheet's input range for THD -40 dB, worst of the three corners, is ss_cold's at every scale: 129 / 110 /
+  90 / 65 mV peak differential at 15 / 30 / 60 / 120 Hz. ss_cold is 21 to 46 mV below tt, ff_hot at or above tt.
+- The range falls as the scale rises: the states' swing meets the input stacks' ceiling VDD - |V_T| - V_TUNE, and
+  V_TUNE grows with I_REF (docs/failures.md 48); at ss_cold (1.62 V, 0 C) that ceiling is lowest.
+- At 100 mV, the amplitude of the THD rows, this circuit is above -40 dB at ss_cold at 4 and 8 nA (-39.03, -36.58
+  dB: rows thd_scale_60 and thd_scale_120, signoff/pending) and meets it everywhere else, by 0.57 dB at tt, 8 nA.
 
 ## The runs of the records on the model
 
