@@ -1,5 +1,6 @@
 * biasgen_op: operating point of the bias generator at I_REF of 1, 2, 4 and 8 nA, and the IREF pin in power-down
-* Prints vb, vcas, vcm (mV), V_SG of the vcm diode, supply current (nA, I_REF excluded: it enters from ground).
+* Prints vb, vcas (mV), supply current (nA, I_REF excluded: it enters from ground). VCM is no longer made here:
+* cells/vcmgen.spice, a slave of the servo's vc (servo_op.sp and servo_lay_vtune.sp instantiate it).
 * Hand run (tt): cd benches/blocks && ngspice -b biasgen_op.sp
 * Other corners: change the .lib section (ss, ff), .param vdd and .temp.
 * models for a hand run at tt (signoff would give its corner's): ngspice -b biasgen_op.sp in this folder
@@ -14,14 +15,8 @@ Iref 0 iref {iref}                        ; bench I_REF into the pin, from groun
 Rsh iref 0 1T                             ; the source's shunt
 Vpd pdp 0 0
 Rpd pdp pd 1k                             ; pd pin through 1 kOhm
-xbg iref pd vb vcas vcm vdd 0 biasgen
-* loads: ~20 pF of input gates on vcm (pfet MOS capacitors to VDD), 62 M7 gates on vb, 62 M8/M5 gates on vcas
-XLcm0 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLcm1 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLcm2 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLcm3 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLcm4 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLcm5 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbg iref pd vb vcas vdd 0 biasgen
+* loads: 62 M7 gates on vb, 62 M8/M5 gates on vcas
 XLvb 0 vb 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLcas 0 vcas 0 0 sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .control
@@ -34,13 +29,9 @@ foreach ir 1n 2n 4n 8n
   op
   let vbm = v(vb)*1000
   let vcasm = v(vcas)*1000
-  let vcmm = v(vcm)*1000
-  let vsgm = (v(vdd)-v(vcm))*1000
   let isup = -i(vsup)*1e9
   echo "vb_mv_$ir = $&vbm"
   echo "vcas_mv_$ir = $&vcasm"
-  echo "vcm_mv_$ir = $&vcmm"
-  echo "vcm_vsg_mv_$ir = $&vsgm"
   echo "isup_na_$ir = $&isup"
 end
 * power-down at 8 nA (worst case for the pin)
@@ -52,12 +43,10 @@ op
 let pin = v(iref)*1000
 let vbp = v(vb)*1000
 let vcasp = v(vcas)*1000
-let vcmp = v(vcm)*1000
 let isp = -i(vsup)*1e9
 echo "iref_pin_pd_mv = $&pin"
 echo "vb_pd_mv = $&vbp"
 echo "vcas_pd_mv = $&vcasp"
-echo "vcm_pd_mv = $&vcmp"
 echo "isup_pd_na = $&isp"
 .endc
 .end

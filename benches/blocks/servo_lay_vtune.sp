@@ -1,7 +1,8 @@
 * servo_lay_vtune: the drawn servo (layout/servo.tcl, extracted by signoff) locked at 2 nA, trim code 11
 * Hand run (tt, schematic): cd benches/blocks && ngspice -b servo_lay_vtune.sp
 * Under signoff (signoff/servo.toml, bench vtune) xs is the extracted layout, at each corner.
-* Bench sources as benches/blocks/servo_op.sp: I_REF into the bias generator (biasgen, schematic), V_REF =
+* Bench sources as benches/blocks/servo_op.sp: I_REF into the bias generator (biasgen, schematic), VCM from
+* cells/vcmgen.spice (schematic) as the chip's pin, V_REF =
 * 200 mV about VCM through 10 kOhm a side, trim code 11 (the tt centre), PD low, vc loaded by the filter's
 * 30 M2 and 30 M3 gates. Only the servo's ports are probed, so the figures read the same on either netlist.
 * Figures:
@@ -14,6 +15,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/gm_rep.spice
 .include ../../cells/biasgen.spice
+.include ../../cells/vcmgen.spice
 .include ../../cells/servo.spice
 .param vdd=1.8
 .param iref=2n
@@ -34,7 +36,8 @@ Evp vps 0 vol='v(vcm)+0.1'                ; V_REF = 200 mV applied symmetrically
 Evn vns 0 vol='v(vcm)-0.1'
 Rvp vps vrefp 10k
 Rvn vns vrefn 10k
-xbg iref pd vb vcas vcm vddb 0 biasgen
+xbg iref pd vb vcas vddb 0 biasgen
+xvcm vcm vc vb vcas pd vddb vddb 0 vcmgen           ; VCM as the chip's pin makes it (a slave of vc), its sink never held (rdy high)
 xs vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vtune_mon vdd 0 servo
 * load of vc: the filter's 30 M2 (4/20) and 30 M3 (12/0.8) gates, as pfet capacitors to VDD (m = 30)
 XLA vdd vc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58

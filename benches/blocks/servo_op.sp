@@ -6,6 +6,8 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/gm_rep.spice
 .include ../../cells/biasgen.spice
+.include ../../cells/vcmgen.spice
+.include ../../cells/vcboost.spice
 .include ../../cells/servo.spice
 .param vdd=1.8
 .temp 27
@@ -33,7 +35,9 @@ Evp vps 0 vol='v(vcm)+0.1'                ; V_REF = 200 mV applied symmetrically
 Evn vns 0 vol='v(vcm)-0.1'
 Rvp vps vrefp 10k
 Rvn vns vrefn 10k
-xbg iref pd vb vcas vcm vddb 0 biasgen
+xbg iref pd vb vcas vddb 0 biasgen
+xvcm vcm vc vb vcas pd rdy vddb 0 vcmgen               ; VCM as the chip's pin makes it, a slave of vc
+xvcb vc vb pd rdy vddb 0 vcboost                     ; vc's start-up help and the references' rdy
 xs vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vtune_mon vdd 0 servo
 * load of vc: the filter's 30 M2 (4/20) and 30 M3 (12/0.8) gates, as pfet capacitors to VDD
 .subckt vcload g vdd

@@ -7,6 +7,8 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../cells/gm_rep.spice
 .include ../../cells/biasgen.spice
+.include ../../cells/vcmgen.spice
+.include ../../cells/vcboost.spice
 .include ../../cells/servo.spice
 .param vdd=1.8
 .temp 27
@@ -29,7 +31,9 @@ Evp vps 0 vol='v(vcm)+0.1'                ; V_REF = 200 mV applied symmetrically
 Evn vns 0 vol='v(vcm)-0.1'
 Rvp vps vrefp 10k
 Rvn vns vrefn 10k
-xbg iref pd vb vcas vcm vdd 0 biasgen
+xbg iref pd vb vcas vdd 0 biasgen
+xvcm vcm vc vb vcas pd rdy vdd 0 vcmgen               ; VCM as the chip's pin makes it, a slave of vc
+xvcb vc vb pd rdy vdd 0 vcboost                     ; vc's start-up help and the references' rdy
 xs vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vtune_mon vdd 0 servo
 * loads: the filter's M2/M3 gates on vc, ~20 pF of input gates on vcm (pfet capacitors to VDD), mux gate
 .subckt vcload g vdd

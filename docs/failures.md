@@ -724,3 +724,20 @@ Rejection at tt, uncommitted tree: cmrr_db -40.81, cmrr_fc_db -40.81, cmrr1_db -
 -23.44, psr1_db -11.69, psr8_db -22.36. gm_in's loops (scratch Tian, tt): side a 52.6 deg at 8 nA (55's 63.9),
 side b 91.4; 94 deg or more at 1 and 2 nA. Cause: after 55 the worst of the band is at fc, where the VCM pin's path
 rules; a closer lead balance moved cmrr 0.08 dB for 11 deg of side a's margin. Reverted to 55's leads.
+
+**57. The first CI run of this issue's circuit (4d02c71): the mismatch samples' fc at ff_hot, gm_ratio, x6.**
+Seen: the CI run of 4d02c71 on a clean clone (27.9 min on 8 cores), besides the rows already open: fc_mismatch, 3 of
+20 samples at ff_hot above 32.4 Hz (worst 32.55); gm_ratio 0.83% at ff_hot (gm_load -0.83%, gm_d and gm_c2 -0.67%;
+0.23% at tt, 0.34% at ss_cold); node_match 9.7 / 5.4 / 14.3%, x6 at 22.03 pF at tt against 20.05 to 20.12 on the
+others; the servo's own sign-off (signoff/servo.toml) could not run its deck.
+Causes: fc's drift from 0 to 70 C at ff is 6.6% (29.73 to 31.69 Hz; 4.0% in the CI run of c94d3c7): the writers'
+loop capacitance g_x / gm2 (46) has a temperature law of its own (beta against U_T), larger with V_S raised (45), and
+the code found at 27 C (8 at ff_hot since 38a7101, 7 before) leaves 31.7 Hz at 70 C, so a sample's own offset
+crosses 32.4. gm_ratio: not traced (the large-k cells low at ff_hot). x6: gm_in's side-b lead went from 90 to 250 fF
+for the common mode (54), ~2 pF more of loop capacitance on x6, which OUT_LOAD did not carry. The servo's deck
+(benches/blocks/servo_lay_vtune.sp) still gave biasgen its old VCM port.
+Fixes: OUT_LOAD refitted from that run's nodes figures at tt (x6 +2.03 pF; the others +0.05 to +0.12); the servo's
+deck, servo_op.sp, servo_start.sp and biasgen_op.sp take VCM from vcmgen (signoff run signoff/servo.toml --only spec
+on the working tree: PASS). fc_mismatch and gm_ratio stay open (signoff/pending) with no attempt under this issue:
+what would close the first is a temperature law of the loop capacitance that cancels (46's Cc did, at the loops'
+cost), or a trim found nearer 30 Hz than a 2.6% step allows.
