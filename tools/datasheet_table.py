@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_TEMP = {"tt": 27, "ss_cold": 0, "ff_hot": 70}
 LINE = re.compile(r"^(\w+) = (\S+)")
 
 
@@ -34,8 +35,18 @@ class Run:
     def __init__(self, spec):
         self.spec = Path(spec)
 
+    def folder(self, bench, run):
+        """A run's folder; a corner's own run is filed under its temperature where a row also runs the bench at
+        that temperature (ac: ss_cold_temp_0 is ss_cold at its own 0 C, ff_hot_temp_70 ff_hot at its 70 C)."""
+        folder = self.spec / bench / run
+        if not folder.is_dir() and run in CORNER_TEMP:
+            alias = self.spec / bench / f"{run}_temp_{CORNER_TEMP[run]}"
+            if alias.is_dir():
+                return alias
+        return folder
+
     def get(self, bench, run, name):
-        values = figures(self.spec / bench / run / "command.log")
+        values = figures(self.folder(bench, run) / "command.log")
         if name not in values:
             raise SystemExit(f"{bench}/{run}: no figure {name}")
         return values[name]
@@ -131,7 +142,10 @@ def table(run):
     per_corner("cells' gm against the servo's replica (%)", "cell_gm", "gm_err_pct", 2, "0.5 (own)")
     per_corner("least gm / Re(Y_out), 1 to 8 nA", "cell_gm", "gm_rout", 0, "1000 (own)")
     per_corner("state nodes' capacitance against their mean, corner, 0 and 70 C (%)", "nodes", "c_err_pct", 2, "0.5 (own)")
-    cells = [" / ".join(fmt(run.get("ac", r, "y_pole_hz"), 0) for r in (f"{c}_temp_0", c, f"{c}_temp_70")) for c in CORNERS]
+    def pole(c, r):
+        return run.get("ac", r, "y_pole_hz") if run.folder("ac", r).is_dir() else run.get("ac", c, "y_pole_hz")
+
+    cells = [" / ".join(fmt(pole(c, r), 0) for r in (f"{c}_temp_0", c, f"{c}_temp_70")) for c in CORNERS]
     rows.append(["output node y's pole at 0 C / the corner / 70 C (Hz)", *cells, "600 (own)", source])
     per_corner("fc of the transistors in the model bench, after trim (Hz)", "model", "fc_tr_hz", 2, "")
     source = MODEL
