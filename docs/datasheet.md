@@ -240,53 +240,45 @@ corner's.
 
 ## Supply and common-mode rejection
 
-Hand runs of the rejection bench (`signoff sim signoff/chola.toml rejection --corner C --samples 0`) on commit
-8a4a7eb of branch psr, 2026-12-24, against 6e1eceb before it. Each figure is the worst ratio over 0.5 to 2 fc of
-the disturbance's gain to OUT over the signal's, after trim; psr reads OUT against the VCM pin, cmrr drives INP and
-INN alike about the VCM pin through the sensor's 20 kOhm and 100 pF a side.
+OUT is read against the VCM pin: the supply rows take (V(OUT) - V(VCM)) / V(VDD) over the signal's gain
+V(OUT) / V(INP - INN) at the same frequency, worst from 0.5 to 2 fc (rejection bench, row psr, at most -20 dB: 1 mV
+of ripple reads as at most 0.1 mV of input). Against VSS OUT follows VDD (psr_vss_db, about +2.5 dB at 2 nA): a
+reader that takes OUT against VSS takes the supply with it. The common-mode row drives INP and INN alike about the
+VCM pin through the sensor's 20 kOhm and 100 pF a side (row cmrr, at most -40 dB). The table above has each corner
+and scale ({C2}).
 
-| quantity (dB) | tt, 6e1eceb | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|---|
-| psr, 2 nA (row psr) | -3.9 | -23.5 | -23.7 | -28.9 | -20 |
-| psr at fc, 2 nA | -5.9 | -35.5 | -34.9 | -31.6 |  |
-| psr, 1 nA / 8 nA | 0.0 / -14.1 | -10.4 / -26.6 | -11.1 / -25.3 | -12.0 / -27.4 | not rows |
-| cmrr, 2 nA (row cmrr) | -30.5 | -30.7 | -33.8 | -29.5 | -40 |
-| cmrr, 1 nA / 8 nA | -24.0 / -44.7 | -24.0 / -44.7 | -26.0 / -47.1 | -22.9 / -43.4 | not rows |
-
-After the cmrr work (branch cmrr, hand runs at tt only, same command, on the tree of its circuit commit: gm_in's
-leads balanced, 20 pF more on the VCM pin; docs/failures.md 55): cmrr -40.7 dB at 2 nA (row met, 0.7 dB of margin),
--40.8 at fc, -35.8 at 1 nA, -48.0 at 8 nA; psr -23.4 dB at 2 nA, -11.7 at 1 nA, -22.4 at 8 nA; noise 0.692 mV;
-cell_loop 48.69 deg. At ss_cold cmrr -41.1 dB, psr -22.9; at ff_hot cmrr -39.6 dB (over the row by 0.4 dB),
-psr -31.4.
-
-The supply's path was side a's lead capacitor in every cell, across the two rails' frames and multiplied by the
-stack's drain conductance over M2's gm; CK_b in each cell cancels it at the mirror (docs/failures.md 40 to 42).
-The common mode's paths are gm_in's lead imbalance and the VCM pin's motion under the sensor's own current
-(docs/failures.md 43, 54, 55). Other benches at tt on 8a4a7eb against 6e1eceb (hand
-runs, same command): power 146.11 nW (146.1); scales fc 14.344 / 29.718 / 60.632 / 123.27 Hz (14.348 / 29.721 /
-60.633 / 123.27), shape 1.324 / 0.245 / 0.331 / 0.772 dB (1.302 / 0.233 / 0.336 / 0.775; the 1 nA shape is
-above its 1 dB row at both); ac: gain error at 30 Hz 0.059 dB (0.046), phase error at fc -3.96 deg (-3.83), y's
-pole 669.3 Hz (673.7); THD -44.99 dB (-45.00); noise 0.730 mV (0.730); cell_loop 43.36 deg (43.37, below its
-45 deg row at both); servo_loop gives no figure at either (its Tian break reads T of the wrong sign at the lowest
-frequency).
+What makes them (docs/failures.md 40 to 44, 54 to 56): the state MIMs sit on VDD, the rail the cells' reference and
+their input devices' sources follow (R21); in each signal cell CK_b, a MIM from side b's sink cascode to VDD, takes
+off side b the ripple current that side a's lead carries, so the mirror cancels it. The VCM pin has its own
+generator, a copy of the cells' reference vcml, so the sensor's common-mode current moves the pin and not vcml
+(R22); it still moves V_REF, which rides on the pin, and with it the servo: that and gm_in's own imbalance (its
+leads balanced, 54) are what is left of the common mode. A 20 pF MIM more on the pin met the cmrr row at tt (-40.7
+dB) and cost the start-up row at ss_cold; it is not in the circuit (55). At the 1 nA scale psr is about -11 dB (not
+a row): the residue of the n cells and of y's writers, which has no MIM (44).
 
 ![supply and common-mode gain over the signal's, tt, 2 nA](img/rejection_tt.png)
 
-Drawn by tools/plots.py (`--only rejection_tt`) from the tt run on 8a4a7eb above.
+Drawn by tools/plots.py (`--only rejection_tt`) from the rejection run at tt of {C2}.
 
 ## Known limits and open items
 
-As signoff/pending lists them, each with its run:
-- gm / Re(Y_out) at ss_cold: 20 at the 8 nA scale, where VCM leaves the mirror's output cascode in triode (1051 and
-  1031 at tt and ff_hot, against 1000), after three recorded attempts (docs/failures.md 34).
-- The state nodes' capacitance spread over corner and temperature: 0.72 to 1.21%, against the coefficients' 0.5%,
-  after three recorded attempts (docs/failures.md 30).
-- At one crossing of the ranges (ff, resistors and capacitors high, 1.8 V, 27 C) y's pole is 570.8 Hz against the
-  600 Hz budget (make crossings at d7c75f7, docs/crossings.md); 610 to 628 Hz at the specification's corners.
-- CI time: 35.1 minutes for the CI run of c94d3c7 on a clean clone, against the 30 the specification aims at.
-- The stretch rows: THD -45.29 dB at ss_cold against -46; power 161.8 nW against 120.
-- cmrr: -30.7 dB at tt against -40 (hand run of the rejection bench on 8a4a7eb, branch psr), from gm_in alone;
-  no attempt yet (docs/failures.md 43). psr at the 1 nA scale -10.4 dB at tt, not a row (docs/failures.md 44).
-Other limits: a mismatch sample can reach 2.2 dB of shape error (ss_cold), while the shape row is judged at tt alone;
-above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon; the real-number
-model leaves out noise and the servo's settling, and overstates THD (8 to 14 dB at 100 mV; its section above).
+As signoff/pending lists them, each with its figure and run ({C2} unless it says otherwise):
+- The wavelet's scales off typical: the 15 Hz scale's shape is {SH15} dB from H scaled to it (tt / ss_cold / ff_hot);
+  at ff_hot the 30, 60 and 120 Hz scales run {FF_FC} Hz, their shapes {FF_SH} dB: fc rises faster than I_REF
+  and drifts +6 to 7% from 0 to 70 C, both through the cells' loop capacitance g_x / gm2 (docs/failures.md 46 to 49,
+  57). The 120 Hz scale at ss_cold, the review's collapse (R19), is in its window within 1 dB of its H.
+- THD at 100 mV at 1.62 V and 0 C: {THD_SS} dB at 4 and 8 nA (rows -40 dB): the states meet the input stacks'
+  ceiling VDD - |V_T| - V_TUNE there. The input range for -40 dB at each scale is in "Operating conditions".
+- Start-up at the 1 nA scale: the power-up from 0 V does not settle within the 110 ms window at any corner (a cold
+  ramp lifts vcml and the states to VDD through their MIMs); after a power-down {SU1_PD} ms (docs/failures.md 39).
+- Common-mode rejection {CMRR} dB against -40; y's pole at 0 C {YP0} Hz (tt / ss_cold / ff_hot) against the 600 Hz
+  budget; gm / Re(Y_out) {GMR} (gm_in, its side-b lead raised for the common mode); the nodes' capacitance spread over
+  corner and temperature {NM}% against 0.5%; the cells' gm against the replica {GMERR}% (own budget 0.5%).
+- fc over the 20 mismatch samples: {FCMM} Hz (tt / ss_cold / ff_hot) against 27.6 to 32.4 Hz; the locked row.
+- At one crossing of the ranges (ff, resistors and capacitors high, 1.8 V, 27 C) y's pole was 570.8 Hz against the
+  600 Hz budget (make crossings at d7c75f7, docs/crossings.md), before this circuit's changes; not run again.
+- The stretch rows: THD {THD2_SS} dB at ss_cold against -46; power {PWR} nW against 120.
+Other limits: a mismatch sample can reach about 2 dB of shape error, while the shape row is judged at tt alone (the
+next issue's work); above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon;
+the real-number model leaves out noise, the servo's settling and the power-down's held states, and overstates THD
+(its section above); the trim curve and the model's records were run on earlier circuits (cb11a78, 29bf4dc).
