@@ -51,10 +51,10 @@ CF_IN_A = 130e-15
 # the MIMs are sized; and once more after x6's writers' leads were cut (R16). The shares differ (0.7 pF on x1,
 # 4.2 pF on x6) and move with corner and temperature (+7% at 0 C, -7% at 70 C, tt), so the nodes drift apart by ~1.7%
 # off 27 C (row node_match, open: docs/failures.md 30). Refitted after the leads below were raised for the new bias
-# law (docs/failures.md 51): each share less the node's shortfall from 20 pF in the nodes bench at tt, 2 nA; and
-# again after gm_in's side-b lead went from 90 to 250 fF for the common mode (docs/failures.md 54), which put ~2 pF
-# more on x6 (22.03 pF in the CI run of 4d02c71).
-OUT_LOAD = {"x1": 0.799e-12, "x2": 1.236e-12, "x3": 1.544e-12, "x4": 1.717e-12, "x5": 2.296e-12, "x6": 6.170e-12}
+# law (docs/failures.md 51): each share less the node's shortfall from 20 pF in the nodes bench at tt, 2 nA. gm_in's
+# side-b lead, raised for the common mode (docs/failures.md 54), put ~2 pF more on x6 (22.03 pF in the CI run of
+# 4d02c71); a refit for it is not in (docs/failures.md 57).
+OUT_LOAD = {"x1": 0.746e-12, "x2": 1.149e-12, "x3": 1.455e-12, "x4": 1.615e-12, "x5": 2.181e-12, "x6": 4.142e-12}
 # Leads of the sides whose M4 drives y. y has no MIM: it is the outputs of gm_c2, gm_c4 and gm_load, gm_load's
 # gates and wiring, and its pole gm_load / C_y was ~275 Hz (C_y 6.4 pF: ~3.2 pF gm_c2's side b, ~1.4 pF gm_load's,
 # ~0.9 pF gm_c4's). These leads are cut as far as those loops keep their margin at 8 nA in place (tt: gm_c2 side b

@@ -98,7 +98,7 @@ The response after trim at tt and the whole chip's response to a 4 ms pulse (doc
 ![magnitude response at tt](docs/img/response_tt.png)
 ![impulse response at tt](docs/img/impulse_tt.png)
 
-The drawn blocks, gm_in (294 x 42 um) and the servo with its replica (326 x 333 um), from `make layout`:
+The drawn blocks, gm_in (294 x 44 um) and the servo with its replica (326 x 333 um), from `make layout`:
 
 ![gm_in layout](docs/img/layout_gm_in.png)
 ![servo layout](docs/img/layout_servo.png)

@@ -736,8 +736,12 @@ the code found at 27 C (8 at ff_hot since 38a7101, 7 before) leaves 31.7 Hz at 7
 crosses 32.4. gm_ratio: not traced (the large-k cells low at ff_hot). x6: gm_in's side-b lead went from 90 to 250 fF
 for the common mode (54), ~2 pF more of loop capacitance on x6, which OUT_LOAD did not carry. The servo's deck
 (benches/blocks/servo_lay_vtune.sp) still gave biasgen its old VCM port.
-Fixes: OUT_LOAD refitted from that run's nodes figures at tt (x6 +2.03 pF; the others +0.05 to +0.12); the servo's
+Tried: OUT_LOAD refitted from that run's nodes figures at tt (x6 +2.03 pF; the others +0.05 to +0.12; 3d32110): the
+nodes at tt read 20.000 pF each, and fc_mismatch (32.39 Hz worst at ff_hot), scale_shape_30 and scale_120_corners
+were met (signoff sim on 3d32110); but in the CI run of 0abc3f2 the start-up bench's power-down case at tt stopped
+("timestep too small" at the release, 101 ms), as with 55's 20 pF on the VCM pin: the release at tt is numerically
+fragile, not traced. The refit was taken out, so those three rows and x6's share stay open. Fixed: the servo's
 deck, servo_op.sp, servo_start.sp and biasgen_op.sp take VCM from vcmgen (signoff run signoff/servo.toml --only spec
 on the working tree: PASS). fc_mismatch and gm_ratio stay open (signoff/pending) with no attempt under this issue:
-what would close the first is a temperature law of the loop capacitance that cancels (46's Cc did, at the loops'
+what would close the first is the refit above once the release's transient is sound, or a temperature law of the loop capacitance that cancels (46's Cc did, at the loops'
 cost), or a trim found nearer 30 Hz than a 2.6% step allows.
