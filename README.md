@@ -45,53 +45,69 @@ through 10 kOhm each on VREFP and VREFN.
 
 ## Results
 
-Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run
-of commit c94d3c7 on a clean clone, 2026-12-24 (06:10 to 06:45 UTC), which took 35.1 minutes on 8 cores (the specification aims at 30; see Commands), with the trim found at 27 C and
-1.8 V for each process corner and sample and then held. gm_in and the servo are simulated as extracted from their
-layouts (layout/, signed off by signoff/gm_in.toml and signoff/servo.toml, both SIGNOFF PASS in the same run); every
-other block is schematic (the netlists of cells/, with junction areas and estimated wire loads), which is what "on
-the schematic" below means. The two model rows judge the real-number model (model/chola.sv) with its parameters
-measured on those transistors at the corner (benches/model.py); the logic rows the sequencer's RTL in Icarus,
-around the model; the flow rows the sequencer after the stock OpenROAD flow (flow/). "Where" is the corner of the
-worst figure. That run ended SIGNOFF OPEN: everything that failed is on the list of open items, signoff/pending,
-and all four planted faults (tests/faults/) were caught. The table is signoff's own (build/signoff/chola/spec/table.md
-of that run).
+Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC,
+which took 25.8 minutes on an 8-core machine, its benches' runs adding up to about 161 core-minutes (the run
+folders' start and end times; see Commands), with the trim found at 27 C and 1.8 V for each process corner and
+sample and then held. gm_in and the servo are simulated as extracted from their layouts (layout/, signed off by
+signoff/gm_in.toml and signoff/servo.toml in the same run); every other block is schematic (the netlists of cells/,
+with junction areas and estimated wire loads), which is what "on the schematic" below means. The two model rows judge
+the real-number model (model/chola.sv) with its parameters measured on those transistors at the corner
+(benches/model.py); the logic rows the sequencer's RTL in Icarus, around the model; the flow rows the sequencer after
+the stock OpenROAD flow (flow/). "Where" is the corner of the worst figure. Besides the specification's rows there are
+the project's own: every scale's fc and shape at every corner, THD at each scale, start-up at 1 nA, supply and
+common-mode rejection (R19 to R25, docs/review.md). That run ended SIGNOFF OPEN: everything that failed is on the
+list of open items, signoff/pending, and the planted faults (tests/faults/) were caught. The table is signoff's own
+(build/signoff/chola/spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.083942 | dB | tt | 0.083942 | 0.083942 | met on the schematic |
-| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.028 | Hz | ff_hot temp=70 | 29.167 | 31.028 | met on the schematic |
-| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 31.228 | Hz | ff_hot sample 13 | 29.147 | 31.228 | met on the schematic |
-| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 15.237 | Hz | tt | 15.237 | 15.237 | met on the schematic |
-| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.988 | Hz | tt | 29.988 | 29.988 | met on the schematic |
-| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 59.846 | Hz | tt | 59.846 | 59.846 | met on the schematic |
-| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 120.1 | Hz | tt | 120.1 | 120.1 | met on the schematic |
-| Lowest V_TUNE over the four scales | at least 20 | 25.005 | mV | tt | 25.005 | 25.005 | met on the schematic |
-| Highest V_TUNE over the four scales | at most 200 | 175.69 | mV | tt | 175.69 | 175.69 | met on the schematic |
-| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -45.292 | dB | ss_cold | -52.697 | -45.292 | met on the schematic |
-| THD, stretch goal | at most -46 | -45.292 | dB | ss_cold | -52.697 | -45.292 | missed on the schematic (stretch) |
-| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.70643 | mV | ff_hot | 0.54594 | 0.70643 | met on the schematic |
-| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 161.85 | nW | tt | 161.85 | 161.85 | met on the schematic |
-| Supply power, stretch goal | at most 120 | 161.85 | nW | tt | 161.85 | 161.85 | missed on the schematic (stretch) |
-| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.11512 | % | ss_cold | 0.096277 | 0.11512 | met on the schematic |
-| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99666 |  | tt | 0.99666 | 0.99666 | met on the schematic |
-| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.1227 | dB | ss_cold | 0.042156 | 0.1227 | met on the schematic |
-| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 50.941 | deg | ff_hot | 50.941 | 68.087 | met on the schematic |
-| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 51.883 | deg | ff_hot | 51.883 | 57.268 | met on the schematic |
-| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 80.374 | ms | ff_hot | 75.538 | 80.374 | met on the schematic |
+| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.21369 | dB | tt | 0.21369 | 0.21369 | met on the schematic |
+| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.686 | Hz | ff_hot temp=70 | 29.273 | 31.686 | met on the schematic |
+| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 32.554 | Hz | ff_hot sample 13 | 28.363 | 32.554 | missed on the schematic |
+| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 14.332 | Hz | tt | 14.332 | 14.332 | met on the schematic |
+| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.934 | Hz | tt | 29.934 | 29.934 | met on the schematic |
+| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 61.468 | Hz | tt | 61.468 | 61.468 | met on the schematic |
+| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 125.38 | Hz | tt | 125.38 | 125.38 | met on the schematic |
+| Lowest V_TUNE over the four scales | at least 20 | 23.726 | mV | tt | 23.726 | 23.726 | met on the schematic |
+| Highest V_TUNE over the four scales | at most 200 | 190.9 | mV | tt | 190.9 | 190.9 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -40.459 | dB | ss_cold | -48.802 | -40.459 | met on the schematic |
+| THD, stretch goal | at most -46 | -40.459 | dB | ss_cold | -48.802 | -40.459 | missed on the schematic (stretch) |
+| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.89948 | mV | ff_hot | 0.58578 | 0.89948 | met on the schematic |
+| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 155.31 | nW | tt | 155.31 | 155.31 | met on the schematic |
+| Supply power, stretch goal | at most 120 | 155.31 | nW | tt | 155.31 | 155.31 | missed on the schematic (stretch) |
+| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.046041 | % | tt | 0.017074 | 0.046041 | met on the schematic |
+| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.9959 |  | tt | 0.9959 | 0.9959 | met on the schematic |
+| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.10043 | dB | ss_cold | 0.049972 | 0.10043 | met on the schematic |
+| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 70.362 | deg | ff_hot | 70.362 | 77.929 | met on the schematic |
+| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 47.016 | deg | ff_hot | 47.016 | 50.022 | met on the schematic |
+| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 94.15 | ms | ss_cold | 72.966 | 94.15 | met on the schematic |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.6897 | ns | tt | 0.6897 | 0.6897 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.245 | ns | tt | 0.245 | 0.245 | met |
-| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 | 0.68248 | deg | ff_hot | 0.53102 | 0.68248 | met on the schematic |
-| In test mode OUT follows V_TUNE: change of OUT over minus the change of V_TUNE (second review, case 2) | at least 0.9, at most 1.1 | 0.98319 |  | ff_hot | 0.98319 | 0.98493 | met on the schematic |
-| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 | 0.36328 | % | ss_cold | 0.30706 | 0.36328 | met on the schematic |
-| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 | 20.153 |  | ss_cold | 20.153 | 1051.1 | missed on the schematic |
-| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 1.2123 | % | ff_hot | 0.72027 | 1.2123 | missed on the schematic |
-| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16) | at least 600 | 609.94 | Hz | tt | 609.94 | 627.51 | met on the schematic |
-| IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5221e-05 | V | ss_cold | 6.3796e-05 | 7.5221e-05 | met on the schematic |
-| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.060118 | dB | ss_cold | 0.01684 | 0.060118 | met on the schematic |
+| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 | 0.667 | deg | ff_hot | 0.54515 | 0.667 | met on the schematic |
+| In test mode OUT follows V_TUNE: change of OUT over minus the change of V_TUNE (second review, case 2) | at least 0.9, at most 1.1 | 0.98322 |  | ff_hot | 0.98322 | 0.98491 | met on the schematic |
+| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 | 0.82901 | % | ff_hot | 0.23475 | 0.82901 | missed on the schematic |
+| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 | 254.14 |  | ff_hot | 254.14 | 320.95 | missed on the schematic |
+| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 14.31 | % | ff_hot | 5.3669 | 14.31 | missed on the schematic |
+| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16), at the corner's temperature and at 0 C and 70 C, as the fc row runs (R25) | at least 600 | 505.6 | Hz | ff_hot temp=0 | 505.6 | 942.86 | missed on the schematic |
+| IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5222e-05 | V | ss_cold | 6.3796e-05 | 7.5222e-05 | met on the schematic |
+| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.17561 | dB | ff_hot | 0.0071817 | 0.17561 | met on the schematic |
+| Scale 1 (I_REF 1 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_15's window | at least 13.8, at most 16.2 | 14.162 | Hz | ss_cold | 14.162 | 15.326 | met on the schematic |
+| Scale 2 (I_REF 2 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_30's window | at least 27.6, at most 32.4 | 31.686 | Hz | ff_hot | 29.475 | 31.686 | met on the schematic |
+| Scale 4 (I_REF 4 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_60's window | at least 55.2, at most 64.8 | 64.733 | Hz | ff_hot | 60.393 | 64.733 | met on the schematic |
+| Scale 8 (I_REF 8 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_120's window | at least 110.4, at most 129.6 | 131.56 | Hz | ff_hot | 122.98 | 131.56 | missed on the schematic |
+| Scale 1 (I_REF 1 nA), trim held: largest \|magnitude - H scaled to 15 Hz, H(s/(0.5 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.8218 | dB | ss_cold | 0.58849 | 1.8218 | missed on the schematic |
+| Scale 2 (I_REF 2 nA), trim held: largest \|magnitude - H scaled to 30 Hz, H(s/ws)\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.1352 | dB | ff_hot | 0.21369 | 1.1352 | missed on the schematic |
+| Scale 4 (I_REF 4 nA), trim held: largest \|magnitude - H scaled to 60 Hz, H(s/(2 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.9142 | dB | ff_hot | 0.22026 | 1.9142 | missed on the schematic |
+| Scale 8 (I_REF 8 nA), trim held: largest \|magnitude - H scaled to 120 Hz, H(s/(4 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 2.4686 | dB | ff_hot | 0.69643 | 2.4686 | missed on the schematic |
+| THD at OUT, 100 mV peak differential input at the fc of scale 1 (I_REF 1 nA), trim found at 2 nA and held | at most -40 | -43.287 | dB | ss_cold | -53.138 | -43.287 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at the fc of scale 4 (I_REF 4 nA), trim found at 2 nA and held | at most -40 | -38.788 | dB | ss_cold | -45.986 | -38.788 | missed on the schematic |
+| THD at OUT, 100 mV peak differential input at the fc of scale 8 (I_REF 8 nA), trim found at 2 nA and held | at most -40 | -36.475 | dB | ss_cold | -42.627 | -36.475 | missed on the schematic |
+| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled, I_REF 1 nA (the 15 Hz scale) | at most 100 | 110 | ms | tt | 110 | 110 | missed on the schematic |
+| Supply's gain to OUT, read against the VCM pin, over the signal gain, 0.5 to 2 fc: 1 mV of ripple reads as at most 0.1 mV of input | at most -20 | -23.719 | dB | ss_cold | -30.848 | -23.719 | met on the schematic |
+| Common mode's gain to OUT (INP and INN driven alike about the VCM pin through the sensor) over the signal gain, 0.5 to 2 fc: 1 mV of common mode reads as at most 10 uV of input | at most -40 | -33.494 | dB | ff_hot | -36.663 | -33.494 | missed on the schematic |
 
 The response after trim at tt and the whole chip's response to a 4 ms pulse (docs/datasheet.md):
 
@@ -108,13 +124,11 @@ The drawn blocks, gm_in (294 x 44 um) and the servo with its replica (326 x 333 
     make          build everything from source, then run the whole chip with its sequencer at tt
     make test     the measurement code's own tests, then the sign-off: signoff run on each configuration in signoff/
 
-`make test` took 35.1 minutes in the CI run of c94d3c7 (clean clone, 8 cores), against the 30 that CI aims at; that
-of c85afc5, before the model and the logic benches, took 29.7 minutes. The sign-off's benches are bound by the cores:
-their runs add up to about 15,000 core-seconds (28 minutes of the run), of which the ac bench's 69 runs (three
-corners, 0 and 70 C, 60 mismatch samples) take about 6,600 and startup's three power-ups about 1,500; the planted
-faults then take about 6 minutes, the longest being the model bench's at every corner.
-Since that run the startup bench takes vntol 1 mV for its transients (docs/tolerance.md: its figures move by under
-0.1 ms, its run at tt from 397 to 316 s beside each other), as startup at tt had used 551 s of its 600 there.
+`make test` took 25.8 minutes in the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC (8 cores); the sign-off's benches ran 115 runs adding up to about
+161 core-minutes (each run folder's command file against its log's last write), the ac bench's 69 runs (three
+corners, 0 and 70 C, 60 mismatch samples) 63 of them. Wall time depends on the machine and on what else runs
+on it: the same clean clone of fcdde58 took 10.6 minutes on the review's machine and 30.6 minutes in the project's
+run; quote a wall time with its cores and the benches' summed time. The CI run of 4d02c71 took 27.9 minutes here.
 
 `signoff` is a tool this project needs (installed on the machine; `signoff help` is its manual). It runs
 the benches of benches/ at the corners of signoff/chola.limits.toml (the locked rows) and judges every

@@ -46,18 +46,18 @@ state node carries 20 pF.
 
 ![magnitude response at tt](img/response_tt.png)
 
-|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of d7c75f7 (response.csv of that run, drawn by tools/plots.py). fc 29.99 Hz, shape
-error 0.08 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
+|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC (response.csv of that run,
+drawn by tools/plots.py). fc 29.93 Hz, shape error 0.21 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
 
 ![impulse response at tt](img/impulse_tt.png)
 
 The whole chip at tt, from its operating point, SEL held low by the bench (the sequencer's TEST-low output),
 answering a 4 ms, 100 mV differential pulse at 20 ms, against scaled H(s)'s answer to the same pulse: chip bench in
-the CI run of d7c75f7 (impulse.csv of that run). Normalised correlation 0.997 (row main_typical, at least 0.95).
+the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC (impulse.csv of that run). Normalised correlation 0.996 (row main_typical, at least 0.95).
 
 ## Characteristics
 
-From the CI run of c94d3c7 on a clean clone (2026-12-24, 06:10 to 06:45 UTC), trim found at 27 C and 1.8 V and
+From the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC, trim found at 27 C and 1.8 V and
 held; gm_in and the servo extracted. Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high),
 ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row also at 0 and 70 C on each process. Limits are the
 specification's (signoff/chola.limits.toml) or, marked own, the project's review budgets. "From" says what made
@@ -69,35 +69,42 @@ tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
 <!-- table: python3 tools/datasheet_table.py build/signoff/chola/spec -->
 | quantity | tt | ss_cold | ff_hot | limit | from |
 |---|---|---|---|---|---|
-| trim code found | 11 | 15 | 7 |  | extracted gm_in, servo; schematic rest |
-| centre frequency at 0 C / 70 C (Hz) | 29.52 / 30.68 | 29.17 / 30.33 | 29.83 / 31.03 | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
-| centre frequency, 20 mismatch samples (Hz) | 29.76 to 30.37 (codes 7 to 17) | 29.15 to 29.93 (codes 11 to 22) | 29.93 to 31.23 (codes 3 to 11) | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
-| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.08 |  |  | 1 (tt) | extracted gm_in, servo; schematic rest |
-| the same over the 20 mismatch samples (dB) | 0.28 to 2.07, median 0.57 | 0.35 to 2.22, median 0.82 | 0.25 to 1.45, median 0.57 | not a row: the shape row is judged at tt alone | extracted gm_in, servo; schematic rest |
-| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.4 to -0.2 | -7.9 to -2.8 | -5.3 to 2.4 |  | extracted gm_in, servo; schematic rest |
-| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.24, 29.99, 59.85, 120.10 |  |  | each within 8% (tt) | extracted gm_in, servo; schematic rest |
-| V_TUNE over the four scales (mV) | 25.0 to 175.7 |  |  | 20 to 200 (tt) | extracted gm_in, servo; schematic rest |
-| THD, 100 mV peak differential at fc (dB) | -52.70 | -45.29 | -52.60 | -40 (stretch -46) | extracted gm_in, servo; schematic rest |
-| input-referred noise, 3 to 300 Hz (mV rms) | 0.63 | 0.55 | 0.71 | 2 | extracted gm_in, servo; schematic rest |
-| supply power at 2 nA (nW) | 161.8 |  |  | 250 (tt; stretch 120) | extracted gm_in, servo; schematic rest |
-| servo phase margin, worst of 1 to 8 nA (deg) | 56.9 | 68.1 | 50.9 | 45 | extracted gm_in, servo; schematic rest |
-| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 54.9 | 57.3 | 51.9 | 45 | extracted gm_in, servo; schematic rest |
-| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 79.4 | 75.5 | 80.4 | 100 | extracted gm_in, servo; schematic rest |
-| the same after 100 ms of power-down (ms) | 54.7 | 58.8 | 48.7 | 100 | extracted gm_in, servo; schematic rest |
+| trim code found | 11 | 15 | 8 |  | extracted gm_in, servo; schematic rest |
+| centre frequency at 0 C / 70 C (Hz) | 29.27 / 31.05 | 29.48 / 31.17 | 29.73 / 31.69 | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
+| centre frequency, 20 mismatch samples (Hz) | 29.59 to 30.44 (codes 6 to 18) | 28.36 to 29.91 (codes 10 to 21) | 30.19 to 32.55 (codes 2 to 14) | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
+| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.21 |  |  | 1 (tt) | extracted gm_in, servo; schematic rest |
+| the same over the 20 mismatch samples (dB) | 0.29 to 1.43, median 0.69 | 0.35 to 1.85, median 0.84 | 0.65 to 3.29, median 1.06 | not a row: the shape row is judged at tt alone | extracted gm_in, servo; schematic rest |
+| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.1 to 0.7 | -8.8 to -2.5 | -5.2 to 9.6 |  | extracted gm_in, servo; schematic rest |
+| scales at I_REF 1, 2, 4, 8 nA (Hz) | 14.33, 29.93, 61.47, 125.38 | 14.16, 29.48, 60.39, 122.98 | 15.33, 31.69, 64.73, 131.56 | each within 8% (tt; own: every corner) | extracted gm_in, servo; schematic rest |
+| largest departure from H scaled to each scale, 0.3 to 2 of its fc, 1, 2, 4, 8 nA (dB) | 1.68, 0.21, 0.60, 1.10 | 1.82, 0.49, 0.22, 0.70 | 0.59, 1.14, 1.91, 2.47 | 1 (own) | extracted gm_in, servo; schematic rest |
+| V_TUNE over the four scales, least and most (mV) | 23.7, 190.9 | 28.3, 228.7 | 23.0, 181.5 | 20 to 200 (tt) | extracted gm_in, servo; schematic rest |
+| THD, 100 mV peak differential at fc (dB) | -46.28 | -40.46 | -48.80 | -40 (stretch -46) | extracted gm_in, servo; schematic rest |
+| THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB) | -51.6, -46.3, -43.6, -40.4 | -43.3, -40.5, -38.8, -36.5 | -53.1, -48.8, -46.0, -42.6 | -40 (own at 1, 4, 8 nA) | extracted gm_in, servo; schematic rest |
+| supply to OUT against the VCM pin over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB) | -10.6, -25.0, -24.3 | -11.2, -23.7, -22.5 | -12.2, -30.8, -25.4 | -20 (own) | extracted gm_in, servo; schematic rest |
+| the same, OUT against VSS, 2 nA (dB) | 2.4 | 2.8 | 2.5 |  | extracted gm_in, servo; schematic rest |
+| common mode to OUT over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB) | -29.3, -34.9, -46.1 | -30.9, -36.7, -48.0 | -27.7, -33.5, -45.1 | -40 (own) | extracted gm_in, servo; schematic rest |
+| input-referred noise, 3 to 300 Hz (mV rms) | 0.76 | 0.59 | 0.90 | 2 | extracted gm_in, servo; schematic rest |
+| supply power at 2 nA (nW) | 155.3 |  |  | 250 (tt; stretch 120) | extracted gm_in, servo; schematic rest |
+| supply current by block at 2 nA (nA): ladder, vcml reference, VCM pin reference, servo, vc start-up, bias, output buffer, test buffer, mux | 72.27, 1.46, 1.46, 4.84, 0.46, 0.43, 5.35, 0.00, 0.00 |  |  |  | extracted gm_in, servo; schematic rest |
+| servo phase margin, worst of 1 to 8 nA (deg) | 70.8 | 77.9 | 70.4 | 45 | extracted gm_in, servo; schematic rest |
+| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 49.2 | 50.0 | 47.0 | 45 | extracted gm_in, servo; schematic rest |
+| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 84.5 | 94.1 | 73.0 | 100 | extracted gm_in, servo; schematic rest |
+| the same after 100 ms of power-down (ms) | 45.4 | 48.3 | 56.1 | 100 | extracted gm_in, servo; schematic rest |
+| the same two at the 1 nA scale: power-up; after power-down (ms) | 110.0; 105.4 | 110.0; 97.4 | 110.0; 110.0 | 100 (own) | extracted gm_in, servo; schematic rest |
 | IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) | extracted gm_in, servo; schematic rest |
-| whole chip: correlation of the pulse response with scaled H | 0.997 |  |  | 0.95 (tt) | extracted gm_in, servo; schematic rest |
-| whole chip: gain error at 30 Hz (dB) | 0.097 | 0.123 | 0.042 | 1 | extracted gm_in, servo; schematic rest |
+| whole chip: correlation of the pulse response with scaled H | 0.996 |  |  | 0.95 (tt) | extracted gm_in, servo; schematic rest |
+| whole chip: gain error at 30 Hz (dB) | 0.050 | 0.100 | 0.078 | 1 | extracted gm_in, servo; schematic rest |
 | test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | 0.983 | 0.9 to 1.1 (own) | extracted gm_in, servo; schematic rest |
-| ladder cell's gm lag at 30 Hz (deg) | 0.61 | 0.53 | 0.68 | 1 (own) | extracted gm_in, servo; schematic rest |
-| cells' gm against the servo's replica (%) | 0.34 | 0.36 | 0.31 | 0.5 (own) | extracted gm_in, servo; schematic rest |
-| least gm / Re(Y_out), 1 to 8 nA | 1051 | 20 | 1031 | 1000 (own) | extracted gm_in, servo; schematic rest |
-| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 0.72 | 1.13 | 1.21 | 0.5 (own) | extracted gm_in, servo; schematic rest |
-| output node y's pole (Hz) | 610 | 620 | 628 | 600 (own) | extracted gm_in, servo; schematic rest |
-| fc of the transistors in the model bench, after trim (Hz) | 29.99 | 29.17 | 31.03 |  | extracted gm_in, servo; schematic rest |
-| fc of the real-number model, same corner and code (Hz) | 30.02 | 29.20 | 31.06 |  | model |
-| \|fc of the model - fc of the transistors\| (%) | 0.10 | 0.12 | 0.10 | 3 | model |
-| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.10 | 0.62 | 0.75 |  | model |
-| the model's gain error at 30 Hz against scaled H (dB) | 0.04 | 0.06 | 0.02 | 1 (own) | model |
+| ladder cell's gm lag at 30 Hz (deg) | 0.62 | 0.55 | 0.67 | 1 (own) | extracted gm_in, servo; schematic rest |
+| cells' gm against the servo's replica (%) | 0.23 | 0.34 | 0.83 | 0.5 (own) | extracted gm_in, servo; schematic rest |
+| least gm / Re(Y_out), 1 to 8 nA | 267 | 321 | 254 | 1000 (own) | extracted gm_in, servo; schematic rest |
+| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 10.06 | 5.37 | 14.31 | 0.5 (own) | extracted gm_in, servo; schematic rest |
+| output node y's pole at 0 C / the corner / 70 C (Hz) | 593 / 660 / 762 | 758 / 758 / 943 | 506 / 667 / 667 | 600 (own) | extracted gm_in, servo; schematic rest |
+| fc of the transistors in the model bench, after trim (Hz) | 29.93 | 29.48 | 31.69 |  | extracted gm_in, servo; schematic rest |
+| fc of the real-number model, same corner and code (Hz) | 29.95 | 29.48 | 31.70 |  | model |
+| \|fc of the model - fc of the transistors\| (%) | 0.05 | 0.02 | 0.03 | 3 | model |
+| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.24 | 0.43 | 1.19 |  | model |
+| the model's gain error at 30 Hz against scaled H (dB) | 0.05 | 0.01 | 0.18 | 1 (own) | model |
 | sequencer's bench around the model: failed checks of all; unknown bits after reset | 0 of 525; 0 |  |  | 0; 0 | RTL, Icarus |
 | sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns) | 0; 0.690 / 0.245 |  |  | 0; at least 0 | layout, OpenROAD |
 <!-- end of table -->
@@ -106,42 +113,34 @@ The rows not met and the other open items are under "Known limits and open items
 
 ## Curves
 
-Drawn by tools/plots.py (`make plots`) from hand runs on commit cb11a78 of branch curves, 2026-12-24: `make
-curve-runs` (03:07 to 03:30 UTC; each bench alone, -j 1, no mismatch sample, into build/curves) and `make trim-curve`
-(docs/records.md). The circuit and the harness are those of the CI run of d7c75f7, and every figure these runs
-printed is the table's above; response_tt.png and impulse_tt.png, drawn again from the ac and chip hand runs at tt,
-came out byte for byte as committed from that CI run.
+Drawn by tools/plots.py (--only response_tt, response_corners, impulse_tt, scales_tt, noise_tt, startup_tt,
+rejection_tt) from the curve files that the benches left in the run folders of the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC, copied into one tree (the ac
+runs at ss_cold and ff_hot are filed there as ss_cold_temp_0 and ff_hot_temp_70, those corners' own temperatures);
+each figure quoted is that run's (the table above).
 
 ![magnitude response at the three corners](img/response_corners.png)
 
 |V(OUT)/V(INP-INN)| after trim at each corner, at its own temperature and supply with the code found at 27 C and
-1.8 V held (11, 15, 7), against scaled H(s) dashed; right, their ratio to |H| from 9 to 60 Hz. Shape error 0.08,
-0.69 and 0.70 dB from 0.3 to 2 fc at tt, ss_cold and ff_hot (the row judges tt alone). Run: ac bench at tt, ss_cold
-and ff_hot, hand runs on cb11a78, 2026-12-24 (response.csv of each).
+1.8 V held, against scaled H(s) dashed; right, their ratio to |H| from 9 to 60 Hz (ac bench).
 
 ![the four scales](img/scales_tt.png)
 
-|V(OUT)/V(INP-INN)| at I_REF 1, 2, 4 and 8 nA, the code found at 2 nA held, each with scaled H(s) moved to n x 15 Hz
-dashed: fc 15.24, 29.99, 59.85 and 120.10 Hz. Run: scales bench at tt, hand run on cb11a78, 2026-12-24 (scales.csv).
+|V(OUT)/V(INP-INN)| at I_REF 1, 2, 4 and 8 nA at tt, the code found at 2 nA held, each with scaled H(s) moved to
+n x 15 Hz dashed (scales bench; each scale's fc and shape at every corner are in the table).
 
 ![noise density](img/noise_tt.png)
 
-Noise density at OUT from .noise after trim, and referred to INP-INN by |H(f)| at each frequency: 83 uV/rtHz at its
-lowest, near 33 Hz, rising below the band and at the response's notch near 97 Hz, where |H| falls to -36 dB.
-ngspice's own inoise (noise.csv) agrees within 0.2%, and within 6% in the notch, where |H| is interpolated between
-the .ac's points. The row's 0.63 mV rms divides the band's output noise by |H| at fc alone. Run: noise bench at tt,
-hand run on cb11a78, 2026-12-24 (noise.csv).
+Noise density at OUT from .noise after trim at tt, and referred to INP-INN by |H(f)| at each frequency (noise
+bench; the row divides the band's output noise by |H| at fc alone).
 
 ![start-up and power-down release](img/startup_tt.png)
 
-Left, the power-up from 0 V (VDD ramps in 1 ms with PD high, PD released at 2 ms): settled 79.3 ms after the ramp
-starts. Right, the settled chip with PD high from 1 to 101 ms: settled 54.7 ms after the release. V_TUNE's scale
-stops at 140 mV: its spikes while VDD or PD moves run off it. Run: startup bench at tt, hand run on cb11a78,
-2026-12-24 (startup.csv and startup_pd.csv).
+Left, the power-up from 0 V at tt (VDD ramps in 1 ms with PD high, PD released at 2 ms); right, the settled chip
+with PD high from 1 to 101 ms (startup bench, 2 nA; the times are the table's).
 
 ![fc against trim code](img/fc_vs_code_tt.png)
 
-fc at each trim code at tt, 27 C and 1.8 V (left), and each step against the servo's law (right): monotonic, 22.24
+On cb11a78's circuit, before this page's references (R19 to R23), not run again: fc at each trim code at tt, 27 C and 1.8 V (left), and each step against the servo's law (right): monotonic, 22.24
 Hz at code 0 to 44.24 Hz at code 31 (-33.6% to +32.0% about code 16), steps from 3.18% (code 0) to 1.68% (code 30).
 Run: `make trim-curve` (trim_curve bench) at tt on cb11a78, 2026-12-24 (docs/records.md, trim_curve.csv).
 
@@ -206,7 +205,7 @@ PD high diverts I_REF to VSS (the IREF pin stays below 0.1 mV with I_REF flowing
 VDD and OUT at VSS, and the cells, references and buffers then carry only leakage; VCM, vcml and the six states hold
 on their MIMs, so that a release finds them near their levels. At the release cells/vcboost.spice pulls V_C down
 (its detector's deficit x128, off ~25 mV before the cells' M2 conduct) and raises rdy, which lets the references'
-sinks pull (docs/failures.md 39). After PD falls the chip settles in 48.7 to 58.8 ms
+sinks pull (docs/failures.md 39). After PD falls the chip settles in 45.4 / 48.3 / 56.1 (tt / ss_cold / ff_hot) ms at 2 nA
 (V_TUNE within 1%, OUT within 5 mV; startup bench, table above). With TEST low the sequencer selects the filter at
 once, with no clock. With TEST high and CLK at 1 kHz it alternates: 16 clocks of the filter's output, then 16 of
 V_TUNE's monitor (VDD - V_TUNE through a source follower: OUT moves 0.98 times as much as V_TUNE, with the opposite
@@ -245,7 +244,7 @@ V(OUT) / V(INP - INN) at the same frequency, worst from 0.5 to 2 fc (rejection b
 of ripple reads as at most 0.1 mV of input). Against VSS OUT follows VDD (psr_vss_db, about +2.5 dB at 2 nA): a
 reader that takes OUT against VSS takes the supply with it. The common-mode row drives INP and INN alike about the
 VCM pin through the sensor's 20 kOhm and 100 pF a side (row cmrr, at most -40 dB). The table above has each corner
-and scale ({C2}).
+and scale (the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC).
 
 What makes them (docs/failures.md 40 to 44, 54 to 56): the state MIMs sit on VDD, the rail the cells' reference and
 their input devices' sources follow (R21); in each signal cell CK_b, a MIM from side b's sink cascode to VDD, takes
@@ -258,26 +257,26 @@ a row): the residue of the n cells and of y's writers, which has no MIM (44).
 
 ![supply and common-mode gain over the signal's, tt, 2 nA](img/rejection_tt.png)
 
-Drawn by tools/plots.py (`--only rejection_tt`) from the rejection run at tt of {C2}.
+Drawn by tools/plots.py (`--only rejection_tt`) from the rejection run at tt of the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC.
 
 ## Known limits and open items
 
-As signoff/pending lists them, each with its figure and run ({C2} unless it says otherwise):
-- The wavelet's scales off typical: the 15 Hz scale's shape is {SH15} dB from H scaled to it (tt / ss_cold / ff_hot);
-  at ff_hot the 30, 60 and 120 Hz scales run {FF_FC} Hz, their shapes {FF_SH} dB: fc rises faster than I_REF
+As signoff/pending lists them, each with its figure and run (the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC unless it says otherwise):
+- The wavelet's scales off typical: the 15 Hz scale's shape is 1.68 / 1.82 / 0.59 dB from H scaled to it (tt / ss_cold / ff_hot);
+  at ff_hot the 30, 60 and 120 Hz scales run 31.69, 64.73, 131.56 Hz, their shapes 1.14, 1.91, 2.47 dB: fc rises faster than I_REF
   and drifts +6 to 7% from 0 to 70 C, both through the cells' loop capacitance g_x / gm2 (docs/failures.md 46 to 49,
   57). The 120 Hz scale at ss_cold, the review's collapse (R19), is in its window within 1 dB of its H.
-- THD at 100 mV at 1.62 V and 0 C: {THD_SS} dB at 4 and 8 nA (rows -40 dB): the states meet the input stacks'
+- THD at 100 mV at 1.62 V and 0 C: -38.79 and -36.47 dB at 4 and 8 nA (rows -40 dB): the states meet the input stacks'
   ceiling VDD - |V_T| - V_TUNE there. The input range for -40 dB at each scale is in "Operating conditions".
 - Start-up at the 1 nA scale: the power-up from 0 V does not settle within the 110 ms window at any corner (a cold
-  ramp lifts vcml and the states to VDD through their MIMs); after a power-down {SU1_PD} ms (docs/failures.md 39).
-- Common-mode rejection {CMRR} dB against -40; y's pole at 0 C {YP0} Hz (tt / ss_cold / ff_hot) against the 600 Hz
-  budget; gm / Re(Y_out) {GMR} (gm_in, its side-b lead raised for the common mode); the nodes' capacitance spread over
-  corner and temperature {NM}% against 0.5%; the cells' gm against the replica {GMERR}% (own budget 0.5%).
-- fc over the 20 mismatch samples: {FCMM} Hz (tt / ss_cold / ff_hot) against 27.6 to 32.4 Hz; the locked row.
+  ramp lifts vcml and the states to VDD through their MIMs); after a power-down 105.4 / 97.4 / 110.0 ms (docs/failures.md 39).
+- Common-mode rejection -34.9 / -36.7 / -33.5 dB against -40; y's pole at 0 C 593 / 758 / 506 Hz (tt / ss_cold / ff_hot) against the 600 Hz
+  budget; gm / Re(Y_out) 267 / 321 / 254 (gm_in, its side-b lead raised for the common mode); the nodes' capacitance spread over
+  corner and temperature 10.1 / 5.4 / 14.3% against 0.5%; the cells' gm against the replica 0.23 / 0.34 / 0.83% (own budget 0.5%).
+- fc over the 20 mismatch samples: 29.59 to 30.44 / 28.36 to 29.91 / 30.19 to 32.55 Hz (tt / ss_cold / ff_hot) against 27.6 to 32.4 Hz; the locked row.
 - At one crossing of the ranges (ff, resistors and capacitors high, 1.8 V, 27 C) y's pole was 570.8 Hz against the
   600 Hz budget (make crossings at d7c75f7, docs/crossings.md), before this circuit's changes; not run again.
-- The stretch rows: THD {THD2_SS} dB at ss_cold against -46; power {PWR} nW against 120.
+- The stretch rows: THD -40.46 dB at ss_cold against -46; power 155.3 nW against 120.
 Other limits: a mismatch sample can reach about 2 dB of shape error, while the shape row is judged at tt alone (the
 next issue's work); above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon;
 the real-number model leaves out noise, the servo's settling and the power-down's held states, and overstates THD

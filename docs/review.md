@@ -38,3 +38,22 @@ run; the CI run of c94d3c7, whose figures the README's table has, gave the same 
 | R16 | node capacitance moves with the loops; y's pole near 9 fc | nodes bench: the nodes' admittance matrix at 30 Hz at the corner, 0 C and 70 C; ac prints the phase error at fc and 2 fc and y's lag and pole; the MIMs sized from the shares at 30 Hz; the leads of the sides that drive y cut as far as their loops allow, LOAD 8; x6's writers' and the positive cells' output leads cut (docs/failures.md 29, 30, 34) | nodes (row node_match, 0.5%); ac (row y_pole, 600 Hz) | y's pole 610 / 620 / 628 Hz, met; node_match 0.72 / 1.13 / 1.21% (1.49 / 2.23 / 2.68% in the CI run of 1afce70), unmet after three recorded attempts |
 | R17 | default tolerances not shown to resolve the figures | a tolerance study | docs/tolerance.md, make tolerance | make tolerance at ae5ecec (2026-12-23), and startup, cell_loop and cell_gm at tt on the working tree after c5377f6: every movement is below 5e-3 of its row's margin and no verdict changes |
 | R18 | sign-off takes 81 to 111 min | chip starts from its operating point; one power-up a corner (startup), its power-down case in a second process; vntol 1e-5 and itl2 15 (docs/tolerance.md); the trim search asks two or three codes (measure.nearest_code, from the process's typical code) instead of six; cell_loop and nodes pin each operating point after its first .ac (Chip.pin_op); gm, gm*Rout and the lag in a short bench of their own (cell_gm), which the planted fault runs; every bench's limit 10 min | the CI run's wall time (README) | the CI run of c85afc5 on a clean clone: 29.7 minutes on 8 cores (32.7 for d7c75f7, 36.0 for 1afce70); that of c94d3c7, which adds the model bench at every corner, the logic bench and two planted faults, 35.1 minutes: not yet shown under 30 minutes with the model (signoff/pending, ci_time) |
+
+## The review of the signed-off circuit (R19 to R25)
+
+The review of fcdde58 ran the project's benches off the points the specification judges (other scales, other
+corners, the supply and the common mode). Figures below are from the CI run of 2dada17 on a clean clone (2026-12-24, 18:50 to 19:16 UTC),
+unless the row names another run; docs/failures.md 39 to 53 has each change and its attempts. Where this table
+changes an earlier row's "as built": R8's VCM is now cells/vcmgen.spice (R19).
+
+| id | finding | as built | covered by | shows |
+|---|---|---|---|---|
+| R19 | 8 nA at ss_cold: fc 99.3 Hz; VCM ~0.1 V, every output cascode in triode | cells/vcmgen.spice: a VLPT diode, slave of V_C, V_ov = V_S + V_TUNE / 2 with V_S = 7.5 u / (2 gm_u); biasgen keeps vb and vcas only (failures 45); the cells' leads raised for the loops at 8 nA under that law (51) | own rows scale_15/30/60/120_corners and scale_shape_15/30/60/120 at tt, ss_cold, ff_hot (scales bench, shape1_db .. shape8_db); cell_loop; cell_gm | fc at 1, 2, 4, 8 nA: tt 14.33, 29.93, 61.47, 125.38; ss_cold 14.16, 29.48, 60.39, 122.98; ff_hot 15.33, 31.69, 64.73, 131.56 Hz; shape at 8 nA 1.10 / 0.70 / 2.47 dB (tt / ss_cold / ff_hot); V_TUNE at 8 nA 190.9 / 228.7 / 181.5 mV; gm_rout 267 / 321 / 254; cell_loop 49.2 / 50.0 / 47.0 deg; open rows in signoff/pending |
+| R20 | THD at 1 nA -37.8 dB (tt): V_ov ~ sqrt(I_REF) against I_B = I_REF / 10 | each cell's quiescent current a fixed multiple of I_REF (R19's law), its linear range the same at every scale | own rows thd_scale_15/60/120 (benches thd1, thd4, thd8: thd.py --iref) at every corner; the input range for -40 dB per scale (make thd-range, docs/records.md) | THD at 100 mV at 1, 2, 4, 8 nA: tt -51.6, -46.3, -43.6, -40.4; ss_cold -43.3, -40.5, -38.8, -36.5; ff_hot -53.1, -48.8, -46.0, -42.6 dB; power at tt 155.3 nW |
+| R21 | supply to OUT +9.6 dB at fc: VCM and the sources follow VDD, the state MIMs sat on VSS | state MIMs on VDD (tools/gen_cells.py); CK_b, a MIM from side b's sink cascode to VDD in every signal cell and in the drawn gm_in, nulls the leads' ripple current at the mirror (failures 40 to 42, 44) | own row psr (rejection bench: OUT against the VCM pin over the signal, 0.5 to 2 fc; psr1_db and psr8_db printed) | psr (2 nA) -25.0 / -23.7 / -30.8 dB; at 1 nA -10.6 / -11.2 / -12.2, at 8 nA -24.3 / -22.5 / -25.4 (not rows) |
+| R22 | common-mode rejection 20 dB: the sensor returns to the ladder's own reference node | two vcmgen copies: vcml for the cells, another for the VCM pin, so the pin's common-mode current moves the pin alone | own row cmrr (rejection bench, Vscm between the VCM pin and the sensor) | cmrr (2 nA) -34.9 / -36.7 / -33.5 dB; at 1 nA -29.3 / -30.9 / -27.7, at 8 nA -46.1 / -48.0 / -45.1 |
+| R23 | release at 1 nA 103.8 ms: vc slews from VDD, VCM recharges, the states ring | cells/vcboost.spice pulls vc down at the release (x128 of a detector's deficit) and flags rdy; vcmgen's sink waits for rdy; the states and vcm hold on their MIMs in power-down; the bench checks each case's final against the operating point (failures 39) | own row startup_15 (bench startup1: startup.py --iref 1) | 1 nA: power-up 110.0 / 110.0 / 110.0 ms (110 = not settled in the window), after power-down 105.4 / 97.4 / 110.0 ms; 2 nA: 84.5 / 94.1 / 73.0 and 45.4 / 48.3 / 56.1 ms |
+| R24 | shape over mismatch: 11 of 60 samples over 1 dB | not this issue's: the next (a mismatch budget) | - | open, as before |
+| R25 | y's pole 573 / 539 Hz at 0 C; pending filed built parts as not built; CI time machine-dependent | y_pole judged at 0 C and 70 C as the fc row runs (at = {temp = [0, 70]}); signoff/pending's built items under their own heading; CI time quoted with cores and the benches' summed time (README) | y_pole; signoff/pending; README "Commands" | tt: 593 / 660 / 762 ; ss_cold: 758 / 758 / 943 ; ff_hot: 506 / 667 / 667 Hz (0 C / corner / 70 C) |
+| - | servo_loop read the loop through a second way from vc (the VCM pin's vcmgen) | the pin's vcmgen on the replica's side of the break (failures 52) | servo_loop (row servo_stability) | servo_loop 70.8 / 77.9 / 70.4 deg |
+
