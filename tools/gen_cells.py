@@ -39,10 +39,9 @@ CF_QUIET = 250e-15     # F, on a side whose x carries a dummy, or no signal: mor
 # cells: with the bias law of cells/vcmgen.spice its drain conductance g_x ~ beta (V_S - V_TUNE / 2) no longer grows
 # with I_REF, and at 8 nA it read 42.0 deg at ff_hot at 250 fF, 52.3 at 400 fF (cell_loop, docs/failures.md 51).
 # The other n cells' side a keep 66 deg or more at 250 fF; a larger CF_a there cost the supply rejection (CK_b).
-CF_QUIET_NA = 400e-15
 # gm_in's side a (the mirror's side): cut so that the two sides' leads charge alike under the common mode (side
 # a's y moves by 1 / gm4 + 1 / gm6 per unit of stack current, side b's by 1 / gm4 alone; docs/failures.md 43, 54)
-CF_IN_A = 130e-15
+SIDE_A_LEAD = {"gm_a1n": 400e-15, "gm_in": 130e-15}   # side a's lead where it is not CF_QUIET or CF_SIGNAL
 # What else each state node carries, beyond the input gates and wiring: the writing cells' outputs, which the
 # regulation loop of the side whose M4 drives the output makes a capacitance C_loop ~ gm4 / w_loop ~ CF g_x / gm2:
 # ~3.4 fF per fF of that side's lead and unit of k at tt, 30 Hz (R16; docs/failures.md 19, 30). OUT_LOAD is each
@@ -68,7 +67,7 @@ OUT_LOAD = {"x1": 0.746e-12, "x2": 1.149e-12, "x3": 1.455e-12, "x4": 1.615e-12, 
 # (docs/failures.md 34). With the bias law of cells/vcmgen.spice, g_x ~ beta (V_S - V_TUNE / 2) no longer grows with
 # I_REF and the loops at 8 nA lost ~10 deg (gm_a1p side b 41.3 deg at 185 fF at ff_hot): raised ~20% (gm_a1p 47.7
 # deg at 230 fF, cell_loop at ff_hot; docs/failures.md 51).
-# gm_in's side b is raised instead, to balance CF_IN_A for the common mode (docs/failures.md 54; its loop 91.8 deg).
+# gm_in's side b is raised instead, to balance SIDE_A_LEAD's for the common mode (docs/failures.md 54; its loop 91.8 deg).
 QUIET_LEAD = {"gm_c2": 60e-15, "gm_c4": 100e-15, "gm_a1p": 230e-15, "gm_a2p": 185e-15, "gm_a3p": 160e-15,
               "gm_a4p": 140e-15, "gm_a5p": 105e-15, "gm_in": 250e-15}
 # The signal side b of x6's negative writers, gm_d and gm_a5n, drives x6 too: x6 carried the largest share (5.3 pF
@@ -206,18 +205,16 @@ def cell(name, k, signal, about, monitor=False, scale=1.0):
         else:
             why = "larger lead on the quiet side: its x carries the dummy's load"
         # QUIET_LEAD and SIGNAL_LEAD name side b's lead, the side whose M4 drives the cell's output
-        table = (QUIET_LEAD if quiet else SIGNAL_LEAD) if side == "b" else {}
+        # SIDE_A_LEAD names side a's where it departs from them
+        table = (QUIET_LEAD if quiet else SIGNAL_LEAD) if side == "b" else SIDE_A_LEAD
         lead = table.get(name, CF_QUIET if quiet else CF_SIGNAL)
-        if side == "a" and name == "gm_a1n":
-            lead = CF_QUIET_NA
-        if side == "a" and name == "gm_in":
-            lead = CF_IN_A
-        if name in table and name in Y_WRITERS:
-            why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
-        elif name in table and name in X6_WRITERS:
-            why = "signal side that drives x6: its lead sets x6's share of loop-induced capacitance; cut (R16)"
-        elif name in table:
-            why = OUT_WHY
+        if side == "b" and name in table:
+            if name in Y_WRITERS:
+                why = "the side whose M4 drives y: its lead sets its share of y's capacitance; cut for y's pole (R16)"
+            elif name in X6_WRITERS:
+                why = "signal side that drives x6: its lead sets x6's share of loop-induced capacitance; cut (R16)"
+            else:
+                why = OUT_WHY
         lines.append(mim(f"XCF{side}", f"y{side}", f"x{side}", lead, why))
         leads[side] = lead
     if signal:
