@@ -45,6 +45,12 @@ class Run:
                 return alias
         return folder
 
+    def at_temp(self, bench, corner, temp, name):
+        """A figure of the corner's run at temp ({corner}_temp_{temp}), or of its own run where no row ran the
+        bench at that temperature apart."""
+        run = f"{corner}_temp_{temp}"
+        return self.get(bench, run if (self.spec / bench / run).is_dir() else corner, name)
+
     def get(self, bench, run, name):
         values = figures(self.folder(bench, run) / "command.log")
         if name not in values:
@@ -82,11 +88,7 @@ def table(run):
         rows.append([label, *cells, limit, source])
 
     per_corner("trim code found", "ac", "trim_code", 0, "")
-    temps = []
-    for c in CORNERS:
-        cold = run.get("ac", f"{c}_temp_0", "fc_hz") if (run.spec / "ac" / f"{c}_temp_0").is_dir() else run.get("ac", c, "fc_hz")
-        hot = run.get("ac", f"{c}_temp_70", "fc_hz") if (run.spec / "ac" / f"{c}_temp_70").is_dir() else run.get("ac", c, "fc_hz")
-        temps.append(f"{cold:.2f} / {hot:.2f}")
+    temps = [f"{run.at_temp('ac', c, 0, 'fc_hz'):.2f} / {run.at_temp('ac', c, 70, 'fc_hz'):.2f}" for c in CORNERS]
     rows.append(["centre frequency at 0 C / 70 C (Hz)", *temps, "27.6 to 32.4", source])
     cells = []
     for c in CORNERS:
@@ -124,16 +126,15 @@ def table(run):
            [(n, f"cmrr{'' if n == 2 else n}_db") for n in (1, 2, 8)], 1, "-40 (own)", bench=lambda n: "rejection")
     per_corner("input-referred noise, 3 to 300 Hz (mV rms)", "noise", "in_noise_mv", 2, "2")
     per_corner("supply power at 2 nA (nW)", "power", "power_nw", 1, "250 (tt; stretch 120)", corners=("tt",))
-    blocks = [(name, run.get("power", "tt", f"i_{name}_na")) for name in POWER_BLOCKS]
     rows.append(["supply current by block at 2 nA (nA): " + ", ".join(POWER_BLOCKS.values()),
-                 ", ".join(fmt(i, 2) for _, i in blocks), "", "", "", source])
+                 ", ".join(fmt(run.get("power", "tt", f"i_{name}_na"), 2) for name in POWER_BLOCKS), "", "", "", source])
     per_corner("servo phase margin, worst of 1 to 8 nA (deg)", "servo_loop", "pm_deg", 1, "45")
     per_corner("cells' loop phase margin in place, worst of 1 to 8 nA (deg)", "cell_loop", "pm_deg", 1, "45")
     per_corner("start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms)", "startup", "ramp_settle_ms", 1, "100")
     per_corner("the same after 100 ms of power-down (ms)", "startup", "pd_settle_ms", 1, "100")
-    per_corner("the same two at the 1 nA scale: power-up; after power-down (ms)", "startup1", "ramp_settle_ms", 1, "100 (own)")
-    rows[-1][1:4] = [f"{run.get('startup1', c, 'ramp_settle_ms'):.1f}; {run.get('startup1', c, 'pd_settle_ms'):.1f}"
-                     for c in CORNERS]
+    rows.append(["the same two at the 1 nA scale: power-up; after power-down (ms)",
+                 *[f"{run.get('startup1', c, 'ramp_settle_ms'):.1f}; {run.get('startup1', c, 'pd_settle_ms'):.1f}"
+                   for c in CORNERS], "100 (own)", source])
     per_corner("IREF pin in power-down (uV)", "startup", "iref_pd_v", 0, "200 000 (own, R6)", scale=1e6)
     per_corner("whole chip: correlation of the pulse response with scaled H", "chip", "wavelet_corr", 3, "0.95 (tt)", corners=("tt",))
     per_corner("whole chip: gain error at 30 Hz (dB)", "chip", "gain_err_db", 3, "1")
@@ -142,10 +143,8 @@ def table(run):
     per_corner("cells' gm against the servo's replica (%)", "cell_gm", "gm_err_pct", 2, "0.5 (own)")
     per_corner("least gm / Re(Y_out), 1 to 8 nA", "cell_gm", "gm_rout", 0, "1000 (own)")
     per_corner("state nodes' capacitance against their mean, corner, 0 and 70 C (%)", "nodes", "c_err_pct", 2, "0.5 (own)")
-    def pole(c, r):
-        return run.get("ac", r, "y_pole_hz") if run.folder("ac", r).is_dir() else run.get("ac", c, "y_pole_hz")
-
-    cells = [" / ".join(fmt(pole(c, r), 0) for r in (f"{c}_temp_0", c, f"{c}_temp_70")) for c in CORNERS]
+    cells = [" / ".join(fmt(y, 0) for y in (run.at_temp("ac", c, 0, "y_pole_hz"), run.get("ac", c, "y_pole_hz"),
+                                             run.at_temp("ac", c, 70, "y_pole_hz"))) for c in CORNERS]
     rows.append(["output node y's pole at 0 C / the corner / 70 C (Hz)", *cells, "600 (own)", source])
     per_corner("fc of the transistors in the model bench, after trim (Hz)", "model", "fc_tr_hz", 2, "")
     source = MODEL
