@@ -14,7 +14,7 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 | pin | dir | level | what |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | |
-| INP, INN | in | analog, about VCM | differential input (sensor: 20 kOhm and 100 pF a side in every bench) |
+| INP, INN | in | analog, about VCM | differential input (sensor: 20 kOhm and 100 pF a side, each 100 pF returned to the sensor's midpoint on the VCM pin, in every bench) |
 | VCM | out | analog, VDD - \|V_T\| - V_ov | common-mode reference: a VLPT diode, slave of V_C, with V_ov = V_S + V_TUNE / 2 (cells/vcmgen.spice), a copy of the cells' own reference vcml, which is no pin (the sensor's return current moves this pin, not the cells' reference); its level at each corner: the ac bench's vcm_v; held on its MIM in power-down |
 | OUT | out | analog, V(y) + V_SG (1.31 V at tt) | buffered filter output (TEST low), or V_TUNE's monitor in its test phase; parked at VSS in power-down; 10 pF and 1 GOhm load in the benches |
 | IREF | in | current, pin below 0.2 V | reference current, sourced into the pin: 2 nA for the 30 Hz scale; 1, 2, 4, 8 nA for 15 to 120 Hz |
@@ -34,7 +34,7 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 | I_REF | 1 to 8 nA | 2 nA puts fc at 30 Hz; fc scales with I_REF (the four scales) |
 | V_REF | 200 mV | gm_u = I_T / V_REF, I_T = I_REF x 5 (32 + code) / 720 |
 | input | for THD at most -40 dB at every corner: up to 129 / 110 / 90 / 65 mV peak differential at the fc of the 15 / 30 / 60 / 120 Hz scale (ss_cold's; tt 150 / 150 / 137 / 106, ff_hot 153 / 157 / 152 / 128) | make thd-range on ea2d94b, the transistors (docs/records.md, "THD input range on transistors"); THD against amplitude on the model there too |
-| source | 20 kOhm and 100 pF a side | the benches' sensor |
+| source | 20 kOhm and 100 pF a side, each 100 pF returned to the sensor's midpoint on the VCM pin | the benches' sensor |
 | load on OUT | 10 pF and 1 GOhm | |
 | CLK | 1 kHz, only with TEST high | |
 
@@ -213,6 +213,9 @@ sign), starting with the filter; PD high or RST_N low selects the filter at once
 Known behaviour of rtl/chola_seq.sv: the count is cleared by a clock edge with TEST low, so TEST lowered and raised
 again between two edges resumes the phase where it was instead of starting a fresh one on the filter (no bench
 checks it).
+
+Capacitance from INP or INN to VSS loads the VCM pin, on which V_REF rides: with the sensor's 100 pF to VSS the
+release from power-down takes longer than the 100 ms start-up row, and the servo's phase margin is lower than the table's.
 
 ## The real-number model
 
