@@ -86,7 +86,7 @@ def side_by_side(corner, netlist, cells, code, gm_u, vtune_chip, clock):
     lines = [f"* cell_loop side by side at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              ".option klu",
              "Vsup vdd 0 {vdd}", "Iref 0 iref dc 2e-9", "Rshunt iref 0 1T", "Vpd pd 0 0",
-             "Xbias iref pd vb vcas vdd 0 biasgen", "Xvcm vcm vc vb vcas pd vdd vdd 0 vcmgen",
+             "Xbias iref pd vb vcas vdd 0 biasgen", "Xvcm vcm vc vb vcas t0 t1 t2 t3 t4 pd vdd vdd 0 vcmgen",
              "Vrp vrp_s vcm 0.1", "Rrp vrp_s vrefp 10k", "Vrn vrn_s vcm -0.1", "Rrn vrn_s vrefn 10k",
              *[f"Vt{b} t{b} 0 {{vdd * {code >> b & 1}}}" for b in range(5)],
              "Xservo vrefp vrefn t0 t1 t2 t3 t4 pd vb vcas vc vtmon vdd 0 servo",

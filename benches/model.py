@@ -104,7 +104,7 @@ def blocks(corner, netlist, code, op, clock):
     lines = [f"* model: the blocks at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              ".option klu",
              "Vsup vdd 0 {vdd}", f"Iref 0 iref dc {IREF:g}", "Rshunt iref 0 1T", "Vpd pd 0 0",
-             "Xbias iref pd vb vcas vdd 0 biasgen", "Xvcm vcm vc vb vcas pd vdd vdd 0 vcmgen",
+             "Xbias iref pd vb vcas vdd 0 biasgen", "Xvcm vcm vc vb vcas t0 t1 t2 t3 t4 pd vdd vdd 0 vcmgen",
              "Vrp vrp_s vcm 0.1", "Rrp vrp_s vrefp 10k", "Vrn vrn_s vcm -0.1", "Rrn vrn_s vrefn 10k",
              *[f"Vt{b} t{b} 0 {{vdd * {code >> b & 1}}}" for b in range(5)],
              "Xservo vrefp vrefn t0 t1 t2 t3 t4 pd vb vcas vc vtmon vdd 0 servo",

@@ -5,9 +5,10 @@
 .subckt chola_core VDD VSS INP INN VCM OUT IREF VREFP VREFN PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST SEL
 Xbias IREF PD vb vcas VDD VSS biasgen
 * the common-mode references (R22): vcml is the ladder's own, the VCM pin's is a second copy that the sensor
-* and V_REF return to; a common-mode current into the pin moves the pin, not the cells' reference
-Xvcml vcml vc vb vcas PD rdy VDD VSS vcmgen
-Xvcmp VCM vc vb vcas PD rdy VDD VSS vcmgen
+* and V_REF return to; a common-mode current into the pin moves the pin, not the cells' reference. Each takes the
+* trim code, so that its sink follows the servo's trimmed current I_T (cells/vcmgen.spice)
+Xvcml vcml vc vb vcas TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD rdy VDD VSS vcmgen
+Xvcmp VCM vc vb vcas TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD rdy VDD VSS vcmgen
 * vc's start-up help and the references' ready flag (docs/failures.md 39)
 Xvcb vc vb PD rdy VDD VSS vcboost
 Xservo VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD vb vcas vc vtmon VDD VSS servo

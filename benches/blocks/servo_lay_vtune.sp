@@ -37,7 +37,7 @@ Evn vns 0 vol='v(vcm)-0.1'
 Rvp vps vrefp 10k
 Rvn vns vrefn 10k
 xbg iref pd vb vcas vddb 0 biasgen
-xvcm vcm vc vb vcas pd vddb vddb 0 vcmgen           ; VCM as the chip's pin makes it (a slave of vc), its sink never held (rdy high)
+xvcm vcm vc vb vcas trim0 trim1 trim2 trim3 trim4 pd vddb vddb 0 vcmgen           ; VCM as the chip's pin makes it (a slave of vc), its sink never held (rdy high)
 xs vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vtune_mon vdd 0 servo
 * load of vc: the filter's 30 M2 (4/20) and 30 M3 (12/0.8) gates, as pfet capacitors to VDD (m = 30)
 XLA vdd vc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58

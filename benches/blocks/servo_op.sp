@@ -36,7 +36,7 @@ Evn vns 0 vol='v(vcm)-0.1'
 Rvp vps vrefp 10k
 Rvn vns vrefn 10k
 xbg iref pd vb vcas vddb 0 biasgen
-xvcm vcm vc vb vcas pd rdy vddb 0 vcmgen               ; VCM as the chip's pin makes it, a slave of vc
+xvcm vcm vc vb vcas trim0 trim1 trim2 trim3 trim4 pd rdy vddb 0 vcmgen               ; VCM as the chip's pin makes it, a slave of vc
 xvcb vc vb pd rdy vddb 0 vcboost                     ; vc's start-up help and the references' rdy
 xs vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vtune_mon vdd 0 servo
 * load of vc: the filter's 30 M2 (4/20) and 30 M3 (12/0.8) gates, as pfet capacitors to VDD

@@ -32,7 +32,7 @@ Evn vns 0 vol='v(vcm)-0.1'
 Rvp vps vrefp 10k
 Rvn vns vrefn 10k
 xbg iref pd vb vcas vdd 0 biasgen
-xvcm vcm vc vb vcas pd rdy vdd 0 vcmgen               ; VCM as the chip's pin makes it, a slave of vc
+xvcm vcm vc vb vcas trim0 trim1 trim2 trim3 trim4 pd rdy vdd 0 vcmgen               ; VCM as the chip's pin makes it, a slave of vc
 xvcb vc vb pd rdy vdd 0 vcboost                     ; vc's start-up help and the references' rdy
 xs vrefp vrefn trim0 trim1 trim2 trim3 trim4 pd vb vcas vc vtune_mon vdd 0 servo
 * loads: the filter's M2/M3 gates on vc, ~20 pF of input gates on vcm (pfet capacitors to VDD), mux gate
