@@ -10,7 +10,10 @@
 #   make tolerance   every bench at tt with reltol, abstol and vntol ten times tighter (docs/tolerance.md)
 #   make crossings   each block's shortest bench once at the crossings of the ranges (docs/crossings.md)
 #   make trim-curve  fc at each of the 32 trim codes on transistors, once at tt (docs/records.md)
-#   make thd-range   the input range for THD -40 dB at each scale on transistors, at tt, ss_cold, ff_hot (docs/records.md)
+#   make thd-range   the input range for THD -40 dB at each scale on transistors, at tt, ss_cold, ff_hot, and on
+#                    slow transistors at 70 C at 1.62 and 1.98 V (docs/records.md)
+#   make thd-crossings  THD at 100 mV at every crossing of 1.62 / 1.98 V and 0 / 70 C on each process corner
+#                    (mk/crossings.mk, docs/crossings.md)
 #   make records     on the model, with fresh parameters from the model bench at each corner: THD against
 #                    amplitude, the long noise spectrum at tt, the trim curve (mk/records.mk, docs/records.md)
 # The datasheet's curves (docs/img/, tools/plots.py, which needs matplotlib; CI runs neither):
@@ -24,7 +27,7 @@ CONFIG   := signoff/chola.toml
 export PYTHONPATH := $(CURDIR)/tools
 
 .PHONY: all build cells check-cells test unit signoff chip flow logic clean slow-ramp tolerance crossings trim-curve \
-        thd-range curve-runs plots
+        thd-range thd-crossings curve-runs plots
 
 all: build chip
 
@@ -98,12 +101,14 @@ trim-curve: build
 	  grep -h '^note: code ' $(TRIM_DIR)/spec/trim_curve/tt/command.log || true; exit $$rc
 
 # The input range for THD at most -40 dB at each scale on transistors: benches/thd_range.py through
-# signoff/records/thd_range.toml (chola.toml with that bench; CI runs signoff/*.toml only) at each corner of
-# THD_RANGE_CORNERS, THD_RANGE_JOBS at once (each one ngspice run on one thread), no mismatch sample. Each corner's
-# run folder is build/records/thd_range/CORNER (its thd_range.csv), its printout CORNER.txt beside it (commit, date,
-# seconds, exit status); the target fails if any corner did (docs/records.md, "THD input range on transistors").
+# signoff/records/thd_range.toml (chola.toml with that bench; CI runs signoff/*.toml only) at each case of
+# THD_RANGE_CORNERS, THD_RANGE_JOBS at once (each one ngspice run on one thread), no mismatch sample. A case is a
+# corner, or CORNER_tTEMP_vVDD: that corner's process, resistors and capacitors at TEMP C and VDD V (signoff sim
+# --at), as ss_cold_t70_v1.62, slow transistors at 70 C, where V_TUNE is highest. Each case's run folder is
+# build/records/thd_range/CASE (its thd_range.csv), its printout CASE.txt beside it (commit, date, seconds, exit
+# status); the target fails if any case did (docs/records.md, "THD input range on transistors").
 THD_RANGE_DIR     := build/records/thd_range
-THD_RANGE_CORNERS := tt ss_cold ff_hot
+THD_RANGE_CORNERS := tt ss_cold ff_hot ss_cold_t70_v1.62 ss_cold_t70_v1.98
 THD_RANGE_JOBS    ?= 2
 
 thd-range: build
@@ -114,8 +119,10 @@ thd-range: build
 thd-range.%:
 	@out=$(THD_RANGE_DIR)/$*; rm -rf $$out; start=$$(date +%s); \
 	  echo "== thd_range $*: commit $$(git rev-parse --short HEAD), $$(date -u '+%F %T') UTC" > $$out.txt; \
-	  $(SIGNOFF) sim signoff/records/thd_range.toml thd_range --corner $* --samples 0 -j 1 --out $$out >> $$out.txt 2>&1; \
-	  rc=$$?; cat $$out/spec/thd_range/$*/command.log >> $$out.txt 2>/dev/null; \
+	  case=$*; corner=$${case%%_t*}; at=""; \
+	  if [ "$$corner" != "$$case" ]; then rest=$${case#$${corner}_t}; at="--at temp=$${rest%%_v*} --at vdd=$${rest#*_v}"; fi; \
+	  $(SIGNOFF) sim signoff/records/thd_range.toml thd_range --corner $$corner $$at --samples 0 -j 1 --out $$out >> $$out.txt 2>&1; \
+	  rc=$$?; cat $$out/spec/thd_range/*/command.log >> $$out.txt 2>/dev/null; \
 	  echo "seconds = $$(( $$(date +%s) - start ))" >> $$out.txt; echo "exit = $$rc" >> $$out.txt; \
 	  echo "thd-range $*: exit $$rc, $$(( $$(date +%s) - start )) s"; exit $$rc
 

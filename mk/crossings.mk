@@ -45,3 +45,24 @@ $(CROSS_DIR)/%.txt:
 	if [ $$rc -le 1 ] && [ $$runs -gt 0 ] && [ $$good -eq $$runs ]; \
 	then echo "status = ran" >> $@.part; else echo "status = FAILED TO RUN" >> $@.part; fi; \
 	mv $@.part $@; echo "== $$case: $$(tail -1 $@), $$(grep -h '^seconds' $@)"
+
+# THD at the crossings of the supply and temperature ranges (docs/crossings.md, "THD at every crossing"): the thd
+# bench of signoff/chola.toml (100 mV peak differential at fc, the trim found at 27 C and 1.8 V and held) on each
+# process corner of the specification (tt; ss with resistors and capacitors high; ff with them low) at 1.62 and
+# 1.98 V and at 0 and 70 C, 12 runs, THD_CROSS_JOBS at once, one thread each, no mismatch sample. The printout is
+# build/records/thd_crossings.txt (commit, date, each run's figures and rows, seconds, exit status of signoff sim);
+# the target fails unless all 12 runs printed their figures (a crash or a time-out is never a pass).
+THD_CROSS_DIR  := build/records/thd_crossings
+THD_CROSS_JOBS ?= 4
+
+.PHONY: thd-crossings
+
+thd-crossings: build
+	@mkdir -p $(dir $(THD_CROSS_DIR)); rm -rf $(THD_CROSS_DIR); start=$$(date +%s); out=$(THD_CROSS_DIR).txt; \
+	echo "== thd-crossings: commit $$(git rev-parse --short HEAD), $$(date -u '+%F %T') UTC" > $$out; \
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 --samples 0 \
+	  -j $(THD_CROSS_JOBS) --out $(THD_CROSS_DIR) >> $$out 2>&1; rc=$$?; \
+	echo "seconds = $$(( $$(date +%s) - start ))" >> $$out; echo "exit = $$rc" >> $$out; \
+	good=$$(grep -Ec '^thd (tt|ss_cold|ff_hot) [^:]*: trim_code=' $$out); \
+	grep -E '^thd |^row ' $$out | sed -E 's/, x1_dc_v=.*//'; echo "thd-crossings: $$good of 12 runs printed figures, exit $$rc"; \
+	[ $$good -eq 12 ] && [ $$rc -le 1 ]
