@@ -40,6 +40,8 @@ def fake_run(root, skip=None):
         write(root, "startup1", c, ramp_settle_ms=90 + i, pd_settle_ms=60 + i)
         write(root, "rejection", c, psr_db=-21, psr1_db=-20.5, psr8_db=-30, psr_vss_db=-10, cmrr_db=-45, cmrr1_db=-41,
               cmrr8_db=-50 - i)
+    write(root, "thd", "ss_cold_temp_70_vdd_1.62", thd_db=-43.1)
+    write(root, "thd", "ss_cold_temp_70_vdd_1.98", thd_db=-42.6)
     write(root, "power", "tt", power_nw=161.8, i_filt_na=70, i_vcml_na=1.5, i_vcmp_na=1.5, i_servo_na=5, i_vcb_na=0.4,
           i_bias_na=0.4, i_obuf_na=5.3, i_vtbuf_na=0.001, i_mux_na=0.002)
     write(root, "flow", "tt", route_violations=0, slack_slow_ns=0.69, slack_fast_ns=0.245)
@@ -61,6 +63,7 @@ class TestDatasheetTable(unittest.TestCase):
         self.assertIn("| 0 of 525; 0 |", text)
         self.assertIn("| scales at I_REF 1, 2, 4, 8 nA (Hz) | 15.00, 30.00, 60.00, 120.00 | 16.00, 30.00, 60.00, 120.00 |", text)
         self.assertIn("0.50, 0.20, 0.30, 2.90 | 1 (own) |", text)
+        self.assertIn("1.62 / 1.98 V (dB) |  | -43.10 / -42.60 |  |", text)
         self.assertIn("| THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB) | -41.0, -50.0, -44.0, -48.0 |", text)
         self.assertIn("| -20.5, -21.0, -30.0 |", text)
         self.assertIn("-41.0, -45.0, -52.0 | -40 (own) |", text)
@@ -76,6 +79,11 @@ class TestDatasheetTable(unittest.TestCase):
                 dt.table(dt.Run(tmp))
         with tempfile.TemporaryDirectory() as tmp:
             fake_run(Path(tmp), skip=("model", "ss_cold"))
+            with self.assertRaises(SystemExit):
+                dt.table(dt.Run(tmp))
+        with tempfile.TemporaryDirectory() as tmp:
+            fake_run(Path(tmp))
+            (Path(tmp) / "thd" / "ss_cold_temp_70_vdd_1.98" / "command.log").unlink()
             with self.assertRaises(SystemExit):
                 dt.table(dt.Run(tmp))
         with tempfile.TemporaryDirectory() as tmp:

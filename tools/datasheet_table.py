@@ -117,6 +117,9 @@ def table(run):
     scales("V_TUNE over the four scales, least and most (mV)", [(0, "vtune_min_mv"), (0, "vtune_max_mv")], 1,
            "20 to 200 (tt)")
     per_corner("THD, 100 mV peak differential at fc (dB)", "thd", "thd_db", 2, "-40 (stretch -46)")
+    hot = [run.get("thd", f"ss_cold_temp_70_vdd_{v}", "thd_db") for v in ("1.62", "1.98")]
+    rows.append(["THD, 100 mV at fc, slow transistors (resistors, capacitors high) at 70 C, 1.62 / 1.98 V (dB)", "",
+                 f"{fmt(hot[0], 2)} / {fmt(hot[1], 2)}", "", "-40 (own; the locked row's worst corner)", source])
     scales("THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB)", [(n, "thd_db") for n in (1, 2, 4, 8)], 1,
            "-40 (own at 1, 4, 8 nA)", bench=lambda n: "thd" if n == 2 else f"thd{n}")
     scales("supply to OUT against the VCM pin over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB)",

@@ -143,6 +143,29 @@ No bench that ran stopped working at a crossing. Seen without a row to judge it:
 
 No circuit was changed for this record: the misses are listed in signoff/pending (crossings), not mended.
 
+## THD at every crossing of supply and temperature
+
+The specification's THD row takes its worst corner over every crossing of 1.62 to 1.98 V and 0 to 70 C on typical,
+slow and fast transistors; CI judges it at tt, ss_cold and ff_hot, and the own row thd_slow_hot adds slow
+transistors at 70 C at both supply ends (docs/failures.md 58). `make thd-crossings` (mk/crossings.mk) runs the thd
+bench at all twelve crossings: `signoff sim signoff/chola.toml thd --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at
+temp=0,70 --samples 0 -j 3`, each process corner with its passives (tt typical, ss high, ff low), the trim found at
+27 C and 1.8 V and held, 100 mV peak differential at the fc of that crossing. gm_in and the servo extracted, the rest
+schematic, no mismatch sample.
+
+- Run: commit dec7575, 2026-12-25 from 04:50:13 UTC, 282 s on an 8-core machine beside the thd-range record; all 12
+  runs printed their figures (build/records/thd_crossings.txt).
+
+| THD at OUT, dB (fc, Hz) | 1.62 V, 0 C | 1.98 V, 0 C | 1.62 V, 70 C | 1.98 V, 70 C |
+|---|---|---|---|---|
+| tt (code 11) | -52.13 (28.82) | -50.97 (29.15) | -47.52 (30.57) | -46.66 (30.85) |
+| ss, res and cap high (code 15) | -43.52 (28.95) | **-42.96** (29.27) | -44.11 (30.55) | -43.52 (30.82) |
+| ff, res and cap low (code 8) | -51.24 (29.37) | -53.30 (29.70) | -51.04 (31.33) | -49.94 (31.62) |
+
+Every crossing is at most -40 dB; the worst is slow transistors at 0 C and 1.98 V, -42.96 dB. The higher supply reads
+0.6 to 1.2 dB worse at each corner but ff at 0 C. THD at y follows THD at OUT within 0.8 dB at every crossing (the ladder
+makes it).
+
 ## Against the specification's corners (hand run, for comparison)
 
 The four block benches at tt, ss_cold and ff_hot through the same configurations, before the R16 changes, the

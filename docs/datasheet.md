@@ -20,7 +20,7 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 | IREF | in | current, pin below 0.2 V | reference current, sourced into the pin: 2 nA for the 30 Hz scale; 1, 2, 4, 8 nA for 15 to 120 Hz |
 | VREFP, VREFN | in | analog | V_REF = V(VREFP) - V(VREFN) = 200 mV, applied as VCM + 100 mV and VCM - 100 mV |
 | PD | in | CMOS, 0 / VDD | power-down, high: I_REF diverted to VSS, V_C parked at VDD and OUT at VSS; VCM, vcml and the states hold on their MIMs |
-| TRIM0..TRIM4 | in | CMOS, 0 / VDD, static | trim code, found once at 27 C and 1.8 V and then held |
+| TRIM0..TRIM4 | in | CMOS, 0 / VDD, static | trim code, found once at 27 C and 1.8 V and then held: the servo's trimmed current I_T, and the references' sinks, which follow it (cells/vcmgen.spice) |
 | CLK | in | CMOS, 0 / VDD | 1 kHz in test mode only; none needed with TEST low |
 | RST_N | in | CMOS, 0 / VDD | the sequencer's asynchronous reset, active low: SEL = y at once |
 | TEST | in | CMOS, 0 / VDD | test mode: OUT alternates between the filter and V_TUNE's monitor every 16 clocks (rtl/chola_seq.sv) |

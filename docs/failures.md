@@ -745,3 +745,43 @@ deck, servo_op.sp, servo_start.sp and biasgen_op.sp take VCM from vcmgen (signof
 on the working tree: PASS). fc_mismatch and gm_ratio stay open (signoff/pending) with no attempt under this issue:
 what would close the first is the refit above once the release's transient is sound, or a temperature law of the loop capacitance that cancels (46's Cc did, at the loops'
 cost), or a trim found nearer 30 Hz than a 2.6% step allows.
+
+## The states' headroom where V_TUNE is highest
+
+**58. THD at 100 mV missed -40 dB on slow transistors at 70 C: -38.15 dB at 1.62 V, -37.78 dB at 1.98 V.**
+Seen: the thd bench on ss_cold's process (resistors and capacitors high) at 70 C, both supply ends, code 15 found at
+27 C and 1.8 V and held (signoff sim on 13b1eec, now the row thd_slow_hot); no bench had run THD there: the thd rows
+ran at tt, ss_cold and ff_hot alone, and the crossings record ran the ac bench alone. y carried the whole distortion
+(-38.06 / -37.68 dB), x2 and y peaking 0.12 to 0.14 V above vcml.
+Cause: a cell's input stays in triode while its gate is below VDD - |V_T| - V_TUNE, which sits V_S - V_TUNE / 2 above
+vcml (48). With a fixed sink of 6.5 u (u = I_REF / 10), V_S = 7.5 u / (2 gm_u) = 0.25 V / t fell where the trim raises
+gm_u (capacitors high: t 1.088 at code 15, V_S 0.230 V against 0.270 at ff_hot), and V_TUNE is highest where the
+mobility is least (70.1 mV at 2 nA, slow, 70 C, against 45 at ff_hot, ac bench): margin 0.195 V against 0.247.
+VDD cancels from it, so both supply ends miss alike.
+Tried (signoff sim on the working tree, one bench at a corner; "slow hot" is the row's two runs, 1.62 / 1.98 V):
+1. Sink 7 u (a half unit more): slow hot -40.17 / -39.75 dB (vcml 15 mV lower). Not enough.
+2. Sink 7.5 u: slow hot -43.18 / -42.65 dB, but power at tt 173.8 nW, y's pole at ff_hot and 70 C 588 Hz (667 before:
+   a row met there went under 600), start-up at ss_cold 98.5 ms. V_S rose at every corner, most at ff, where no
+   headroom was wanted. Not kept.
+3. Sink 7/3 I_T, from a pfet copy of the servo's summing diode (a new servo port) into an nfet mirror: V_S = 0.233 V +
+   0.033 V / t, 0.267 / 0.264 / 0.269 V at tt / ss_cold / ff_hot. Slow hot -44.40 / -43.94 dB, thd4 and thd8 at
+   ss_cold -41.61 / -41.96 dB, power at tt 166.0 nW; but psr -21.2 dB at tt and -20.5 at ss_cold (-25.0 and -23.7
+   before). A probe of the chip's .ac with the supply driven: the summing diode's gate lags VDD by 0.12% at 30 Hz
+   (its 30 nS against the drains' and gates' capacitance), and the copy's gm turns that into a sink ripple that the
+   reference's 2 gm_u multiplies about 6.5 times into vcml. A cascode on the copy (lvt, gate on the diode) read
+   -21.6 dB; an ideal copy -25.5 dB. Not kept (a 9/4 I_T variant: slow hot -43.03 / -42.64 dB, start-up at ss_cold
+   99.85 ms).
+Fix (6b10abf): the sink follows the trim code itself. Beside 5.556 u fixed, a leg of vb units per TRIM bit (2 u, u,
+and 2-, 4- and 8-stacks for u/2, u/4, u/8, which run ~10% over, as the servo measured), each switched onto the sink by
+its TRIM pin: I_S = 1.556 u + (4 u + code x u/8), the second term the servo's trim sum 9/5 I_T, so V_S = 0.18 V +
+0.085 V / t, 0.268 / 0.262 / 0.272 V at tt / ss_cold / ff_hot. All the sink is nfet units of vb, so the supply does
+not reach it. The servo and its layout are unchanged; gm_in's too. Figures (signoff sim on the working tree before
+6b10abf): slow hot -44.11 / -43.52 dB; thd -50.27 / -43.52 dB at tt / ss_cold; thd4 -46.81 / -41.84, thd8 -43.69 /
+-43.01 dB (the own rows thd_scale_60 and thd_scale_120, missed at ss_cold since 45, now met there); psr -25.4 / -24.9
+dB at tt / ss_cold; power at tt 165.4 nW (155.3); y's pole at tt 612 Hz (660); start-up at ss_cold 98.97 ms (94.15);
+scale 1 at ss_cold 13.81 Hz (14.16; its own row's floor is 13.8): where V_S rises fc falls, the writers' loop
+capacitance (CF + C_y)(1 + g_x / gm2) growing with g_x ~ beta (V_S - V_TUNE / 2) (46). A fixed part of 5.296 u
+instead (one 4-stack for the 2-stack) gave slow hot -42.76 / -42.24 dB, scale 1 at ss_cold 13.89 Hz, y's pole at tt
+634 Hz, but start-up at ss_cold 99.87 ms; not kept. The start-up at ss_cold sits at 94 to 100 ms in every variant:
+x1, lifted to VDD by its MIM in the ramp, is released last (still 1.16 V high at 50 ms), and the ladder rings out of
+it; the settling time moves 1 to 5 ms with the ring's phase, not with V_S in one direction.
