@@ -24,7 +24,9 @@ The model's records (make records, tools/model_records.py), drawn only when name
                        expected_v_rthz)
     fc_vs_code_model   trim_model tt, ss_cold, ff_hot: trim_curve.csv (code, fc_hz); trim_curve tt: trim_curve.csv
 The transistors' THD range record (make thd-range), drawn only when named by --only:
-    thd_range          thd_range tt, ss_cold, ff_hot: thd_range.csv (iref_na, amp_mv, thd_db)
+    thd_range          thd_range tt, ss_cold, ff_hot and the slow, 70 C cases at 1.62 and 1.98 V (run folders
+                       ss_cold_temp_70.0_vdd_1.62 and _1.98, as signoff sim --at names them): thd_range.csv
+                       (iref_na, amp_mv, thd_db)
 """
 
 import sys
@@ -37,6 +39,9 @@ from chola import curves, measure  # noqa: E402
 
 CORNERS = {"tt": "tt, 27 C, 1.8 V", "ss_cold": "ss_cold, 0 C, 1.62 V", "ff_hot": "ff_hot, 70 C, 1.98 V"}
 SCALES = (1, 2, 4, 8)
+# The THD range record's cases (make thd-range): the corners, and slow transistors at 70 C at both supply ends
+THD_RANGE_CASES = {**CORNERS, "ss_cold_temp_70.0_vdd_1.62": "slow, 70 C, 1.62 V",
+                   "ss_cold_temp_70.0_vdd_1.98": "slow, 70 C, 1.98 V"}
 SIZE, DPI = (6.4, 3.6), 100
 # The model records' curves, drawn only when asked for by name (--only; make record-plots)
 MODEL_CURVES = ("thd_vs_amplitude", "noise_spectrum_tt", "fc_vs_code_model")
@@ -60,7 +65,7 @@ NEEDS = {
                            "f_hz") for name in ("spectrum.csv", "bands.csv")],
     "fc_vs_code_model": [("trim_model", tuple(CORNERS), "trim_curve.csv", ("code", "fc_hz"), "code"),
                          ("trim_curve", ("tt",), "trim_curve.csv", ("code", "fc_hz"), "code")],
-    "thd_range": [("thd_range", tuple(CORNERS), "thd_range.csv", ("iref_na", "amp_mv", "thd_db"), None, 8)],
+    "thd_range": [("thd_range", tuple(THD_RANGE_CASES), "thd_range.csv", ("iref_na", "amp_mv", "thd_db"), None, 8)],
 }
 
 
@@ -78,7 +83,7 @@ def load(folders, names):
 
 
 def figure(plt, rows=1, cols=1, **kw):
-    return plt.subplots(rows, cols, figsize=SIZE, dpi=DPI, **kw)
+    return plt.subplots(rows, cols, **{"figsize": SIZE, "dpi": DPI, **kw})
 
 
 def save(fig, out, name):
@@ -236,8 +241,8 @@ def draw(plt, name, data, out):
         diff.axhline(0, color="k", lw=1)
         diff.set(xlabel="trim code", ylabel="fc model / fc transistors - 1 at tt (%)")
     elif name == "thd_range":
-        fig, axes = figure(plt, 1, 3, sharey=True)
-        for ax, (corner, label) in zip(axes, CORNERS.items()):
+        fig, axes = figure(plt, 1, len(THD_RANGE_CASES), sharey=True, figsize=(11, 3.6))
+        for ax, (corner, label) in zip(axes, THD_RANGE_CASES.items()):
             r = data["thd_range", corner, "thd_range.csv"]
             for k, n in enumerate(SCALES):
                 at = r["iref_na"] == n

@@ -46,8 +46,8 @@ through 10 kOhm each on VREFP and VREFN.
 
 ## Results
 
-Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC,
-which took 25.8 minutes on an 8-core machine, its benches' runs adding up to about 161 core-minutes (the run
+Every figure below is from simulation, printed by `make test` (`signoff run` on signoff/chola.toml) in the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC,
+which took 27.9 minutes on an 8-core machine, its benches' runs adding up to about 165 core-minutes (the run
 folders' start and end times; see Commands), with the trim found at 27 C and 1.8 V for each process corner and
 sample and then held. gm_in and the servo are simulated as extracted from their layouts (layout/, signed off by
 signoff/gm_in.toml and signoff/servo.toml in the same run); every other block is schematic (the netlists of cells/,
@@ -56,59 +56,60 @@ the real-number model (model/chola.sv) with its parameters measured on those tra
 (benches/model.py); the logic rows the sequencer's RTL in Icarus, around the model; the flow rows the sequencer after
 the stock OpenROAD flow (flow/). "Where" is the corner of the worst figure. Besides the specification's rows there are
 the project's own: every scale's fc and shape at every corner, THD at each scale, start-up at 1 nA, supply and
-common-mode rejection (R19 to R25, docs/review.md). That run ended SIGNOFF OPEN: everything that failed is on the
+common-mode rejection (R19 to R25), THD on slow transistors at 70 C at both supply ends (R26; docs/review.md). That run ended SIGNOFF OPEN: everything that failed is on the
 list of open items, signoff/pending, and the planted faults (tests/faults/) were caught. The table is signoff's own
 (build/signoff/chola/spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.21369 | dB | tt | 0.21369 | 0.21369 | met on the schematic |
-| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.686 | Hz | ff_hot temp=70 | 29.273 | 31.686 | met on the schematic |
-| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 32.554 | Hz | ff_hot sample 13 | 28.363 | 32.554 | missed on the schematic |
-| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 14.332 | Hz | tt | 14.332 | 14.332 | met on the schematic |
-| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.934 | Hz | tt | 29.934 | 29.934 | met on the schematic |
-| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 61.468 | Hz | tt | 61.468 | 61.468 | met on the schematic |
-| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 125.38 | Hz | tt | 125.38 | 125.38 | met on the schematic |
-| Lowest V_TUNE over the four scales | at least 20 | 23.726 | mV | tt | 23.726 | 23.726 | met on the schematic |
-| Highest V_TUNE over the four scales | at most 200 | 190.9 | mV | tt | 190.9 | 190.9 | met on the schematic |
-| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -40.459 | dB | ss_cold | -48.802 | -40.459 | met on the schematic |
-| THD, stretch goal | at most -46 | -40.459 | dB | ss_cold | -48.802 | -40.459 | missed on the schematic (stretch) |
-| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.89948 | mV | ff_hot | 0.58578 | 0.89948 | met on the schematic |
-| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 155.31 | nW | tt | 155.31 | 155.31 | met on the schematic |
-| Supply power, stretch goal | at most 120 | 155.31 | nW | tt | 155.31 | 155.31 | missed on the schematic (stretch) |
-| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.046041 | % | tt | 0.017074 | 0.046041 | met on the schematic |
-| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.9959 |  | tt | 0.9959 | 0.9959 | met on the schematic |
-| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.10043 | dB | ss_cold | 0.049972 | 0.10043 | met on the schematic |
-| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 70.362 | deg | ff_hot | 70.362 | 77.929 | met on the schematic |
-| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 47.016 | deg | ff_hot | 47.016 | 50.022 | met on the schematic |
-| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 94.15 | ms | ss_cold | 72.966 | 94.15 | met on the schematic |
+| Largest \|magnitude - scaled H(s)\| from 0.3 to 2 times fc, after trim | at most 1 | 0.44119 | dB | tt | 0.44119 | 0.44119 | met on the schematic |
+| Centre frequency after trim, every corner at 0 C and 70 C | at least 27.6, at most 32.4 | 31.62 | Hz | ff_hot temp=70 | 28.948 | 31.62 | met on the schematic |
+| Centre frequency after trim, 20 mismatch samples at each corner | at least 27.6, at most 32.4 | 32.448 | Hz | ff_hot sample 16 | 28.579 | 32.448 | missed on the schematic |
+| Scale 1 (I_REF x1), trim held | at least 13.8, at most 16.2 | 14.139 | Hz | tt | 14.139 | 14.139 | met on the schematic |
+| Scale 2 (I_REF x2), trim held | at least 27.6, at most 32.4 | 29.641 | Hz | tt | 29.641 | 29.641 | met on the schematic |
+| Scale 4 (I_REF x4), trim held | at least 55.2, at most 64.8 | 60.997 | Hz | tt | 60.997 | 60.997 | met on the schematic |
+| Scale 8 (I_REF x8), trim held | at least 110.4, at most 129.6 | 124.43 | Hz | tt | 124.43 | 124.43 | met on the schematic |
+| Lowest V_TUNE over the four scales | at least 20 | 23.46 | mV | tt | 23.46 | 23.46 | met on the schematic |
+| Highest V_TUNE over the four scales | at most 200 | 187.73 | mV | tt | 187.73 | 187.73 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at fc, after trim | at most -40 | -43.516 | dB | ss_cold | -50.266 | -43.516 | met on the schematic |
+| THD, stretch goal | at most -46 | -43.516 | dB | ss_cold | -50.266 | -43.516 | missed on the schematic (stretch) |
+| Input-referred rms noise, 3 to 300 Hz, from .noise, after trim | at most 2 | 0.91521 | mV | ff_hot | 0.70475 | 0.91521 | met on the schematic |
+| Supply power at the 30 Hz scale, bench references excluded | at most 250 | 165.44 | nW | tt | 165.44 | 165.44 | met on the schematic |
+| Supply power, stretch goal | at most 120 | 165.44 | nW | tt | 165.44 | 165.44 | missed on the schematic (stretch) |
+| \|fc of the real-number model - fc of the transistors\|, same corner and code | at most 3 | 0.078188 | % | tt | 0.041128 | 0.078188 | met on the schematic |
+| Whole circuit with its logic: impulse response against the scaled gaus1 approximation (normalised correlation) | at least 0.95 | 0.99086 |  | tt | 0.99086 | 0.99086 | met on the schematic |
+| Whole circuit with its logic: \|gain at 30 Hz - scaled H(s) at 30 Hz\|, after trim | at most 1 | 0.080559 | dB | ff_hot | 0.033126 | 0.080559 | met on the schematic |
+| Phase margin of the V_TUNE servo loop, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 69.825 | deg | tt | 69.825 | 75.344 | met on the schematic |
+| Phase margin of the drain-regulation loops of the cells and the bias generator, worst over I_REF of 1, 2, 4 and 8 nA | at least 45 | 47.227 | deg | ff_hot | 47.227 | 51.612 | met on the schematic |
+| Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled | at most 100 | 98.97 | ms | ss_cold | 73.081 | 98.97 | met on the schematic |
 | Failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer after the stock sky130_fd_sc_hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.6897 | ns | tt | 0.6897 | 0.6897 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.245 | ns | tt | 0.245 | 0.245 | met |
-| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 | 0.667 | deg | ff_hot | 0.54515 | 0.667 | met on the schematic |
+| Largest phase lag of a ladder cell's gm at 30 Hz (2 nA): gate-drain feedthrough cancelled (second review, case 1) | at most 1 | 0.66467 | deg | ff_hot | 0.53383 | 0.66467 | met on the schematic |
 | In test mode OUT follows V_TUNE: change of OUT over minus the change of V_TUNE (second review, case 2) | at least 0.9, at most 1.1 | 0.98322 |  | ff_hot | 0.98322 | 0.98491 | met on the schematic |
-| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 | 0.82901 | % | ff_hot | 0.23475 | 0.82901 | missed on the schematic |
-| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 | 254.14 |  | ff_hot | 254.14 | 320.95 | missed on the schematic |
-| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 14.31 | % | ff_hot | 5.3669 | 14.31 | missed on the schematic |
-| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16), at the corner's temperature and at 0 C and 70 C, as the fc row runs (R25) | at least 600 | 505.6 | Hz | ff_hot temp=0 | 505.6 | 942.86 | missed on the schematic |
-| IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5222e-05 | V | ss_cold | 6.3796e-05 | 7.5222e-05 | met on the schematic |
-| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.17561 | dB | ff_hot | 0.0071817 | 0.17561 | met on the schematic |
-| Scale 1 (I_REF 1 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_15's window | at least 13.8, at most 16.2 | 14.162 | Hz | ss_cold | 14.162 | 15.326 | met on the schematic |
-| Scale 2 (I_REF 2 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_30's window | at least 27.6, at most 32.4 | 31.686 | Hz | ff_hot | 29.475 | 31.686 | met on the schematic |
-| Scale 4 (I_REF 4 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_60's window | at least 55.2, at most 64.8 | 64.733 | Hz | ff_hot | 60.393 | 64.733 | met on the schematic |
-| Scale 8 (I_REF 8 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_120's window | at least 110.4, at most 129.6 | 131.56 | Hz | ff_hot | 122.98 | 131.56 | missed on the schematic |
-| Scale 1 (I_REF 1 nA), trim held: largest \|magnitude - H scaled to 15 Hz, H(s/(0.5 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.8218 | dB | ss_cold | 0.58849 | 1.8218 | missed on the schematic |
-| Scale 2 (I_REF 2 nA), trim held: largest \|magnitude - H scaled to 30 Hz, H(s/ws)\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.1352 | dB | ff_hot | 0.21369 | 1.1352 | missed on the schematic |
-| Scale 4 (I_REF 4 nA), trim held: largest \|magnitude - H scaled to 60 Hz, H(s/(2 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.9142 | dB | ff_hot | 0.22026 | 1.9142 | missed on the schematic |
-| Scale 8 (I_REF 8 nA), trim held: largest \|magnitude - H scaled to 120 Hz, H(s/(4 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 2.4686 | dB | ff_hot | 0.69643 | 2.4686 | missed on the schematic |
-| THD at OUT, 100 mV peak differential input at the fc of scale 1 (I_REF 1 nA), trim found at 2 nA and held | at most -40 | -43.287 | dB | ss_cold | -53.138 | -43.287 | met on the schematic |
-| THD at OUT, 100 mV peak differential input at the fc of scale 4 (I_REF 4 nA), trim found at 2 nA and held | at most -40 | -38.788 | dB | ss_cold | -45.986 | -38.788 | missed on the schematic |
-| THD at OUT, 100 mV peak differential input at the fc of scale 8 (I_REF 8 nA), trim found at 2 nA and held | at most -40 | -36.475 | dB | ss_cold | -42.627 | -36.475 | missed on the schematic |
+| Largest error of a cell's gm against its coefficient times the replica's, 2 nA (R10) | at most 0.5 | 0.86979 | % | ff_hot | 0.28725 | 0.86979 | missed on the schematic |
+| Least gm / Re(Y_out) of any cell at its scale's centre frequency, 1 to 8 nA (R3) | at least 1000 | 242.33 |  | tt | 242.33 | 260.93 | missed on the schematic |
+| Largest error of a state node's total capacitance at 30 Hz against the nodes' mean, at the corner, 0 C and 70 C: the coefficients' 0.5% (R1, R10, R16) | at most 0.5 | 14.512 | % | ff_hot | 8.5746 | 14.512 | missed on the schematic |
+| The output node y's pole, from y's lag behind 0.944 x2 + 0.245 x4 at fc: at least 20 fc (R16), at the corner's temperature and at 0 C and 70 C, as the fc row runs (R25) | at least 600 | 501.93 | Hz | ff_hot temp=0 | 501.93 | 796.89 | missed on the schematic |
+| IREF pin voltage with PD high and I_REF flowing (R6) | at most 0.2 | 7.5225e-05 | V | ss_cold | 6.3796e-05 | 7.5225e-05 | met on the schematic |
+| The real-number model's gain at 30 Hz against scaled H, after trim, its parameters from block simulations at the corner: the model carries the chip's gain (main_corners on the model) | at most 1 | 0.17617 | dB | ff_hot | 0.027363 | 0.17617 | met on the schematic |
+| Scale 1 (I_REF 1 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_15's window | at least 13.8, at most 16.2 | 13.809 | Hz | ss_cold | 13.809 | 15.278 | met on the schematic |
+| Scale 2 (I_REF 2 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_30's window | at least 27.6, at most 32.4 | 31.62 | Hz | ff_hot | 28.948 | 31.62 | met on the schematic |
+| Scale 4 (I_REF 4 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_60's window | at least 55.2, at most 64.8 | 64.631 | Hz | ff_hot | 59.545 | 64.631 | met on the schematic |
+| Scale 8 (I_REF 8 nA), trim found at 2 nA and held, at every corner: fc within the locked row scale_120's window | at least 110.4, at most 129.6 | 131.37 | Hz | ff_hot | 121.18 | 131.37 | missed on the schematic |
+| Scale 1 (I_REF 1 nA), trim held: largest \|magnitude - H scaled to 15 Hz, H(s/(0.5 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 2.5043 | dB | ss_cold | 0.56453 | 2.5043 | missed on the schematic |
+| Scale 2 (I_REF 2 nA), trim held: largest \|magnitude - H scaled to 30 Hz, H(s/ws)\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.0754 | dB | ff_hot | 0.44119 | 1.0754 | missed on the schematic |
+| Scale 4 (I_REF 4 nA), trim held: largest \|magnitude - H scaled to 60 Hz, H(s/(2 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 1.8758 | dB | ff_hot | 0.11942 | 1.8758 | missed on the schematic |
+| Scale 8 (I_REF 8 nA), trim held: largest \|magnitude - H scaled to 120 Hz, H(s/(4 ws))\| from 0.3 to 2 times that scale's fc, at every corner | at most 1 | 2.2802 | dB | ff_hot | 0.31083 | 2.2802 | missed on the schematic |
+| THD at OUT, 100 mV peak differential input at fc, slow transistors with resistors and capacitors high at 70 C, 1.62 V and 1.98 V, trim found at 27 C and 1.8 V and held | at most -40 | -43.521 | dB | ss_cold temp=70 vdd=1.98 | -44.107 | -43.521 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at the fc of scale 1 (I_REF 1 nA), trim found at 2 nA and held | at most -40 | -47.873 | dB | ss_cold | -55.19 | -47.873 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at the fc of scale 4 (I_REF 4 nA), trim found at 2 nA and held | at most -40 | -41.836 | dB | ss_cold | -46.871 | -41.836 | met on the schematic |
+| THD at OUT, 100 mV peak differential input at the fc of scale 8 (I_REF 8 nA), trim found at 2 nA and held | at most -40 | -43.011 | dB | ss_cold | -43.688 | -43.011 | met on the schematic |
 | Supply ramp and power-down release to V_TUNE within 1% of final and OUT settled, I_REF 1 nA (the 15 Hz scale) | at most 100 | 110 | ms | tt | 110 | 110 | missed on the schematic |
-| Supply's gain to OUT, read against the VCM pin, over the signal gain, 0.5 to 2 fc: 1 mV of ripple reads as at most 0.1 mV of input | at most -20 | -23.719 | dB | ss_cold | -30.848 | -23.719 | met on the schematic |
-| Common mode's gain to OUT (INP and INN driven alike about the VCM pin through the sensor) over the signal gain, 0.5 to 2 fc: 1 mV of common mode reads as at most 10 uV of input | at most -40 | -33.494 | dB | ff_hot | -36.663 | -33.494 | missed on the schematic |
+| Supply's gain to OUT, read against the VCM pin, over the signal gain, 0.5 to 2 fc: 1 mV of ripple reads as at most 0.1 mV of input | at most -20 | -24.893 | dB | ss_cold | -30.524 | -24.893 | met on the schematic |
+| Common mode's gain to OUT (INP and INN driven alike about the VCM pin through the sensor) over the signal gain, 0.5 to 2 fc: 1 mV of common mode reads as at most 10 uV of input | at most -40 | -33.587 | dB | ff_hot | -37.411 | -33.587 | missed on the schematic |
 
 The response after trim at tt and the whole chip's response to a 4 ms pulse (docs/datasheet.md):
 
@@ -125,9 +126,9 @@ The drawn blocks, gm_in (294 x 44 um) and the servo with its replica (326 x 333 
     make          build everything from source, then run the whole chip with its sequencer at tt
     make test     the measurement code's own tests, then the sign-off: signoff run on each configuration in signoff/
 
-`make test` took 25.8 minutes in the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC (8 cores); the sign-off's benches ran 115 runs adding up to about
-161 core-minutes (each run folder's command file against its log's last write), the ac bench's 69 runs (three
-corners, 0 and 70 C, 60 mismatch samples) 63 of them. Wall time depends on the machine and on what else runs
+`make test` took 27.9 minutes in the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC (8 cores, .ci/run from its installs to its last line); the sign-off's benches ran 117 runs adding up to about
+165 core-minutes (each run folder's command file against its log's last write), the ac bench's 67 runs (three
+corners, 0 and 70 C, 60 mismatch samples) 58 of them. Wall time depends on the machine and on what else runs
 on it: the same clean clone of fcdde58 took 10.6 minutes on the review's machine and 30.6 minutes in the project's
 run; quote a wall time with its cores and the benches' summed time. The CI run of 4d02c71 took 27.9 minutes here.
 

@@ -33,7 +33,7 @@ servo as extracted from their layouts (layout/, Magic), every other block from i
 | temperature | 0 to 70 C | |
 | I_REF | 1 to 8 nA | 2 nA puts fc at 30 Hz; fc scales with I_REF (the four scales) |
 | V_REF | 200 mV | gm_u = I_T / V_REF, I_T = I_REF x 5 (32 + code) / 720 |
-| input | for THD at most -40 dB at every corner: up to 129 / 110 / 90 / 65 mV peak differential at the fc of the 15 / 30 / 60 / 120 Hz scale (ss_cold's; tt 150 / 150 / 137 / 106, ff_hot 153 / 157 / 152 / 128) | make thd-range on ea2d94b, the transistors (docs/records.md, "THD input range on transistors"); THD against amplitude on the model there too |
+| input | for THD at most -40 dB at every corner: up to 153 / 137 / 113 / 68 mV peak differential at the fc of the 15 / 30 / 60 / 120 Hz scale (the worst case, slow transistors with resistors and capacitors high at 70 C and 1.98 V; at 1.62 V 160 / 145 / 120 / 85; ss_cold 173 / 150 / 126 / 155, tt 170 / 169 / 161 / 138, ff_hot 164 / 164 / 157 / 134) | make thd-range on dec7575, the transistors (docs/records.md, "THD input range on transistors"); THD against amplitude on the model there too |
 | source | 20 kOhm and 100 pF a side, each 100 pF returned to the sensor's midpoint on the VCM pin | the benches' sensor |
 | load on OUT | 10 pF and 1 GOhm | |
 | CLK | 1 kHz, only with TEST high | |
@@ -46,20 +46,20 @@ state node carries 20 pF.
 
 ![magnitude response at tt](img/response_tt.png)
 
-|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC (response.csv of that run,
-drawn by tools/plots.py). fc 29.93 Hz, shape error 0.21 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
+|V(OUT)/V(INP-INN)| after trim at tt (code 11), with scaled H(s) dashed: ac bench in the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC (response.csv of that run,
+drawn by tools/plots.py). fc 29.64 Hz, shape error 0.44 dB from 0.3 to 2 fc. Above 100 Hz the response falls faster than H(s) (several dB lower from 200 to 500 Hz); no row covers the stop band.
 
 ![impulse response at tt](img/impulse_tt.png)
 
 The whole chip at tt, from its operating point, SEL held low by the bench (the sequencer's TEST-low output),
 answering a 4 ms, 100 mV differential pulse at 20 ms, against scaled H(s)'s answer to the same pulse: chip bench in
-the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC (impulse.csv of that run). Normalised correlation 0.996 (row main_typical, at least 0.95).
+the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC (impulse.csv of that run). Normalised correlation 0.991 (row main_typical, at least 0.95).
 
 ## Characteristics
 
-From the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC, trim found at 27 C and 1.8 V and
+From the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC, trim found at 27 C and 1.8 V and
 held; gm_in and the servo extracted. Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high),
-ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row also at 0 and 70 C on each process. Limits are the
+ff_hot (ff, 70 C, 1.98 V, res and cap low); the fc row also at 0 and 70 C on each process, and THD on slow transistors at 70 C at 1.62 and 1.98 V. Limits are the
 specification's (signoff/chola.limits.toml) or, marked own, the project's review budgets. "From" says what made
 each figure: the transistors (every block's schematic netlist, gm_in and the servo as extracted from their layouts),
 the real-number model (its parameters measured on those transistors at the corner by the model bench), the
@@ -70,41 +70,42 @@ tools/datasheet_table.py from that run's folders (build/signoff/chola/spec).
 | quantity | tt | ss_cold | ff_hot | limit | from |
 |---|---|---|---|---|---|
 | trim code found | 11 | 15 | 8 |  | extracted gm_in, servo; schematic rest |
-| centre frequency at 0 C / 70 C (Hz) | 29.27 / 31.05 | 29.48 / 31.17 | 29.73 / 31.69 | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
-| centre frequency, 20 mismatch samples (Hz) | 29.59 to 30.44 (codes 6 to 18) | 28.36 to 29.91 (codes 10 to 21) | 30.19 to 32.55 (codes 2 to 14) | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
-| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.21 |  |  | 1 (tt) | extracted gm_in, servo; schematic rest |
-| the same over the 20 mismatch samples (dB) | 0.29 to 1.43, median 0.69 | 0.35 to 1.85, median 0.84 | 0.65 to 3.29, median 1.06 | not a row: the shape row is judged at tt alone | extracted gm_in, servo; schematic rest |
-| phase of OUT against scaled H at fc, mismatch samples (deg) | -6.1 to 0.7 | -8.8 to -2.5 | -5.2 to 9.6 |  | extracted gm_in, servo; schematic rest |
-| scales at I_REF 1, 2, 4, 8 nA (Hz) | 14.33, 29.93, 61.47, 125.38 | 14.16, 29.48, 60.39, 122.98 | 15.33, 31.69, 64.73, 131.56 | each within 8% (tt; own: every corner) | extracted gm_in, servo; schematic rest |
-| largest departure from H scaled to each scale, 0.3 to 2 of its fc, 1, 2, 4, 8 nA (dB) | 1.68, 0.21, 0.60, 1.10 | 1.82, 0.49, 0.22, 0.70 | 0.59, 1.14, 1.91, 2.47 | 1 (own) | extracted gm_in, servo; schematic rest |
-| V_TUNE over the four scales, least and most (mV) | 23.7, 190.9 | 28.3, 228.7 | 23.0, 181.5 | 20 to 200 (tt) | extracted gm_in, servo; schematic rest |
-| THD, 100 mV peak differential at fc (dB) | -46.28 | -40.46 | -48.80 | -40 (stretch -46) | extracted gm_in, servo; schematic rest |
-| THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB) | -51.6, -46.3, -43.6, -40.4 | -43.3, -40.5, -38.8, -36.5 | -53.1, -48.8, -46.0, -42.6 | -40 (own at 1, 4, 8 nA) | extracted gm_in, servo; schematic rest |
-| supply to OUT against the VCM pin over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB) | -10.6, -25.0, -24.3 | -11.2, -23.7, -22.5 | -12.2, -30.8, -25.4 | -20 (own) | extracted gm_in, servo; schematic rest |
-| the same, OUT against VSS, 2 nA (dB) | 2.4 | 2.8 | 2.5 |  | extracted gm_in, servo; schematic rest |
-| common mode to OUT over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB) | -29.3, -34.9, -46.1 | -30.9, -36.7, -48.0 | -27.7, -33.5, -45.1 | -40 (own) | extracted gm_in, servo; schematic rest |
-| input-referred noise, 3 to 300 Hz (mV rms) | 0.76 | 0.59 | 0.90 | 2 | extracted gm_in, servo; schematic rest |
-| supply power at 2 nA (nW) | 155.3 |  |  | 250 (tt; stretch 120) | extracted gm_in, servo; schematic rest |
-| supply current by block at 2 nA (nA): ladder, vcml reference, VCM pin reference, servo, vc start-up, bias, output buffer, test buffer, mux | 72.27, 1.46, 1.46, 4.84, 0.46, 0.43, 5.35, 0.00, 0.00 |  |  |  | extracted gm_in, servo; schematic rest |
-| servo phase margin, worst of 1 to 8 nA (deg) | 70.8 | 77.9 | 70.4 | 45 | extracted gm_in, servo; schematic rest |
-| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 49.2 | 50.0 | 47.0 | 45 | extracted gm_in, servo; schematic rest |
-| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 84.5 | 94.1 | 73.0 | 100 | extracted gm_in, servo; schematic rest |
-| the same after 100 ms of power-down (ms) | 45.4 | 48.3 | 56.1 | 100 | extracted gm_in, servo; schematic rest |
-| the same two at the 1 nA scale: power-up; after power-down (ms) | 110.0; 105.4 | 110.0; 97.4 | 110.0; 110.0 | 100 (own) | extracted gm_in, servo; schematic rest |
+| centre frequency at 0 C / 70 C (Hz) | 28.99 / 30.71 | 28.95 / 30.55 | 29.70 / 31.62 | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
+| centre frequency, 20 mismatch samples (Hz) | 29.74 to 30.38 (codes 7 to 16) | 28.58 to 29.79 (codes 11 to 19) | 30.51 to 32.45 (codes 3 to 13) | 27.6 to 32.4 | extracted gm_in, servo; schematic rest |
+| magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.44 |  |  | 1 (tt) | extracted gm_in, servo; schematic rest |
+| the same over the 20 mismatch samples (dB) | 0.30 to 1.68, median 0.69 | 0.36 to 2.60, median 0.91 | 0.39 to 1.89, median 0.98 | not a row: the shape row is judged at tt alone | extracted gm_in, servo; schematic rest |
+| phase of OUT against scaled H at fc, mismatch samples (deg) | -5.8 to 0.5 | -10.4 to -1.4 | -2.5 to 6.8 |  | extracted gm_in, servo; schematic rest |
+| scales at I_REF 1, 2, 4, 8 nA (Hz) | 14.14, 29.64, 61.00, 124.43 | 13.81, 28.95, 59.54, 121.18 | 15.28, 31.62, 64.63, 131.37 | each within 8% (tt; own: every corner) | extracted gm_in, servo; schematic rest |
+| largest departure from H scaled to each scale, 0.3 to 2 of its fc, 1, 2, 4, 8 nA (dB) | 2.17, 0.44, 0.41, 0.94 | 2.50, 0.92, 0.12, 0.31 | 0.56, 1.08, 1.88, 2.28 | 1 (own) | extracted gm_in, servo; schematic rest |
+| V_TUNE over the four scales, least and most (mV) | 23.5, 187.7 | 27.5, 219.1 | 23.0, 181.0 | 20 to 200 (tt) | extracted gm_in, servo; schematic rest |
+| THD, 100 mV peak differential at fc (dB) | -50.27 | -43.52 | -49.94 | -40 (stretch -46) | extracted gm_in, servo; schematic rest |
+| THD, 100 mV at fc, slow transistors (resistors, capacitors high) at 70 C, 1.62 / 1.98 V (dB) |  | -44.11 / -43.52 |  | -40 (own; the locked row's worst corner) | extracted gm_in, servo; schematic rest |
+| THD at each scale's fc, 100 mV peak, 1, 2, 4, 8 nA (dB) | -55.2, -50.3, -46.8, -43.7 | -47.9, -43.5, -41.8, -43.0 | -54.1, -49.9, -46.9, -43.4 | -40 (own at 1, 4, 8 nA) | extracted gm_in, servo; schematic rest |
+| supply to OUT against the VCM pin over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB) | -10.2, -25.4, -24.9 | -10.4, -24.9, -23.4 | -12.1, -30.5, -26.2 | -20 (own) | extracted gm_in, servo; schematic rest |
+| the same, OUT against VSS, 2 nA (dB) | 2.7 | 2.7 | 2.6 |  | extracted gm_in, servo; schematic rest |
+| common mode to OUT over the signal, worst of 0.5 to 2 fc, 1, 2, 8 nA (dB) | -29.6, -35.4, -46.9 | -31.7, -37.4, -47.7 | -27.7, -33.6, -45.3 | -40 (own) | extracted gm_in, servo; schematic rest |
+| input-referred noise, 3 to 300 Hz (mV rms) | 0.84 | 0.70 | 0.92 | 2 | extracted gm_in, servo; schematic rest |
+| supply power at 2 nA (nW) | 165.4 |  |  | 250 (tt; stretch 120) | extracted gm_in, servo; schematic rest |
+| supply current by block at 2 nA (nA): ladder, vcml reference, VCM pin reference, servo, vc start-up, bias, output buffer, test buffer, mux | 77.58, 1.57, 1.57, 4.95, 0.46, 0.43, 5.35, 0.00, 0.00 |  |  |  | extracted gm_in, servo; schematic rest |
+| servo phase margin, worst of 1 to 8 nA (deg) | 69.8 | 75.3 | 70.2 | 45 | extracted gm_in, servo; schematic rest |
+| cells' loop phase margin in place, worst of 1 to 8 nA (deg) | 49.8 | 51.6 | 47.2 | 45 | extracted gm_in, servo; schematic rest |
+| start-up from 0 V, V_TUNE within 1% and OUT within 5 mV (ms) | 82.0 | 99.0 | 73.1 | 100 | extracted gm_in, servo; schematic rest |
+| the same after 100 ms of power-down (ms) | 46.4 | 49.8 | 56.7 | 100 | extracted gm_in, servo; schematic rest |
+| the same two at the 1 nA scale: power-up; after power-down (ms) | 110.0; 105.5 | 110.0; 101.7 | 110.0; 110.0 | 100 (own) | extracted gm_in, servo; schematic rest |
 | IREF pin in power-down (uV) | 66 | 75 | 64 | 200 000 (own, R6) | extracted gm_in, servo; schematic rest |
-| whole chip: correlation of the pulse response with scaled H | 0.996 |  |  | 0.95 (tt) | extracted gm_in, servo; schematic rest |
-| whole chip: gain error at 30 Hz (dB) | 0.050 | 0.100 | 0.078 | 1 | extracted gm_in, servo; schematic rest |
+| whole chip: correlation of the pulse response with scaled H | 0.991 |  |  | 0.95 (tt) | extracted gm_in, servo; schematic rest |
+| whole chip: gain error at 30 Hz (dB) | 0.033 | 0.067 | 0.081 | 1 | extracted gm_in, servo; schematic rest |
 | test mode: OUT's change over V_TUNE's change | 0.984 | 0.985 | 0.983 | 0.9 to 1.1 (own) | extracted gm_in, servo; schematic rest |
-| ladder cell's gm lag at 30 Hz (deg) | 0.62 | 0.55 | 0.67 | 1 (own) | extracted gm_in, servo; schematic rest |
-| cells' gm against the servo's replica (%) | 0.23 | 0.34 | 0.83 | 0.5 (own) | extracted gm_in, servo; schematic rest |
-| least gm / Re(Y_out), 1 to 8 nA | 267 | 321 | 254 | 1000 (own) | extracted gm_in, servo; schematic rest |
-| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 10.06 | 5.37 | 14.31 | 0.5 (own) | extracted gm_in, servo; schematic rest |
-| output node y's pole at 0 C / the corner / 70 C (Hz) | 593 / 660 / 762 | 758 / 758 / 943 | 506 / 667 / 667 | 600 (own) | extracted gm_in, servo; schematic rest |
-| fc of the transistors in the model bench, after trim (Hz) | 29.93 | 29.48 | 31.69 |  | extracted gm_in, servo; schematic rest |
-| fc of the real-number model, same corner and code (Hz) | 29.95 | 29.48 | 31.70 |  | model |
-| \|fc of the model - fc of the transistors\| (%) | 0.05 | 0.02 | 0.03 | 3 | model |
-| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.24 | 0.43 | 1.19 |  | model |
-| the model's gain error at 30 Hz against scaled H (dB) | 0.05 | 0.01 | 0.18 | 1 (own) | model |
+| ladder cell's gm lag at 30 Hz (deg) | 0.61 | 0.53 | 0.66 | 1 (own) | extracted gm_in, servo; schematic rest |
+| cells' gm against the servo's replica (%) | 0.35 | 0.29 | 0.87 | 0.5 (own) | extracted gm_in, servo; schematic rest |
+| least gm / Re(Y_out), 1 to 8 nA | 242 | 261 | 249 | 1000 (own) | extracted gm_in, servo; schematic rest |
+| state nodes' capacitance against their mean, corner, 0 and 70 C (%) | 11.82 | 8.57 | 14.51 | 0.5 (own) | extracted gm_in, servo; schematic rest |
+| output node y's pole at 0 C / the corner / 70 C (Hz) | 551 / 612 / 703 | 646 / 646 / 797 | 502 / 658 / 658 | 600 (own) | extracted gm_in, servo; schematic rest |
+| fc of the transistors in the model bench, after trim (Hz) | 29.64 | 28.95 | 31.62 |  | extracted gm_in, servo; schematic rest |
+| fc of the real-number model, same corner and code (Hz) | 29.66 | 28.97 | 31.63 |  | model |
+| \|fc of the model - fc of the transistors\| (%) | 0.08 | 0.08 | 0.04 | 3 | model |
+| the model's magnitude error against scaled H, 0.3 to 2 fc (dB) | 0.38 | 0.85 | 1.13 |  | model |
+| the model's gain error at 30 Hz against scaled H (dB) | 0.06 | 0.03 | 0.18 | 1 (own) | model |
 | sequencer's bench around the model: failed checks of all; unknown bits after reset | 0 of 525; 0 |  |  | 0; 0 | RTL, Icarus |
 | sequencer after the stock flow: routing violations; worst slack slow / fast, 5% derate (ns) | 0; 0.690 / 0.245 |  |  | 0; at least 0 | layout, OpenROAD |
 <!-- end of table -->
@@ -114,7 +115,7 @@ The rows not met and the other open items are under "Known limits and open items
 ## Curves
 
 Drawn by tools/plots.py (--only response_tt, response_corners, impulse_tt, scales_tt, noise_tt, startup_tt,
-rejection_tt) from the curve files that the benches left in the run folders of the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC, copied into one tree (the ac
+rejection_tt) from the curve files that the benches left in the run folders of the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC, copied into one tree (the ac
 runs at ss_cold and ff_hot are filed there as ss_cold_temp_0 and ff_hot_temp_70, those corners' own temperatures);
 each figure quoted is that run's (the table above).
 
@@ -205,7 +206,7 @@ PD high diverts I_REF to VSS (the IREF pin stays below 0.1 mV with I_REF flowing
 VDD and OUT at VSS, and the cells, references and buffers then carry only leakage; VCM, vcml and the six states hold
 on their MIMs, so that a release finds them near their levels. At the release cells/vcboost.spice pulls V_C down
 (its detector's deficit x128, off ~25 mV before the cells' M2 conduct) and raises rdy, which lets the references'
-sinks pull (docs/failures.md 39). After PD falls the chip settles in 45.4 / 48.3 / 56.1 (tt / ss_cold / ff_hot) ms at 2 nA
+sinks pull (docs/failures.md 39). After PD falls the chip settles in 46.4 / 49.8 / 56.7 (tt / ss_cold / ff_hot) ms at 2 nA
 (V_TUNE within 1%, OUT within 5 mV; startup bench, table above). With TEST low the sequencer selects the filter at
 once, with no clock. With TEST high and CLK at 1 kHz it alternates: 16 clocks of the filter's output, then 16 of
 V_TUNE's monitor (VDD - V_TUNE through a source follower: OUT moves 0.98 times as much as V_TUNE, with the opposite
@@ -247,7 +248,7 @@ V(OUT) / V(INP - INN) at the same frequency, worst from 0.5 to 2 fc (rejection b
 of ripple reads as at most 0.1 mV of input). Against VSS OUT follows VDD (psr_vss_db, about +2.5 dB at 2 nA): a
 reader that takes OUT against VSS takes the supply with it. The common-mode row drives INP and INN alike about the
 VCM pin through the sensor's 20 kOhm and 100 pF a side (row cmrr, at most -40 dB). The table above has each corner
-and scale (the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC).
+and scale (the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC).
 
 What makes them (docs/failures.md 40 to 44, 54 to 56): the state MIMs sit on VDD, the rail the cells' reference and
 their input devices' sources follow (R21); in each signal cell CK_b, a MIM from side b's sink cascode to VDD, takes
@@ -255,31 +256,38 @@ off side b the ripple current that side a's lead carries, so the mirror cancels 
 generator, a copy of the cells' reference vcml, so the sensor's common-mode current moves the pin and not vcml
 (R22); it still moves V_REF, which rides on the pin, and with it the servo: that and gm_in's own imbalance (its
 leads balanced, 54) are what is left of the common mode. A 20 pF MIM more on the pin met the cmrr row at tt (-40.7
-dB) and cost the start-up row at ss_cold; it is not in the circuit (55). At the 1 nA scale psr is about -11 dB (not
+dB) and cost the start-up row at ss_cold; it is not in the circuit (55). At the 1 nA scale psr is -10 to -12 dB (not
 a row): the residue of the n cells and of y's writers, which has no MIM (44).
 
 ![supply and common-mode gain over the signal's, tt, 2 nA](img/rejection_tt.png)
 
-Drawn by tools/plots.py (`--only rejection_tt`) from the rejection run at tt of the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC.
+Drawn by tools/plots.py (`--only rejection_tt`) from the rejection run at tt of the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC.
 
 ## Known limits and open items
 
-As signoff/pending lists them, each with its figure and run (the CI run of 2dada17 on a clean clone, 2026-12-24, 18:50 to 19:16 UTC unless it says otherwise):
-- The wavelet's scales off typical: the 15 Hz scale's shape is 1.68 / 1.82 / 0.59 dB from H scaled to it (tt / ss_cold / ff_hot);
-  at ff_hot the 30, 60 and 120 Hz scales run 31.69, 64.73, 131.56 Hz, their shapes 1.14, 1.91, 2.47 dB: fc rises faster than I_REF
+As signoff/pending lists them, each with its figure and run (the CI run of d92f03a on a clean clone, 2026-12-25, 05:04 to 05:32 UTC unless it says otherwise):
+- The wavelet's scales off typical: the 15 Hz scale's shape is 2.17 / 2.50 / 0.56 dB from H scaled to it (tt / ss_cold / ff_hot);
+  at ff_hot the 30, 60 and 120 Hz scales run 31.62, 64.63, 131.37 Hz, their shapes 1.08, 1.88, 2.28 dB: fc rises faster than I_REF
   and drifts +6 to 7% from 0 to 70 C, both through the cells' loop capacitance g_x / gm2 (docs/failures.md 46 to 49,
-  57). The 120 Hz scale at ss_cold, the review's collapse (R19), is in its window within 1 dB of its H.
-- THD at 100 mV at 1.62 V and 0 C: -38.79 and -36.47 dB at 4 and 8 nA (rows -40 dB): the states meet the input stacks'
-  ceiling VDD - |V_T| - V_TUNE there. The input range for -40 dB at each scale is in "Operating conditions".
-- Start-up at the 1 nA scale: the power-up from 0 V does not settle within the 110 ms window at any corner (a cold
-  ramp lifts vcml and the states to VDD through their MIMs); after a power-down 105.4 / 97.4 / 110.0 ms (docs/failures.md 39).
-- Common-mode rejection -34.9 / -36.7 / -33.5 dB against -40; y's pole at 0 C 593 / 758 / 506 Hz (tt / ss_cold / ff_hot) against the 600 Hz
-  budget; gm / Re(Y_out) 267 / 321 / 254 (gm_in, its side-b lead raised for the common mode); the nodes' capacitance spread over
-  corner and temperature 10.1 / 5.4 / 14.3% against 0.5%; the cells' gm against the replica 0.23 / 0.34 / 0.83% (own budget 0.5%).
-- fc over the 20 mismatch samples: 29.59 to 30.44 / 28.36 to 29.91 / 30.19 to 32.55 Hz (tt / ss_cold / ff_hot) against 27.6 to 32.4 Hz; the locked row.
+  57). The 120 Hz scale at ss_cold, the review's collapse (R19), is in its window within 1 dB of its H. The 15 Hz
+  scale at ss_cold runs 13.81 Hz, 0.07% above its window's floor (row scale_15_corners, met): V_S, raised there for the
+  headroom, adds loop capacitance (docs/failures.md 58).
+- THD at 100 mV at the 120 Hz scale on slow transistors at 70 C: -39.10 dB at 1.62 V and -36.77 dB at 1.98 V (make
+  thd-range on dec7575; no row judges that scale there, the row thd_scale_120 being met at the three corners):
+  V_TUNE is highest there. The input range for -40 dB at each scale, with that case the worst, is in "Operating conditions".
+- Start-up: at 2 nA the power-up from 0 V settles in 99.0 ms at ss_cold against the row's 100 ms (x1, lifted to VDD
+  by its MIM in the ramp, is released last; docs/failures.md 58). At the 1 nA scale the power-up does not settle
+  within the 110 ms window at any corner (a cold ramp lifts vcml and the states to VDD through their MIMs); after a
+  power-down 105.5 / 101.7 / 110.0 ms (docs/failures.md 39).
+- Common-mode rejection -35.4 / -37.4 / -33.6 dB against -40; y's pole at 0 C 551 / 646 / 502 Hz (tt / ss_cold / ff_hot) against the 600 Hz
+  budget (met at tt at 27 C by 2%: 612 Hz); gm / Re(Y_out) 242 / 261 / 249 (gm_in, its side-b lead raised for the common mode); the nodes' capacitance spread over
+  corner and temperature 11.8 / 8.6 / 14.5% against 0.5%; the cells' gm against the replica 0.35 / 0.29 / 0.87% (own budget 0.5%).
+- fc over the 20 mismatch samples: 29.74 to 30.38 / 28.58 to 29.79 / 30.51 to 32.45 Hz (tt / ss_cold / ff_hot) against 27.6 to 32.4 Hz; the locked row, 1 of 60 samples over.
 - At one crossing of the ranges (ff, resistors and capacitors high, 1.8 V, 27 C) y's pole was 570.8 Hz against the
   600 Hz budget (make crossings at d7c75f7, docs/crossings.md), before this circuit's changes; not run again.
-- The stretch rows: THD -40.46 dB at ss_cold against -46; power 155.3 nW against 120.
+  THD at 100 mV at 30 Hz meets -40 dB at every crossing of 1.62 / 1.98 V and 0 / 70 C on typical, slow and fast
+  transistors: -42.96 dB at worst, slow at 0 C and 1.98 V (make thd-crossings on dec7575, docs/crossings.md).
+- The stretch rows: THD -43.52 dB at ss_cold against -46; power 165.4 nW against 120.
 Other limits: a mismatch sample can reach about 2 dB of shape error, while the shape row is judged at tt alone (the
 next issue's work); above 100 Hz the response falls faster than H(s); no figure on this page is measured on silicon;
 the real-number model leaves out noise, the servo's settling and the power-down's held states, and overstates THD

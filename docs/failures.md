@@ -785,3 +785,8 @@ instead (one 4-stack for the 2-stack) gave slow hot -42.76 / -42.24 dB, scale 1 
 634 Hz, but start-up at ss_cold 99.87 ms; not kept. The start-up at ss_cold sits at 94 to 100 ms in every variant:
 x1, lifted to VDD by its MIM in the ramp, is released last (still 1.16 V high at 50 ms), and the ladder rings out of
 it; the settling time moves 1 to 5 ms with the ring's phase, not with V_S in one direction.
+In the CI run of d92f03a on a clean clone (27.9 min on 8 cores): thd_slow_hot -44.11 / -43.52 dB; thd -50.27 / -43.52 /
+-49.94 dB and thd_scale_60, thd_scale_120 met at tt / ss_cold / ff_hot; start-up at ss_cold 99.0 ms; scale 1 at ss_cold
+13.81 Hz; y's pole at tt 612 Hz; psr -25.4 / -24.9 / -30.5 dB; fc_mismatch at ff_hot 1 of 20 samples over (3 before).
+Left open: THD at 100 mV at the 120 Hz scale on slow transistors at 70 C, -39.10 / -36.77 dB (make thd-range on
+dec7575; no row there), where V_TUNE at 8 nA makes V_S - V_TUNE / 2 least (signoff/pending, thd_120_slow_hot).

@@ -74,12 +74,12 @@ step smaller than the law's (-0.05, -0.03 and -0.03 LSB). VCM stayed at 0.60347 
 | 30 | 43.5158 | 1.675 | 1.613 | 67.706 |
 | 31 | 44.2447 |  |  | 68.839 |
 
-## THD input range on transistors (tt, ss_cold, ff_hot)
+## THD input range on transistors (tt, ss_cold, ff_hot, and slow transistors at 70 C)
 
 The input range for THD at most -40 dB at each scale: the largest peak differential input (INP - INN) at the
 scale's fc up to which THD at OUT stays at or below -40 dB, on transistors. benches/thd_range.py, in one ngspice run
-a corner (the run keeps its mismatch draw): the trim found at I_REF 2 nA, 27 C and 1.8 V (Chip.trim, as every
-whole-chip bench), the corner restored and the code held; then for I_REF 1, 2, 4 and 8 nA fc from an .ac, and at
+a case (the run keeps its mismatch draw): the trim found at I_REF 2 nA, 27 C and 1.8 V (Chip.trim, as every
+whole-chip bench), the case's corner, temperature and supply restored and the code held; then for I_REF 1, 2, 4 and 8 nA fc from an .ac, and at
 that fc a ladder of 50, 100, 150, 200, 250, 300, 400 mV, each 12 periods from the operating point with THD over the
 last 4 (measure.thd_db, harmonics 2 to 10), as the thd bench measures it; a scale's ladder stops at the first THD
 above -37 dB, then one more amplitude at the geometric mean (whole mV) of the two that bracket -40 dB. The range is
@@ -89,51 +89,65 @@ here). It prints range{n}_mv, thd{n}_{a}_db and fc{n}_hz, and writes thd_range.c
 at y, and each state's swing). gm_in and the servo are extracted from their layouts, as in CI; every other block is
 its schematic netlist. No mismatch sample (--samples 0).
 
-- Command: `make thd-range THD_RANGE_JOBS=3` on main at commit ea2d94b, 2026-12-24 from 16:57:28 UTC, the three
-  corners at once on an 8-core machine beside other benches' runs (tt 804 s, ss_cold 618 s, ff_hot 887 s). The
-  circuit is that of 2bc009d (V_S = 7.5 u / (2 gm_u)); the later merge of gm_in's balanced leads (1147587) is not
-  in it. Each runs `signoff sim signoff/records/thd_range.toml thd_range --corner C --samples 0 -j 1 --out
-  build/records/thd_range/C`; the printouts are build/records/thd_range/C.txt (commit, date, figures, seconds, exit
-  status), the run folders build/records/thd_range/C/spec/thd_range/C/ (thd_range.csv).
-- Checks of the bench against the thd bench, on 9436040's circuit (branch thdrange, c7ac487), tt: `signoff sim
+- Command: `make thd-range THD_RANGE_JOBS=5` on main at commit dec7575 (the sink that follows the trim code,
+  docs/failures.md 58), 2026-12-25 from 04:50:13 UTC, the five cases at once on an 8-core machine beside `make
+  thd-crossings` (tt 621 s, ss_cold 595 s, ff_hot 679 s, slow at 70 C 566 s and 576 s). The cases: the three corners,
+  and ss_cold's process with its resistors and capacitors high at 70 C and 1.62 V and at 70 C and 1.98 V
+  (ss_cold_t70_v1.62, ss_cold_t70_v1.98: `--at temp=70 --at vdd=V`), where V_TUNE is highest. Each runs `signoff sim
+  signoff/records/thd_range.toml thd_range --corner C [--at ...] --samples 0 -j 1 --out build/records/thd_range/CASE`;
+  the printouts are build/records/thd_range/CASE.txt (commit, date, figures, seconds, exit status: 0 for every case).
+  The record's 100 mV points at 2 nA equal the thd bench's (row thd at ss_cold -43.52 dB, thd_slow_hot -44.11 and
+  -43.52 dB, signoff sim on the working tree of 6b10abf) to the digits printed.
+- Earlier checks of the bench against the thd bench, on 9436040's circuit (branch thdrange, c7ac487), tt: `signoff sim
   signoff/chola.toml thd8 --corner tt` printed thd_db -39.2099 dB, the record's thd8_100_db to the digits printed;
   benches/thd.py --iref 8 --amplitude 150 (by hand, on the record's header and netlist) printed -35.2623 dB against
   the record's -35.2614. On ea2d94b the record's 100 mV points at ss_cold equal the thd1, thd, thd4 and thd8 benches'
   figures on 38a7101 (same circuit) to the digits printed (-43.86, -40.93, -39.03, -36.58 dB).
 
-| I_REF (scale) | tt: range (mV) | ss_cold | ff_hot |
-|---|---|---|---|
-| 1 nA (15 Hz) | 150.1 | 129.5 | 152.8 |
-| 2 nA (30 Hz) | 149.5 | 110.1 | 157.4 |
-| 4 nA (60 Hz) | 136.6 | 90.0 | 152.3 |
-| 8 nA (120 Hz) | 105.8 | 65.4 | 128.1 |
+| I_REF (scale) | tt: range (mV) | ss_cold | ff_hot | slow, 70 C, 1.62 V | slow, 70 C, 1.98 V |
+|---|---|---|---|---|---|
+| 1 nA (15 Hz) | 170.1 | 172.8 | 163.6 | 160.0 | 152.8 |
+| 2 nA (30 Hz) | 169.2 | 150.4 | 164.1 | 144.6 | 137.3 |
+| 4 nA (60 Hz) | 160.7 | 125.9 | 157.0 | 120.2 | 112.8 |
+| 8 nA (120 Hz) | 137.8 | 155.1 | 134.1 | 84.8 | 68.4 |
 
-THD at OUT (dB) at each amplitude run (mV peak differential), and the scale's fc; trim codes 11 at tt, 15 at
-ss_cold, 8 at ff_hot:
-
-| corner, I_REF | fc (Hz) | 50 mV | 71 | 100 | 122 | 150 | 173 | 200 |
+| case, I_REF | fc (Hz) | 50 mV | 71 | 100 | 122 | 150 | 173 | 200 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1 nA | 14.325 | -65.08 |  | -51.39 |  | -40.03 | -33.85 | -23.24 |
-| tt, 2 nA | 29.972 | -54.79 |  | -47.08 | -44.17 | -39.93 |  | -24.37 |
-| tt, 4 nA | 61.498 | -50.97 |  | -43.98 | -41.64 | -38.63 |  | -26.75 |
-| tt, 8 nA | 125.4 | -47.32 |  | -40.57 | -38.54 | -36.36 |  |  |
-| ss_cold, 1 nA | 14.169 | -50.84 |  | -43.86 | -41.29 | -36.81 |  |  |
-| ss_cold, 2 nA | 29.504 | -47.30 |  | -40.93 | -39.00 | -36.23 |  |  |
-| ss_cold, 4 nA | 60.409 | -45.36 | -42.19 | -39.03 |  | -35.18 |  |  |
-| ss_cold, 8 nA | 122.98 | -42.33 | -39.29 | -36.58 |  |  |  |  |
-| ff_hot, 1 nA | 15.306 | -63.43 |  | -50.99 |  | -40.66 | -35.68 | -29.16 |
-| ff_hot, 2 nA | 31.724 | -58.74 |  | -49.53 |  | -41.47 | -37.09 | -30.68 |
-| ff_hot, 4 nA | 64.761 | -53.99 |  | -46.40 |  | -40.36 | -37.05 | -31.61 |
-| ff_hot, 8 nA | 131.58 | -49.79 |  | -42.82 | -40.59 | -38.09 |  | -32.54 |
+| tt, 1 nA | 14.139 | -62.49 |  | -55.19 |  | -45.05 | -39.33 | -31.52 |
+| tt, 2 nA | 29.641 | -57.53 |  | -50.27 |  | -43.65 | -39.32 | -31.84 |
+| tt, 4 nA | 60.997 | -53.78 |  | -46.81 |  | -41.49 | -38.40 | -32.09 |
+| tt, 8 nA | 124.43 | -50.66 |  | -43.69 | -41.46 | -38.98 |  | -32.27 |
+| ss_cold, 1 nA | 13.809 | -54.03 |  | -47.87 |  | -43.49 | -39.97 | -31.89 |
+| ss_cold, 2 nA | 28.948 | -49.61 |  | -43.52 |  | -40.03 | -38.32 | -32.00 |
+| ss_cold, 4 nA | 59.545 | -47.93 |  | -41.84 | -40.19 | -38.95 |  | -32.37 |
+| ss_cold, 8 nA | 121.18 | -47.08 |  | -43.01 |  | -41.33 | -35.62 | -28.68 |
+| ff_hot, 1 nA | 15.278 | -66.49 |  | -54.13 |  | -43.13 | -38.00 | -31.39 |
+| ff_hot, 2 nA | 31.62 | -58.25 |  | -49.94 |  | -42.58 | -38.47 | -32.20 |
+| ff_hot, 4 nA | 64.631 | -54.33 |  | -46.87 |  | -41.01 | -37.87 | -32.60 |
+| ff_hot, 8 nA | 131.37 | -50.43 |  | -43.42 | -41.16 | -38.63 |  | -33.07 |
+| slow, 70 C, 1.62 V, 1 nA | 14.784 | -55.00 |  | -47.82 |  | -41.74 | -37.91 | -30.95 |
+| slow, 70 C, 1.62 V, 2 nA | 30.549 | -50.75 |  | -44.11 | -42.01 | -39.56 |  | -31.37 |
+| slow, 70 C, 1.62 V, 4 nA | 62.334 | -48.30 |  | -41.78 | -39.85 | -37.98 |  | -32.17 |
+| slow, 70 C, 1.62 V, 8 nA | 127.25 | -43.71 | -40.97 | -39.10 |  | -38.53 |  | -33.39 |
+| slow, 70 C, 1.98 V, 1 nA | 14.934 | -53.75 |  | -46.45 |  | -40.45 | -36.92 | -30.85 |
+| slow, 70 C, 1.98 V, 2 nA | 30.818 | -50.18 |  | -43.52 | -41.41 | -38.95 |  | -31.76 |
+| slow, 70 C, 1.98 V, 4 nA | 62.837 | -47.80 |  | -41.22 | -39.21 | -37.03 |  | -32.49 |
+| slow, 70 C, 1.98 V, 8 nA | 128.33 | -42.72 | -39.67 | -36.77 |  |  |  |  |
+
+![THD at OUT against amplitude at each scale, the five cases](img/thd_range.png)
+
+Drawn by tools/plots.py (`--only thd_range`) from this record's run folders (build/records/thd_range).
 
 What it shows:
 
-- The datasheet's input range for THD -40 dB, worst of the three corners, is ss_cold's at every scale: 129 / 110 /
-  90 / 65 mV peak differential at 15 / 30 / 60 / 120 Hz. ss_cold is 21 to 46 mV below tt, ff_hot at or above tt.
-- The range falls as the scale rises: the states' swing meets the input stacks' ceiling VDD - |V_T| - V_TUNE, and
-  V_TUNE grows with I_REF (docs/failures.md 48); at ss_cold (1.62 V, 0 C) that ceiling is lowest.
-- At 100 mV, the amplitude of the THD rows, this circuit is above -40 dB at ss_cold at 4 and 8 nA (-39.03, -36.58
-  dB: rows thd_scale_60 and thd_scale_120, signoff/pending) and meets it everywhere else, by 0.57 dB at tt, 8 nA.
+- The datasheet's input range for THD -40 dB, the worst of the five cases, is slow transistors at 70 C and 1.98 V at
+  every scale: 153 / 137 / 113 / 68 mV peak differential at 15 / 30 / 60 / 120 Hz. At 1.62 V the same corner reads 7
+  to 16 mV more; ss_cold (0 C) is 13 to 20 mV above it at 1, 2 and 4 nA.
+- The range falls as the scale rises where V_TUNE is high: the states' swing meets the input stacks' ceiling, which
+  sits V_S - V_TUNE / 2 above vcml (docs/failures.md 48, 58), and V_TUNE grows with I_REF and with temperature.
+- At 100 mV, the amplitude of the THD rows: -40 dB is met in every case at 1, 2 and 4 nA; at 8 nA (the 120 Hz scale)
+  it is met at tt, ss_cold and ff_hot, where the row thd_scale_120 judges it, and missed on slow transistors at 70 C:
+  -39.10 dB at 1.62 V and -36.77 dB at 1.98 V (no row judges it there; signoff/pending, thd_scale_120_slow_hot).
 
 ## The runs of the records on the model
 

@@ -48,12 +48,13 @@ changes an earlier row's "as built": R8's VCM is now cells/vcmgen.spice (R19).
 
 | id | finding | as built | covered by | shows |
 |---|---|---|---|---|
-| R19 | 8 nA at ss_cold: fc 99.3 Hz; VCM ~0.1 V, every output cascode in triode | cells/vcmgen.spice: a VLPT diode, slave of V_C, V_ov = V_S + V_TUNE / 2 with V_S = 7.5 u / (2 gm_u); biasgen keeps vb and vcas only (failures 45); the cells' leads raised for the loops at 8 nA under that law (51) | own rows scale_15/30/60/120_corners and scale_shape_15/30/60/120 at tt, ss_cold, ff_hot (scales bench, shape1_db .. shape8_db); cell_loop; cell_gm | fc at 1, 2, 4, 8 nA: tt 14.33, 29.93, 61.47, 125.38; ss_cold 14.16, 29.48, 60.39, 122.98; ff_hot 15.33, 31.69, 64.73, 131.56 Hz; shape at 8 nA 1.10 / 0.70 / 2.47 dB (tt / ss_cold / ff_hot); V_TUNE at 8 nA 190.9 / 228.7 / 181.5 mV; gm_rout 267 / 321 / 254; cell_loop 49.2 / 50.0 / 47.0 deg; open rows in signoff/pending |
+| R19 | 8 nA at ss_cold: fc 99.3 Hz; VCM ~0.1 V, every output cascode in triode | cells/vcmgen.spice: a VLPT diode, slave of V_C, V_ov = V_S + V_TUNE / 2, V_S set by a sink that follows the trim code (R26); biasgen keeps vb and vcas only (failures 45); the cells' leads raised for the loops at 8 nA under that law (51) | own rows scale_15/30/60/120_corners and scale_shape_15/30/60/120 at tt, ss_cold, ff_hot (scales bench, shape1_db .. shape8_db); cell_loop; cell_gm | fc at 1, 2, 4, 8 nA: tt 14.33, 29.93, 61.47, 125.38; ss_cold 14.16, 29.48, 60.39, 122.98; ff_hot 15.33, 31.69, 64.73, 131.56 Hz; shape at 8 nA 1.10 / 0.70 / 2.47 dB (tt / ss_cold / ff_hot); V_TUNE at 8 nA 190.9 / 228.7 / 181.5 mV; gm_rout 267 / 321 / 254; cell_loop 49.2 / 50.0 / 47.0 deg; open rows in signoff/pending |
 | R20 | THD at 1 nA -37.8 dB (tt): V_ov ~ sqrt(I_REF) against I_B = I_REF / 10 | each cell's quiescent current a fixed multiple of I_REF (R19's law), its linear range the same at every scale | own rows thd_scale_15/60/120 (benches thd1, thd4, thd8: thd.py --iref) at every corner; the input range for -40 dB per scale (make thd-range, docs/records.md) | THD at 100 mV at 1, 2, 4, 8 nA: tt -51.6, -46.3, -43.6, -40.4; ss_cold -43.3, -40.5, -38.8, -36.5; ff_hot -53.1, -48.8, -46.0, -42.6 dB; power at tt 155.3 nW |
 | R21 | supply to OUT +9.6 dB at fc: VCM and the sources follow VDD, the state MIMs sat on VSS | state MIMs on VDD (tools/gen_cells.py); CK_b, a MIM from side b's sink cascode to VDD in every signal cell and in the drawn gm_in, nulls the leads' ripple current at the mirror (failures 40 to 42, 44) | own row psr (rejection bench: OUT against the VCM pin over the signal, 0.5 to 2 fc; psr1_db and psr8_db printed) | psr (2 nA) -25.0 / -23.7 / -30.8 dB; at 1 nA -10.6 / -11.2 / -12.2, at 8 nA -24.3 / -22.5 / -25.4 (not rows) |
 | R22 | common-mode rejection 20 dB: the sensor returns to the ladder's own reference node | two vcmgen copies: vcml for the cells, another for the VCM pin, so the pin's common-mode current moves the pin alone | own row cmrr (rejection bench, Vscm between the VCM pin and the sensor) | cmrr (2 nA) -34.9 / -36.7 / -33.5 dB; at 1 nA -29.3 / -30.9 / -27.7, at 8 nA -46.1 / -48.0 / -45.1 |
 | R23 | release at 1 nA 103.8 ms: vc slews from VDD, VCM recharges, the states ring | cells/vcboost.spice pulls vc down at the release (x128 of a detector's deficit) and flags rdy; vcmgen's sink waits for rdy; the states and vcm hold on their MIMs in power-down; the bench checks each case's final against the operating point (failures 39) | own row startup_15 (bench startup1: startup.py --iref 1) | 1 nA: power-up 110.0 / 110.0 / 110.0 ms (110 = not settled in the window), after power-down 105.4 / 97.4 / 110.0 ms; 2 nA: 84.5 / 94.1 / 73.0 and 45.4 / 48.3 / 56.1 ms |
 | R24 | shape over mismatch: 11 of 60 samples over 1 dB | not this issue's: the next (a mismatch budget) | - | open, as before |
 | R25 | y's pole 573 / 539 Hz at 0 C; pending filed built parts as not built; CI time machine-dependent | y_pole judged at 0 C and 70 C as the fc row runs (at = {temp = [0, 70]}); signoff/pending's built items under their own heading; CI time quoted with cores and the benches' summed time (README) | y_pole; signoff/pending; README "Commands" | tt: 593 / 660 / 762 ; ss_cold: 758 / 758 / 943 ; ff_hot: 506 / 667 / 667 Hz (0 C / corner / 70 C) |
+| R26 | THD -37.8 dB on slow transistors at 70 C | vcmgen's sink follows the trim code (failures 58) | own row thd_slow_hot; make thd-crossings | -43.52 dB worst (CI run of d92f03a); crossings -42.96 dB |
 | - | servo_loop read the loop through a second way from vc (the VCM pin's vcmgen) | the pin's vcmgen on the replica's side of the break (failures 52) | servo_loop (row servo_stability) | servo_loop 70.8 / 77.9 / 70.4 deg |
 
